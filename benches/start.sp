@@ -1,0 +1,21 @@
+diaring start-up from EN rising and from a supply ramp with EN high
+.include diaring_fixture.spice
+.param band0=0 band1=0 band2=1 vtune=0.9
+.save v(vdd) v(en) v(ck0) v(ck90)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10p 100n
+wrdata start_en.txt v(vdd) v(en) v(ck0) v(ck90)
+destroy all
+
+* supply ramp of 10 ns with EN following it
+alterparam supply0 = 0
+alterparam tramp = 10n
+alterparam ten = 9.9n
+alterparam en1 = 0.99
+reset
+tran 10p 110n
+wrdata start_ramp.txt v(vdd) v(en) v(ck0) v(ck90)
+.endc

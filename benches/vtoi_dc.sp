@@ -1,0 +1,88 @@
+diaring vtoi dc sweep of VCTRL with the stage mirror load
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include circuits/vtoi.spice
+.param vdd=1.8
+
+* supplies and inputs
+Vdd vdd 0 {vdd}
+Vsupply vdd vdd_vtoi 0
+Vctrl ctrl 0 0.9
+Rctrl ctrl vctrl 10k
+Ibias 0 ibias 20u
+Rbias ibias 0 1meg
+Ven en_drive 0 {vdd}
+Ren en_drive en 50
+
+xdut vctrl ibias en vbp vbpc vbn vdd_vtoi 0 vtoi
+
+* stage load, eight starved inverters of 3.75 um sink and 15 um source
+Vsinkd sinkd 0 0.5
+Vsourced sourced 0 {vdd-0.5}
+Vprobe_n probe_n sinkd 0
+Vprobe_p sourced probe_p 0
+XMN0 probe_n vbn 0 0 sky130_fd_pr__nfet_01v8_lvt W=3.75 L=0.5 nf=3 ad=1.09 as=1.09 pd=9.24 ps=9.24
+XMP0 pc0 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XMC0 probe_p vbpc pc0 vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XMN1 sinkd vbn 0 0 sky130_fd_pr__nfet_01v8_lvt W=3.75 L=0.5 nf=3 ad=1.09 as=1.09 pd=9.24 ps=9.24
+XMP1 pc1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XMC1 sourced vbpc pc1 vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XMN2 sinkd vbn 0 0 sky130_fd_pr__nfet_01v8_lvt W=3.75 L=0.5 nf=3 ad=1.09 as=1.09 pd=9.24 ps=9.24
+XMP2 pc2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XMC2 sourced vbpc pc2 vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XMN3 sinkd vbn 0 0 sky130_fd_pr__nfet_01v8_lvt W=3.75 L=0.5 nf=3 ad=1.09 as=1.09 pd=9.24 ps=9.24
+XMP3 pc3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XMC3 sourced vbpc pc3 vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XMN4 sinkd vbn 0 0 sky130_fd_pr__nfet_01v8_lvt W=3.75 L=0.5 nf=3 ad=1.09 as=1.09 pd=9.24 ps=9.24
+XMP4 pc4 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XMC4 sourced vbpc pc4 vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XMN5 sinkd vbn 0 0 sky130_fd_pr__nfet_01v8_lvt W=3.75 L=0.5 nf=3 ad=1.09 as=1.09 pd=9.24 ps=9.24
+XMP5 pc5 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XMC5 sourced vbpc pc5 vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XMN6 sinkd vbn 0 0 sky130_fd_pr__nfet_01v8_lvt W=3.75 L=0.5 nf=3 ad=1.09 as=1.09 pd=9.24 ps=9.24
+XMP6 pc6 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XMC6 sourced vbpc pc6 vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XMN7 sinkd vbn 0 0 sky130_fd_pr__nfet_01v8_lvt W=3.75 L=0.5 nf=3 ad=1.09 as=1.09 pd=9.24 ps=9.24
+XMP7 pc7 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XMC7 sourced vbpc pc7 vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
+
+.control
+* running
+dc vctrl 0.6 1.2 0.005
+let is = -i(vprobe_n)
+let is_source = -i(vprobe_p)
+let vsd_source = v(vdd) - v(pc0)
+let vds_lvt = v(vbp) - v(xdut.vs)
+let follow = deriv(v(xdut.vs))
+let slope = deriv(is)
+meas dc min_vds_lvt min vds_lvt from=0.7 to=1.1
+meas dc vd_lvt_min min v(vbp) from=0.7 to=1.1
+meas dc slope_max max slope from=0.7 to=1.1
+meas dc slope_min min slope from=0.7 to=1.1
+meas dc is_0p7 find is at=0.7
+meas dc is_0p9 find is at=0.9
+meas dc is_1p1 find is at=1.1
+meas dc is_source_0p9 find is_source at=0.9
+meas dc follow_0p7 find follow at=0.7
+meas dc idd_0p9 find i(vsupply) at=0.9
+meas dc vsd_source_0p9 find vsd_source at=0.9
+let slope_spread = slope_max/slope_min
+let fine_ratio = is_1p1/is_0p7
+let is_0p9_ua = is_0p9*1e6
+let sink_ua_per_um = is_0p9*1e6/3.75
+let source_ua_per_um = is_source_0p9*1e6/15
+let gmr_0p7 = follow_0p7/(1-follow_0p7)
+let idd_vtoi_ua = idd_0p9*1e6
+print slope_spread fine_ratio is_0p9_ua sink_ua_per_um source_ua_per_um gmr_0p7 idd_vtoi_ua
+
+* disabled
+alter ven dc=0
+dc vctrl 0.6 1.2 0.05
+let leak = abs(i(vprobe_n)) + abs(i(vprobe_p))
+let supply = abs(i(vsupply))
+meas dc leak_max max leak
+meas dc supply_max max supply
+let is_off_na = leak_max*1e9
+let idd_off_na = supply_max*1e9
+print is_off_na idd_off_na
+.endc
+.end

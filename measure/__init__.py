@@ -1,0 +1,1 @@
+"""Waveform measurements and figures for the diaring benches."""

@@ -1,0 +1,212 @@
+"""Figures of the diaring benches from the waveform tables that their decks write.
+
+Run from a bench's post step as `python3 -m measure BENCH [DIR]`; DIR defaults to $SIGNOFF_DIR.
+Each figure is printed as `name = value`. A figure that the circuit did not give is printed as nan with the
+reason on standard error; a missing or garbled table stops the run with exit code 1.
+"""
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+from . import figures
+from .waveform import MeasureError, average, column, crossings, frequency, read_table, rise_times, settled_period, swing
+
+CLOCKS = ("v(ck0)", "v(ck90)", "v(ck180)", "v(ck270)")
+RING = ("v(xdut.p1)", "v(xdut.p3)", "v(xdut.n1)", "v(xdut.n3)")
+SETTLE = 30e-9
+
+
+def say(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def missed(name, reason):
+    print(f"{name} = nan")
+    print(f"{name}: {reason}", file=sys.stderr)
+
+
+def events(table):
+    """(half supply, time after which the VCO is enabled and powered)."""
+    supply = column(table, "v(vdd)")
+    final = supply[-1]
+    if final <= 0:
+        raise MeasureError("the supply is not positive at the end of the run")
+    time = column(table, "time")
+    enabled = crossings(time, column(table, "v(en)"), final / 2, "rise")
+    powered = crossings(time, supply, 0.9 * final, "rise")
+    return final / 2, max(enabled[:1] + powered[:1] + [0.0])
+
+
+def clock_frequency(table, name="v(ck0)"):
+    level, event = events(table)
+    return frequency(column(table, "time"), column(table, name), level, event + SETTLE)
+
+
+def tables(folder, pattern):
+    found = sorted(path for path in Path(folder).iterdir() if re.fullmatch(pattern, path.name))
+    if not found:
+        raise MeasureError(f"no waveform table {pattern} in {folder}")
+    return found
+
+
+def sweep(folder):
+    points, failures = {}, []
+    for path in tables(folder, r"sweep_b(\d)_v([\d.]+)\.txt"):
+        band, vtune = re.fullmatch(r"sweep_b(\d)_v([\d.]+)\.txt", path.name).groups()
+        table = read_table(path)
+        try:
+            value = clock_frequency(table)
+        except MeasureError as error:
+            failures.append(f"band {band} at {vtune} V: {error}")
+            value = math.nan
+        points.setdefault(int(band), []).append((float(vtune), value))
+    lines = ["band,vtune_v,freq_mhz"]
+    for band in sorted(points):
+        for vtune, value in sorted(points[band]):
+            lines.append(f"{band},{vtune:.3f},{value / 1e6:.4f}")
+            print(f"point band {band} vtune {vtune:.2f} V: {value / 1e6:.2f} MHz")
+    Path(folder, "sweep_table.csv").write_text("\n".join(lines) + "\n")
+    if sorted(points) != list(range(8)) or any(len(pairs) != 5 for pairs in points.values()):
+        raise MeasureError(f"the sweep needs 8 bands of 5 points, and has {sorted((band, len(pairs)) for band, pairs in points.items())}")
+    if failures:
+        for name in ("f_low_mhz", "f_high_mhz", "overlap_pct", "kvco_ratio"):
+            missed(name, "; ".join(failures))
+        return
+    say("f_low_mhz", min(points[0])[1] / 1e6)
+    say("f_high_mhz", max(points[7])[1] / 1e6)
+    overlap = figures.overlaps(points)
+    say("overlap_pct", min(overlap.values()))
+    ratios = figures.kvco_ratios(points)
+    worst = max(ratios, key=ratios.get)
+    say("kvco_ratio", ratios[worst])
+    say("kvco_ratio_band", worst)
+
+
+def run(folder):
+    table = read_table(Path(folder, "run.txt"))
+    level, event = events(table)
+    time = column(table, "time")
+    period, end = settled_period(crossings(time, column(table, "v(ck0)"), level, "rise", event + SETTLE), event + SETTLE)
+    say("freq_mhz", 1e-6 / period)
+    least = min(swing(time, column(table, name), end - 8 * period, end) for name in CLOCKS)
+    say("swing_pct", 100 * least / (2 * level))
+
+
+def push(folder):
+    supplies, current = [], None
+    for path in tables(folder, r"push_s(-?[\d.]+)\.txt"):
+        table = read_table(path)
+        level, event = events(table)
+        time = column(table, "time")
+        period, end = settled_period(crossings(time, column(table, "v(ck0)"), level, "rise", event + SETTLE), event + SETTLE)
+        supplies.append((2 * level, 1 / period))
+        if float(re.fullmatch(r"push_s(-?[\d.]+)\.txt", path.name)[1]) == 0:
+            current = -average(time, column(table, "i(vsupply)"), end - 8 * period, end)
+            nominal = 1 / period
+    if current is None:
+        raise MeasureError("no run at the nominal supply (push_s0.txt)")
+    say("pushing_mhz_per_v", figures.pushing(supplies) / 1e6)
+    say("idd_ma", current * 1e3)
+    say("freq_mhz", nominal / 1e6)
+
+
+def quad(folder):
+    table = read_table(Path(folder, "quad.txt"))
+    level, event = events(table)
+    time = column(table, "time")
+    period, end = settled_period(crossings(time, column(table, "v(ck0)"), level, "rise", event + SETTLE), event + SETTLE)
+    start = end - 8 * period - period / 2
+    for figure, names in (("error_deg", CLOCKS), ("ring_error_deg", RING)):
+        edges = {name: crossings(time, column(table, name), level, "rise", start) for name in names}
+        edges = {name: [edge for edge in times if edge <= end + period / 2] for name, times in edges.items()}
+        errors = figures.quadrature_errors(edges, list(names))
+        say(figure, figures.worst_magnitude(errors.values()))
+    say("freq_mhz", 1e-6 / period)
+
+
+def start(folder, pattern=r"start_\w+\.txt"):
+    worst = 0.0
+    for path in tables(folder, pattern):
+        table = read_table(path)
+        level, event = events(table)
+        time = column(table, "time")
+        edges = crossings(time, column(table, "v(ck0)"), level, "rise", event)
+        took = figures.start_time(edges, event)
+        late = [edge for edge in crossings(time, column(table, "v(ck90)"), level, "rise", edges[-9]) if edge <= edges[-1]]
+        lag = figures.phases({"ck0": edges[-9:], "ck90": late}, "ck0")["ck90"]
+        if abs(lag - 90) > 45:
+            raise MeasureError(f"{path.name}: CK90 is {lag:.0f} degrees after CK0, so the ring is not in quadrature")
+        print(f"start {path.stem}: {took * 1e9:.2f} ns")
+        worst = max(worst, took)
+    say("start_ns", worst * 1e9)
+
+
+def start_static(folder):
+    start(folder, r"static_b\d_\w+\.txt")
+
+
+def stage_noise(path):
+    """{device: (current in A, current noise density in A^2/Hz)} from the replica's noise run."""
+    if not path.is_file():
+        raise MeasureError(f"{path}: no stage noise table")
+    found = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        words = line.split()
+        try:
+            if len(words) != 3:
+                raise ValueError
+            current, density = abs(float(words[1])), float(words[2])
+        except ValueError:
+            raise MeasureError(f"{path}, line {number}: expected 'device current density', read {line!r}") from None
+        if not (current > 0 and density > 0 and math.isfinite(current) and math.isfinite(density)):
+            raise MeasureError(f"{path}, line {number}: current and density must be positive")
+        found[words[0]] = (current, density)
+    if set(found) != {"sink", "source"}:
+        raise MeasureError(f"{path}: expected the sink and the source, read {sorted(found)}")
+    return found
+
+
+def noise(folder):
+    stage = stage_noise(Path(folder, "noise_stage.txt"))
+    table = read_table(Path(folder, "noise_edges.txt"))
+    level, event = events(table)
+    time = column(table, "time")
+    period, end = settled_period(crossings(time, column(table, "v(ck0)"), level, "rise", event + SETTLE), event + SETTLE)
+    rises = rise_times(time, column(table, "v(xdut.p1)"), 0.2 * level, 1.8 * level, end - 8 * period)
+    transition = sum(rises) / len(rises)
+    current = sum(amps for amps, _ in stage.values()) / 2
+    # each device's own noise against its own current, averaged over the rising and falling edges
+    density = current ** 2 * sum(noise / amps ** 2 for amps, noise in stage.values()) / 2
+    print("pn_1mhz_dbc_hz is an estimate from .noise stage current noise and transient edges, not a periodic noise analysis")
+    say("stage_current_ua", current * 1e6)
+    say("stage_noise_a2_hz", density)
+    say("transition_ps", transition * 1e12)
+    say("freq_mhz", 1e-6 / period)
+    say("pn_1mhz_dbc_hz", figures.phase_noise(1 / period, density, transition, current))
+
+
+BENCHES = {"sweep": sweep, "noise": noise, "run": run, "push": push, "quad": quad, "start": start, "start_static": start_static}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", ""))
+    arguments = parser.parse_args(argv)
+    if not arguments.folder or not Path(arguments.folder).is_dir():
+        print(f"measure: no run folder {arguments.folder!r} (give one, or set SIGNOFF_DIR)", file=sys.stderr)
+        return 1
+    try:
+        BENCHES[arguments.bench](arguments.folder)
+    except MeasureError as error:
+        print(f"measure {arguments.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,287 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from measure import __main__ as cli
+from measure import figures
+from measure.waveform import MeasureError, average, crossings, frequency, read_table, rise_times, settled_period
+
+CASES = Path(__file__).parent / "cases"
+
+
+def clock(frequency_hz, stop, duty=0.5, delay=0.0, step=5e-12, high=1.8, rise=20e-12):
+    """A trapezoid clock sampled every step, with its first rising edge at delay."""
+    period = 1.0 / frequency_hz
+    time, values, at = [], [], 0.0
+    while at <= stop:
+        phase = ((at - delay) % period) if at >= delay else period - 1e-15
+        if phase < rise:
+            value = high * phase / rise
+        elif phase < duty * period:
+            value = high
+        elif phase < duty * period + rise:
+            value = high * (1 - (phase - duty * period) / rise)
+        else:
+            value = 0.0
+        time.append(at)
+        values.append(value)
+        at += step
+    return time, values
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = zip(*columns.values())
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.10e}" for value in row) for row in rows) + "\n")
+
+
+def vco_table(path, frequency_hz, stop=120e-9, extra=None):
+    time, ck0 = clock(frequency_hz, stop, delay=3e-9, step=10e-12)
+    columns = {"time": time, "v(vdd)": [1.8] * len(time), "v(en)": [0.0 if at < 2e-9 else 1.8 for at in time], "v(ck0)": ck0}
+    columns |= extra(time) if extra else {}
+    write_table(path, columns)
+
+
+# edges and frequency
+
+def test_frequency_of_a_known_clock():
+    time, values = clock(625e6, 60e-9)
+    assert frequency(time, values, 0.9, 30e-9) == pytest.approx(625e6, rel=1e-4)
+
+
+def test_rising_and_falling_edges_are_told_apart():
+    time, values = clock(500e6, 10e-9, duty=0.25)
+    rises = crossings(time, values, 0.9, "rise")
+    falls = crossings(time, values, 0.9, "fall")
+    assert rises[0] == pytest.approx(10e-12, abs=1e-13)
+    assert falls[0] == pytest.approx(0.5e-9 + 10e-12, abs=1e-13)
+
+
+def test_settled_period_waits_for_agreement():
+    edges, at = [], 0.0
+    for number in range(80):
+        edges.append(at)
+        at += 1.6e-9 * (1 + 0.5 * math.exp(-number / 4))
+    period, _ = settled_period(edges, 0.0)
+    assert period == pytest.approx(1.6e-9, rel=1e-3)
+    assert period > 1.6e-9
+
+
+def test_settled_period_fails_when_it_never_settles():
+    edges, at, step = [], 0.0, 2e-9
+    for _ in range(60):
+        edges.append(at)
+        at += step
+        step *= 0.99
+    with pytest.raises(MeasureError, match="never agreed"):
+        settled_period(edges, 0.0)
+
+
+def test_too_few_edges_fail():
+    with pytest.raises(MeasureError, match="too few"):
+        settled_period([0, 1e-9, 2e-9], 0.0)
+
+
+def test_average_of_a_ramp():
+    assert average([0, 1, 2], [0, 1, 2], 0, 2) == pytest.approx(1.0)
+    assert average([0, 1, 2], [0, 1, 2], 1, 2) == pytest.approx(1.5)
+
+
+# tuning figures
+
+def line(slopes, start=300.0):
+    points, value = [(0.7, start)], start
+    for number, slope in enumerate(slopes):
+        value += slope * 0.1
+        points.append((round(0.8 + 0.1 * number, 3), value))
+    return points
+
+
+def test_kvco_ratio_of_a_straight_line_is_one():
+    assert figures.kvco_ratios({0: line([300] * 4)})[0] == pytest.approx(1.0)
+
+
+def test_kvco_ratio_catches_a_factor_of_two():
+    assert figures.kvco_ratios({0: line([200, 400, 400, 300])})[0] == pytest.approx(2.0)
+
+
+def test_kvco_worst_band_in_both_orders():
+    mild, steep = line([300, 360, 300, 300]), line([200, 300, 300, 200])
+    for first, second in ((mild, steep), (steep, mild)):
+        ratios = figures.kvco_ratios({0: first, 1: second})
+        assert max(ratios.values()) == pytest.approx(1.5)
+
+
+def test_kvco_ratio_of_a_falling_curve_is_infinite():
+    assert figures.kvco_ratios({0: line([300, -10, 300, 300])})[0] == math.inf
+
+
+def test_overlap_is_a_share_of_the_wider_span():
+    found = figures.overlaps({0: [(0.7, 300), (1.1, 400)], 1: [(0.7, 380), (1.1, 530)]})
+    assert found[(0, 1)] == pytest.approx(100 * 20 / 150)
+
+
+def test_overlap_gap_is_negative_and_least_is_picked():
+    points = {0: [(0.7, 300), (1.1, 400)], 1: [(0.7, 410), (1.1, 510)], 2: [(0.7, 450), (1.1, 600)]}
+    found = figures.overlaps(points)
+    assert found[(0, 1)] == pytest.approx(-10)
+    assert min(found.values()) == pytest.approx(-10)
+
+
+def test_overlap_needs_adjacent_bands():
+    with pytest.raises(MeasureError):
+        figures.overlaps({0: [(0.7, 300), (1.1, 400)], 2: [(0.7, 380), (1.1, 530)]})
+
+
+def test_pushing_is_a_magnitude():
+    falling = [(1.75, 640e6), (1.8, 625e6), (1.85, 610e6)]
+    rising = [(1.75, 610e6), (1.8, 625e6), (1.85, 640e6)]
+    assert figures.pushing(falling) == pytest.approx(300e6)
+    assert figures.pushing(rising) == pytest.approx(300e6)
+
+
+def test_pushing_takes_the_larger_step_in_both_orders():
+    first = [(1.75, 640e6), (1.8, 625e6), (1.85, 615e6)]
+    second = [(1.75, 635e6), (1.8, 625e6), (1.85, 610e6)]
+    assert figures.pushing(first) == pytest.approx(300e6)
+    assert figures.pushing(second) == pytest.approx(300e6)
+
+
+def test_pushing_needs_three_supplies():
+    with pytest.raises(MeasureError):
+        figures.pushing([(1.75, 640e6), (1.8, 625e6)])
+
+
+# quadrature
+
+def edges_at(degrees, period=1.6e-9, count=8):
+    return [period * (number + degrees / 360.0) for number in range(count)]
+
+
+ORDER = ["ck0", "ck90", "ck180", "ck270"]
+
+
+def test_quadrature_errors_of_a_known_skew():
+    edges = {name: edges_at(phase) for name, phase in zip(ORDER, (0, 95, 180, 270))}
+    errors = figures.quadrature_errors(edges, ORDER)
+    assert errors[("ck0", "ck90")] == pytest.approx(5)
+    assert errors[("ck90", "ck180")] == pytest.approx(-5)
+    assert figures.worst_magnitude(errors.values()) == pytest.approx(5)
+
+
+def test_quadrature_worst_is_the_largest_magnitude_in_both_orders():
+    for phases in ((0, 91, 182, 273), (0, 87, 178, 269)):
+        edges = {name: edges_at(phase) for name, phase in zip(ORDER, phases)}
+        assert figures.worst_magnitude(figures.quadrature_errors(edges, ORDER).values()) == pytest.approx(3)
+
+
+def test_quadrature_catches_swapped_clocks():
+    edges = {name: edges_at(phase) for name, phase in zip(ORDER, (0, 270, 180, 90))}
+    assert figures.worst_magnitude(figures.quadrature_errors(edges, ORDER).values()) == pytest.approx(180)
+
+
+# start-up, noise and count
+
+def test_start_time_of_a_clock_that_settles():
+    edges, at = [], 5e-9
+    for number in range(40):
+        edges.append(at)
+        at += 3e-9 if number < 4 else 1.6e-9
+    assert figures.start_time(edges, 2e-9) == pytest.approx(edges[4] - 2e-9)
+
+
+def test_start_time_fails_with_no_oscillation():
+    with pytest.raises(MeasureError):
+        figures.start_time([5e-9, 6e-9], 0.0)
+
+
+def test_phase_noise_estimate():
+    value = figures.phase_noise(625e6, 4e-23, 50e-12, 500e-6)
+    sigma2 = 8 * 4e-23 * 50e-12 / (2 * 500e-6 ** 2)
+    assert value == pytest.approx(10 * math.log10(625e6 ** 3 * sigma2 / 1e12))
+    assert figures.phase_noise(625e6, 8e-23, 50e-12, 500e-6) == pytest.approx(value + 10 * math.log10(2))
+
+
+def test_count_error():
+    assert figures.count_error(50, 625e6) == pytest.approx(0)
+    assert figures.count_error(49, 637.5e6) == pytest.approx(-2)
+    with pytest.raises(MeasureError):
+        figures.count_error(300, 625e6)
+
+
+# tables and the command
+
+@pytest.mark.parametrize("name", ["garbled_run.txt", "short_row.txt", "no_time.txt", "absent.txt"])
+def test_bad_tables_fail(name):
+    with pytest.raises(MeasureError):
+        read_table(CASES / name)
+
+
+def test_run_figures_from_a_table(tmp_path, capsys):
+    def outputs(time):
+        return {name: clock(625e6, 120e-9, delay=3e-9 + index * 0.4e-9, step=10e-12)[1]
+                for index, name in enumerate(("v(ck90)", "v(ck180)", "v(ck270)"), start=1)}
+
+    vco_table(tmp_path / "run.txt", 625e6, extra=outputs)
+    assert cli.main(["run", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert "freq_mhz = 625" in printed
+    assert "swing_pct = 100" in printed
+
+
+def test_sweep_figures_from_tables(tmp_path, capsys):
+    for band in range(8):
+        for number, vtune in enumerate((0.7, 0.8, 0.9, 1.0, 1.1)):
+            vco_table(tmp_path / f"sweep_b{band}_v{vtune}.txt", (300 + 80 * band + 25 * number) * 1e6)
+    assert cli.main(["sweep", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert "f_low_mhz = 300" in printed
+    assert "f_high_mhz = 960" in printed
+    assert "kvco_ratio = 1" in printed
+    assert "overlap_pct = 20" in printed
+    assert (tmp_path / "sweep_table.csv").read_text().count("\n") == 41
+
+
+def test_sweep_with_a_missing_point_fails(tmp_path):
+    vco_table(tmp_path / "sweep_b0_v0.7.txt", 300e6)
+    assert cli.main(["sweep", str(tmp_path)]) == 1
+
+
+def test_sweep_with_a_dead_point_prints_nan(tmp_path, capsys):
+    for band in range(8):
+        for number, vtune in enumerate((0.7, 0.8, 0.9, 1.0, 1.1)):
+            vco_table(tmp_path / f"sweep_b{band}_v{vtune}.txt", (300 + 80 * band + 25 * number) * 1e6)
+    dead = tmp_path / "sweep_b3_v0.9.txt"
+    table = read_table(dead)
+    table["v(ck0)"] = [0.0] * len(table["time"])
+    write_table(dead, table)
+    assert cli.main(["sweep", str(tmp_path)]) == 0
+    assert "kvco_ratio = nan" in capsys.readouterr().out
+
+
+def test_garbled_table_fails_the_command(tmp_path):
+    (tmp_path / "run.txt").write_text((CASES / "garbled_run.txt").read_text())
+    assert cli.main(["run", str(tmp_path)]) == 1
+
+
+def test_missing_folder_fails():
+    assert cli.main(["run", "/nonexistent/folder"]) == 1
+
+
+def test_rise_time_of_a_known_edge():
+    time, values = clock(500e6, 10e-9, rise=100e-12, step=1e-12)
+    found = rise_times(time, values, 0.18, 1.62)
+    assert found[0] == pytest.approx(80e-12, rel=0.02)
+
+
+def test_stage_noise_table(tmp_path):
+    path = tmp_path / "noise_stage.txt"
+    path.write_text("sink 6.3e-4 2.0e-23\nsource 6.1e-4 3.0e-23\n")
+    assert cli.stage_noise(path)["source"] == (6.1e-4, 3.0e-23)
+    path.write_text("sink 6.3e-4 2.0e-23\n")
+    with pytest.raises(MeasureError):
+        cli.stage_noise(path)
+    path.write_text("sink 6.3e-4 garbled\nsource 6.1e-4 3.0e-23\n")
+    with pytest.raises(MeasureError):
+        cli.stage_noise(path)
