@@ -1,0 +1,87 @@
+* ring_core: four stages with the crossed wrap, band banks, reset and dummies
+.include ring_stage.spice
+.include band_bank.spice
+
+.subckt ring_core P1 P2 P3 P4 N1 N2 N3 N4 VBP VBPC VBN EN BAND0 BAND1 BAND2 VDD VSS
+
+* stages, crossed at the wrap
+xstage1 N4 P4 P1 N1 VBP VBPC VBN VDD VSS ring_stage
+xstage2 P1 N1 P2 N2 VBP VBPC VBN VDD VSS ring_stage
+xstage3 P2 N2 P3 N3 VBP VBPC VBN VDD VSS ring_stage
+xstage4 P3 N3 P4 N4 VBP VBPC VBN VDD VSS ring_stage
+
+* band select, code 0 switches every bit in
+XMB0P s0 BAND0 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static, drives eight switch gates
+XMB0N s0 BAND0 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, drives eight switch gates
+XMB1P s1 BAND1 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static, drives eight switch gates
+XMB1N s1 BAND1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, drives eight switch gates
+XMB2P s2 BAND2 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static, drives eight switch gates
+XMB2N s2 BAND2 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, drives eight switch gates
+
+* banks
+xbank_p1 P1 s0 s1 s2 VSS band_bank
+xbank_p2 P2 s0 s1 s2 VSS band_bank
+xbank_p3 P3 s0 s1 s2 VSS band_bank
+xbank_p4 P4 s0 s1 s2 VSS band_bank
+xbank_n1 N1 s0 s1 s2 VSS band_bank
+xbank_n2 N2 s0 s1 s2 VSS band_bank
+xbank_n3 N3 s0 s1 s2 VSS band_bank
+xbank_n4 N4 s0 s1 s2 VSS band_bank
+
+* reset
+* Every node carries the same pair of switches so that all eight nodes see the same load.
+* Only stage 1's pair is driven, which sets P1 low and N1 high while EN is low.
+XMENP enb EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives two switch gates
+XMENN enb EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives two switch gates
+XMRN_P1 P1 enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds a node with no stage current
+XMRP_P1 P1 VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ load only
+XMRN_N1 N1 VSS VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ load only
+XMRP_N1 N1 EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds a node with no stage current
+XMRN_P2 P2 VSS VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ load only
+XMRP_P2 P2 VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ load only
+XMRN_N2 N2 VSS VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ load only
+XMRP_N2 N2 VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ load only
+XMRN_P3 P3 VSS VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ load only
+XMRP_P3 P3 VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ load only
+XMRN_N3 N3 VSS VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ load only
+XMRP_N3 N3 VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ load only
+XMRN_P4 P4 VSS VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ load only
+XMRP_P4 P4 VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ load only
+XMRN_N4 N4 VSS VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ load only
+XMRP_N4 N4 VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ load only
+
+* dummy buffer inputs, the first two inverters of clk_buffer
+XMD1N_P2 d1_p2 P2 VSS VSS sky130_fd_pr__nfet_01v8 W=1.2 L=0.25 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ copy of the buffer input
+XMD1P_P2 d1_p2 P2 VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=0.25 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ copy of the buffer input
+XMD2N_P2 d2_p2 d1_p2 VSS VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the buffer load
+XMD2P_P2 d2_p2 d1_p2 VDD VDD sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the buffer load
+XMD1N_P4 d1_p4 P4 VSS VSS sky130_fd_pr__nfet_01v8 W=1.2 L=0.25 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ copy of the buffer input
+XMD1P_P4 d1_p4 P4 VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=0.25 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ copy of the buffer input
+XMD2N_P4 d2_p4 d1_p4 VSS VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the buffer load
+XMD2P_P4 d2_p4 d1_p4 VDD VDD sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the buffer load
+XMD1N_N2 d1_n2 N2 VSS VSS sky130_fd_pr__nfet_01v8 W=1.2 L=0.25 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ copy of the buffer input
+XMD1P_N2 d1_n2 N2 VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=0.25 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ copy of the buffer input
+XMD2N_N2 d2_n2 d1_n2 VSS VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the buffer load
+XMD2P_N2 d2_n2 d1_n2 VDD VDD sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the buffer load
+XMD1N_N4 d1_n4 N4 VSS VSS sky130_fd_pr__nfet_01v8 W=1.2 L=0.25 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ copy of the buffer input
+XMD1P_N4 d1_n4 N4 VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=0.25 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ copy of the buffer input
+XMD2N_N4 d2_n4 d1_n4 VSS VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the buffer load
+XMD2P_N4 d2_n4 d1_n4 VDD VDD sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the buffer load
+Cdummy_p2 d2_p2 VSS 6f
+Cdummy_p4 d2_p4 VSS 6f
+Cdummy_n2 d2_n2 VSS 6f
+Cdummy_n4 d2_n4 VSS 6f
+
+* estimated wire loads, one stage pitch on every link
+Cwire_p1 P1 VSS 6f
+Cwire_p2 P2 VSS 6f
+Cwire_p3 P3 VSS 6f
+Cwire_p4 P4 VSS 6f
+Cwire_n1 N1 VSS 6f
+Cwire_n2 N2 VSS 6f
+Cwire_n3 N3 VSS 6f
+Cwire_n4 N4 VSS 6f
+Cwire_s0 s0 VSS 10f
+Cwire_s1 s1 VSS 10f
+Cwire_s2 s2 VSS 10f
+.ends ring_core
