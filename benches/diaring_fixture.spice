@@ -3,7 +3,7 @@
 
 .param vdd=1.8 dvdd=0 supply={vdd+dvdd} supply0={vdd+dvdd} tramp=0.1n
 .param en0=0 en1=0 ten=2n
-.param vtune=0.9 vtest=0.9 test=0 band0=0 band1=0 band2=1
+.param vtune=0.9 vtest=0.9 test=0 ttest=1n band0=0 band1=0 band2=1
 
 * supply and bias, with the loads on a supply of their own
 Vsupply vdd 0 pwl(0 {supply0} {tramp} {supply})
@@ -21,7 +21,8 @@ Rtest vtest_source vtest 50
 * logic pins through 50 ohm with 100 ps edges
 Ven en_source 0 pwl(0 {en0*supply} {ten} {en1*supply} {ten+0.1n} {supply})
 Ren en_source en 50
-Vtest_en test_en_source 0 {test*supply}
+* TEST_EN steps to its level at ttest, as a tester raises it after the VCO runs
+Vtest_en test_en_source 0 pwl(0 0 {ttest} 0 {ttest+0.1n} {test*supply})
 Rtest_en test_en_source test_en 50
 Vband0 band0_source 0 {band0*supply}
 Rband0 band0_source band0 50

@@ -1,20 +1,22 @@
 diaring phase noise estimate from stage current noise and the ring's edges
 .include diaring_fixture.spice
 .param band0=0 band1=0 band2=1 vtune=0.9
-.param sink_width=30 sink_fingers=24 source_width=120 source_fingers=24
+* replica of one stage's shared source, cascode and sink, sized as in the ring stage
+.param sink_width=50 sink_fingers=40 source_width=200 source_fingers=40
 
 * stage current replica on a bias copy of its own
 Vreplica vreplica 0 {supply}
 Ibias_replica 0 ibias_replica 20u
 Rbias_replica ibias_replica 0 1meg
-xbias vtune ibias_replica vreplica bias_p bias_pc bias_n vreplica 0 vtoi
+Vreplica_tune replica_tune 0 {vtune} ac 1
+xbias replica_tune ibias_replica vreplica bias_p bias_pc bias_n vreplica 0 vtoi
 Vsink_drain sink_drain 0 0.5
 Vsink_sense sink_drain sink 0
-XMsink sink bias_n 0 0 sky130_fd_pr__nfet_01v8_lvt W={sink_width} L=0.5 nf={sink_fingers} ad={0.29*sink_width} as={0.29*sink_width} pd={2*sink_width+0.58*sink_fingers} ps={2*sink_width+0.58*sink_fingers}
+XMsink sink bias_n 0 0 sky130_fd_pr__nfet_01v8_lvt W={sink_width} L=0.5 nf={sink_fingers} ad={0.145*sink_width} as={0.145*sink_width} pd={sink_width+0.29*sink_fingers} ps={sink_width+0.29*sink_fingers}
 Vsource_drain source_drain 0 {supply-0.5}
 Vsource_sense source source_drain 0
-XMsource source_mid bias_p vreplica vreplica sky130_fd_pr__pfet_01v8_lvt W={source_width} L=0.35 nf={source_fingers} ad={0.29*source_width} as={0.29*source_width} pd={2*source_width+0.58*source_fingers} ps={2*source_width+0.58*source_fingers}
-XMcascode source bias_pc source_mid vreplica sky130_fd_pr__pfet_01v8_lvt W={source_width} L=0.35 nf={source_fingers} ad={0.29*source_width} as={0.29*source_width} pd={2*source_width+0.58*source_fingers} ps={2*source_width+0.58*source_fingers}
+XMsource source_mid bias_p vreplica vreplica sky130_fd_pr__pfet_01v8_lvt W={source_width} L=0.35 nf={source_fingers} ad={0.145*source_width} as={0.145*source_width} pd={source_width+0.29*source_fingers} ps={source_width+0.29*source_fingers}
+XMcascode source bias_pc source_mid vreplica sky130_fd_pr__pfet_01v8_lvt W={source_width} L=0.35 nf={source_fingers} ad={0.145*source_width} as={0.145*source_width} pd={source_width+0.29*source_fingers} ps={source_width+0.29*source_fingers}
 
 * noiseless current sense, 1 V per A
 Hsink_sense sink_noise 0 Vsink_sense 1
@@ -34,11 +36,11 @@ let sink_current = abs(i(vsink_sense))
 let source_current = abs(i(vsource_sense))
 set sink_amps = "$&sink_current"
 set source_amps = "$&source_current"
-noise v(sink_noise) vtune_source lin 1 1meg 1meg
+noise v(sink_noise) vreplica_tune lin 1 1meg 1meg
 let sink_density = onoise_spectrum[0]^2
 set sink_noise = "$&sink_density"
 destroy all
-noise v(source_noise) vtune_source lin 1 1meg 1meg
+noise v(source_noise) vreplica_tune lin 1 1meg 1meg
 let source_density = onoise_spectrum[0]^2
 set source_noise = "$&source_density"
 destroy all
@@ -46,6 +48,6 @@ echo "sink $sink_amps $sink_noise" > noise_stage.txt
 echo "source $source_amps $source_noise" >> noise_stage.txt
 
 * edges of the running ring
-tran 10p 80n
+tran 25p 80n
 wrdata noise_edges.txt v(vdd) v(en) v(ck0) v(xdut.p1)
 .endc

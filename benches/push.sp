@@ -20,7 +20,7 @@ while tries < 5
   alterparam band2 = $&bit2
   alterparam vtune = 0.7
   reset
-  tran 10p 70n
+  tran 25p 70n
   let half = v(vdd)[0]/2
   set level = "$&half"
   meas tran edge_first when v(ck0)=$level rise=1 from=32n
@@ -30,7 +30,7 @@ while tries < 5
   destroy all
   alterparam vtune = 1.1
   reset
-  tran 10p 70n
+  tran 25p 70n
   meas tran edge_first when v(ck0)=$level rise=1 from=32n
   meas tran edge_last when v(ck0)=$level rise=9 from=32n
   let span = edge_last - edge_first
@@ -67,7 +67,7 @@ alterparam vtune = $&tuned
 foreach step -0.05 0 0.05
   alterparam dvdd = $step
   reset
-  tran 10p 80n
+  tran 25p 80n
   wrdata push_s{$step}.txt v(vdd) v(en) v(ck0) i(vsupply)
   destroy all
 end

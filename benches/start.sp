@@ -6,7 +6,7 @@ diaring start-up from EN rising and from a supply ramp with EN high
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10p 100n
+tran 25p 100n
 wrdata start_en.txt v(vdd) v(en) v(ck0) v(ck90)
 destroy all
 
@@ -16,6 +16,6 @@ alterparam tramp = 10n
 alterparam ten = 9.9n
 alterparam en1 = 0.99
 reset
-tran 10p 110n
+tran 25p 110n
 wrdata start_ramp.txt v(vdd) v(en) v(ck0) v(ck90)
 .endc

@@ -22,7 +22,7 @@ foreach band 0 7
       alterparam level4 = 0.5
     end
     reset
-    tran 10p 130n
+    tran 25p 130n
     wrdata static_b{$band}_{$state}.txt v(vdd) v(en) v(ck0) v(ck90)
     destroy all
   end

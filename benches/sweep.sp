@@ -16,7 +16,7 @@ foreach band 0 1 2 3 4 5 6 7
   foreach point 0.7 0.8 0.9 1.0 1.1
     alterparam vtune = $point
     reset
-    tran 10p $&stop
+    tran 25p $&stop
     wrdata sweep_b{$band}_v{$point}.txt v(vdd) v(en) v(ck0)
     destroy all
   end

@@ -29,26 +29,28 @@ xbank_n3 N3 s0 s1 s2 VSS band_bank
 xbank_n4 N4 s0 s1 s2 VSS band_bank
 
 * reset
-* Every node carries the same pair of switches so that all eight nodes see the same load.
-* Only stage 1's pair is driven, which sets P1 low and N1 high while EN is low.
-XMENP enb EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives two switch gates
-XMENN enb EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives two switch gates
-XMRN_P1 P1 enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds a node with no stage current
+* Every node carries the same pair of switches, so all eight nodes see the same load.
+* While EN is low the sinks are off and the sources on, so a node can be held low only where both of its pull-ups
+* are off. P1 and P3 are pulled low and the other six nodes high, which leaves stages 1 and 3 differential and
+* draws no current.
+XMENP enb EN VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=0.87 pd=4.58 ps=8.32 $ drives eight switch gates
+XMENN enb EN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives eight switch gates
+XMRN_P1 P1 enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds a node with both pull-ups off
 XMRP_P1 P1 VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ load only
 XMRN_N1 N1 VSS VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ load only
-XMRP_N1 N1 EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds a node with no stage current
+XMRP_N1 N1 EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds a node high, never against a pull-down
 XMRN_P2 P2 VSS VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ load only
-XMRP_P2 P2 VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ load only
+XMRP_P2 P2 EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds a node high, never against a pull-down
 XMRN_N2 N2 VSS VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ load only
-XMRP_N2 N2 VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ load only
-XMRN_P3 P3 VSS VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ load only
+XMRP_N2 N2 EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds a node high, never against a pull-down
+XMRN_P3 P3 enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds a node with both pull-ups off
 XMRP_P3 P3 VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ load only
 XMRN_N3 N3 VSS VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ load only
-XMRP_N3 N3 VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ load only
+XMRP_N3 N3 EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds a node high, never against a pull-down
 XMRN_P4 P4 VSS VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ load only
-XMRP_P4 P4 VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ load only
+XMRP_P4 P4 EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds a node high, never against a pull-down
 XMRN_N4 N4 VSS VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ load only
-XMRP_N4 N4 VDD VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ load only
+XMRP_N4 N4 EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds a node high, never against a pull-down
 
 * dummy buffer inputs, the first two inverters of clk_buffer
 XMD1N_P2 d1_p2 P2 VSS VSS sky130_fd_pr__nfet_01v8 W=1.2 L=0.25 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ copy of the buffer input
@@ -81,6 +83,7 @@ Cwire_n1 N1 VSS 6f
 Cwire_n2 N2 VSS 6f
 Cwire_n3 N3 VSS 6f
 Cwire_n4 N4 VSS 6f
+Cwire_enb enb VSS 10f
 Cwire_s0 s0 VSS 10f
 Cwire_s1 s1 VSS 10f
 Cwire_s2 s2 VSS 10f

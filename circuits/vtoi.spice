@@ -9,8 +9,9 @@ XMOFFN VBN enb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=2 ad=0.58 as=0.
 * bias copies
 XMBD IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=2 nf=6 ad=1.74 as=1.74 pd=15.48 ps=15.48 $ six 1 um fingers, long for matching
 XMFIX VBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32 $ fixed part, 2/3 of the pin current sets r near 1.44
-XMBC VBPC IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=4 ad=1.16 as=1.16 pd=10.32 ps=10.32 $ cascode bias, 2/3 of the pin current
-XMPB VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ long diode puts the mirror vsd near 0.25 V
+XMBC VBPC IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=18 L=2 nf=18 ad=5.22 as=5.22 pd=46.44 ps=46.44 $ cascode bias at 3x the pin current, so VBPC recovers from the start kick in a few ns
+XMPB VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=22.5 L=2 nf=5 ad=3.26 as=3.26 pd=25.4 ps=25.4 $ long diode puts the mirror vsd near 0.25 V
+XMDECAP VDD VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=10 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ about 3.4 pF to VDD, inverted at VSG 0.9 V, holds VBPC against the cascode gate charge
 
 * v to i
 XMVI VBP VCTRL vs vs sky130_fd_pr__nfet_01v8_lvt W=120 L=0.5 nf=12 ad=34.8 as=34.8 pd=246.96 ps=246.96 $ weak inversion keeps gm r above 6 at ss cold

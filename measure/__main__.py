@@ -189,7 +189,37 @@ def noise(folder):
     say("pn_1mhz_dbc_hz", figures.phase_noise(1 / period, density, transition, current))
 
 
-BENCHES = {"sweep": sweep, "noise": noise, "run": run, "push": push, "quad": quad, "start": start, "start_static": start_static}
+def count_value(table, at, level):
+    """The 8-bit test count read from the count pins at time at."""
+    time = column(table, "time")
+    index = next((number for number, value in enumerate(time) if value >= at), len(time) - 1)
+    bits = [column(table, f"v(count{bit})")[index] for bit in range(8)]
+    return sum(1 << bit for bit, value in enumerate(bits) if value > level)
+
+
+def testmode(folder):
+    table = read_table(Path(folder, "testmode.txt"))
+    level, event = events(table)
+    time = column(table, "time")
+    done = crossings(time, column(table, "v(done)"), level, "rise")
+    if not done:
+        missed("count_error", "DONE never rose in the run")
+        return
+    edges = crossings(time, column(table, "v(ck0)"), level, "rise", event + SETTLE)
+    _, settled = settled_period(edges, event + SETTLE)
+    late = [edge for edge in edges if edge >= settled]
+    if late[-1] < done[0]:
+        raise MeasureError("CK0 stopped before DONE rose")
+    # the count spans most of the run, so f is the mean over every settled period
+    rate = (len(late) - 1) / (late[-1] - late[0])
+    count = count_value(table, done[0] + 1e-9, level)
+    say("count", count)
+    say("freq_mhz", rate / 1e6)
+    say("done_ns", done[0] * 1e9)
+    say("count_error", figures.count_error(count, rate))
+
+
+BENCHES = {"testmode": testmode, "sweep": sweep, "noise": noise, "run": run, "push": push, "quad": quad, "start": start, "start_static": start_static}
 
 
 def main(argv=None):

@@ -285,3 +285,43 @@ def test_stage_noise_table(tmp_path):
     path.write_text("sink 6.3e-4 garbled\nsource 6.1e-4 3.0e-23\n")
     with pytest.raises(MeasureError):
         cli.stage_noise(path)
+
+
+# test mode
+
+def mode_table(path, frequency_hz, count, done_at=900e-9, stop=1000e-9):
+    time, ck0 = clock(frequency_hz, stop, delay=3e-9, step=20e-12)
+    columns = {"time": time, "v(vdd)": [1.8] * len(time), "v(en)": [0.0 if at < 2e-9 else 1.8 for at in time], "v(ck0)": ck0}
+    for bit in range(8):
+        high = (count >> bit) & 1
+        columns[f"v(count{bit})"] = [1.8 if high and at >= done_at - 20e-9 else 0.0 for at in time]
+    columns["v(done)"] = [1.8 if at >= done_at else 0.0 for at in time]
+    write_table(path, columns)
+
+
+def test_testmode_count_error(tmp_path, capsys):
+    mode_table(tmp_path / "testmode.txt", 625e6, 49)
+    assert cli.main(["testmode", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert "count = 49" in printed
+    assert "count_error = -1" in printed
+    assert "freq_mhz = 625" in printed
+
+
+def test_testmode_reads_the_bit_order(tmp_path, capsys):
+    # 0x40 and 0x02 differ only if the bits are weighted the right way round
+    mode_table(tmp_path / "testmode.txt", 800e6, 64)
+    assert cli.main(["testmode", str(tmp_path)]) == 0
+    figures_printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures_printed["count_error"]) == pytest.approx(0, abs=1e-3)
+
+
+def test_testmode_without_done_prints_nan(tmp_path, capsys):
+    mode_table(tmp_path / "testmode.txt", 625e6, 50, done_at=2e-6)
+    assert cli.main(["testmode", str(tmp_path)]) == 0
+    assert "count_error = nan" in capsys.readouterr().out
+
+
+def test_testmode_without_count_pins_fails(tmp_path):
+    write_table(tmp_path / "testmode.txt", {"time": [0.0, 1e-9], "v(vdd)": [1.8, 1.8], "v(en)": [1.8, 1.8], "v(ck0)": [0.0, 1.8]})
+    assert cli.main(["testmode", str(tmp_path)]) == 1
