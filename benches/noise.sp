@@ -2,7 +2,7 @@ diaring phase noise estimate from stage current noise and the ring's edges
 .include diaring_fixture.spice
 .param band0=0 band1=0 band2=1 vtune=0.9
 * replica of one stage's shared source, cascode and sink, sized as in the ring stage
-.param sink_width=50 sink_fingers=40 source_width=200 source_fingers=40
+.param sink_width=62.5 sink_fingers=50 source_width=250 source_fingers=50
 
 * stage current replica on a bias copy of its own
 Vreplica vreplica 0 {supply}
@@ -29,6 +29,8 @@ Rsource_noise source_noise 0 1meg noisy=0
 set wr_singlescale
 set wr_vecnames
 option sparse
+* the noise vectors are kept only with every vector saved
+save all
 
 * stage current noise at the 1 MHz offset
 op
@@ -37,11 +39,11 @@ let source_current = abs(i(vsource_sense))
 set sink_amps = "$&sink_current"
 set source_amps = "$&source_current"
 noise v(sink_noise) vreplica_tune lin 1 1meg 1meg
-let sink_density = onoise_spectrum[0]^2
+let sink_density = onoise_spectrum^2
 set sink_noise = "$&sink_density"
 destroy all
 noise v(source_noise) vreplica_tune lin 1 1meg 1meg
-let source_density = onoise_spectrum[0]^2
+let source_density = onoise_spectrum^2
 set source_noise = "$&source_density"
 destroy all
 echo "sink $sink_amps $sink_noise" > noise_stage.txt

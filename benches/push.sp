@@ -67,7 +67,7 @@ alterparam vtune = $&tuned
 foreach step -0.05 0 0.05
   alterparam dvdd = $step
   reset
-  tran 25p 80n
+  tran 25p 100n
   wrdata push_s{$step}.txt v(vdd) v(en) v(ck0) i(vsupply)
   destroy all
 end

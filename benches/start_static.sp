@@ -14,8 +14,10 @@ foreach band 0 7
   alterparam band0 = $&bit
   alterparam band1 = $&bit
   alterparam band2 = $&bit
-  foreach state alternate middle
-    if $state eq middle
+  foreach state 1 2
+    set name = alternate
+    if $state = 2
+      set name = middle
       alterparam level1 = 0.5
       alterparam level2 = 0.5
       alterparam level3 = 0.5
@@ -23,7 +25,7 @@ foreach band 0 7
     end
     reset
     tran 25p 130n
-    wrdata static_b{$band}_{$state}.txt v(vdd) v(en) v(ck0) v(ck90)
+    wrdata static_b{$band}_{$name}.txt v(vdd) v(en) v(ck0) v(ck90)
     destroy all
   end
   alterparam level1 = 0

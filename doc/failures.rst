@@ -1,0 +1,39 @@
+Design failures
+===============
+
+Each entry is a failure met while the first cut was brought up at tt, with its cause and the fix that was made.
+
+Ring dead after EN rises
+------------------------
+
+The first cut gated VBP and VBPC with EN as well as VBN. The pmos bias lines carry about 4.5 pF of stage gate load, and the mirror diode took more than 40 ns to pull them back from VDD, so the run bench saw no edge in the averaging window. EN now gates only the sink bias (VBN), which settles in about 8 ns, and the pmos bias stays at its operating point while EN is low.
+
+Reset fought the stage current while EN was low
+-----------------------------------------------
+
+With the pmos bias left on and only the sinks off, the reset switch on P1 pulled against the stage's pull-up, and about 0.2 mA flowed with EN low although the pin table asks for zero stage current. A header switch in each stage stopped the current but left P1 and N1 both near 0.2 V, because the shared sink joined the two outputs of stage 1 through its input and latch transistors. Each half of a stage now has its own sink, and EN low holds P1 and P3 low and the other six nodes high. Every node held low then has both of its pull-ups off, so the reset draws only leakage (about 50 nA through a stage source at tt), and stages 1 and 3 start from a differential state.
+
+Frequency drifted for 100 ns after EN
+-------------------------------------
+
+The cascode bias VBPC was made by 13 uA into a long pmos diode, about 10 kohm, against 2.3 pF of cascode gates. When the stage sources start, their cascode sources fall by about 0.25 V and kick VBPC down by 70 mV, and the frequency then crept by 0.4 % over the next 100 ns, so no pair of eight-period averages agreed within 0.1 % in an 80 ns run. A decoupling capacitor on VBPC reduced the kick but lengthened the recovery. The decoupling capacitor was removed and the VBPC branch now runs at six times the pin current, so VBPC recovers within 30 ns of EN.
+
+Noise analysis gave no data
+---------------------------
+
+With ``.save`` lines in the deck, ngspice kept no noise vectors and aborted the analysis. The noise deck issues ``save all`` before its ``noise`` commands. Its input source is a replica VTUNE source of its own with an AC value, since the loop-filter source has none.
+
+Static-start deck compared strings as vectors
+---------------------------------------------
+
+``if $state eq middle`` made ngspice look for vectors named ``alternate`` and ``middle``. The loop now runs over numbers and sets the file name with ``set``.
+
+Lvt header at minimum length
+----------------------------
+
+A pfet_01v8_lvt header of L = 0.15 um had no model bin (the lvt pmos starts at 0.35 um), and ngspice stopped with no valid model name. The header was later removed with the split sinks.
+
+Tuning range too wide, bands apart at the top
+---------------------------------------------
+
+The first sweep at tt (4 um MIM units, fixed current 2/3 of IBIAS) gave BAND 0 from 302 to 371 MHz and BAND 4 from 517 MHz at 0.7 V, which puts C(0)/C7 near 3.7 against 2.6 planned. The frequency rose only 1.23 times from VTUNE 0.7 V to 1.1 V while the stage current rose 1.45 times, so the upper band steps (about 38 % from BAND 6 to 7) are far wider than the fine range. The bank units were reduced to 3 um, the fixed part of the stage current to 1/3 of IBIAS (current ratio 1.65) and the stage mirrors were widened by 1/8 to hold the centre frequency.
