@@ -12,7 +12,7 @@ foreach band 0 1 2 3 4 5 6 7
   alterparam band0 = $&bit0
   alterparam band1 = $&bit1
   alterparam band2 = $&bit2
-  let stop = 34n + 24*(1 + (7 - $band)*0.2286)/650e6
+  let stop = 34n + 40*(1 + (7 - $band)*0.2286)/650e6
   foreach point 0.7 0.8 0.9 1.0 1.1
     alterparam vtune = $point
     reset

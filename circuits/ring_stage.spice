@@ -5,10 +5,10 @@
 * shared source, split sinks
 * The P and N halves switch in opposite directions, so one source serves both. Each half has its own sink,
 * so that with the sinks off (EN low) no path joins the two outputs of a stage and the reset draws no current.
-XMSRC src VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=250 L=0.35 nf=50 ad=36.25 as=36.25 pd=264.5 ps=264.5 $ 50 copies of the 5 um mirror finger
-XMCAS rail VBPC src VDD sky130_fd_pr__pfet_01v8_lvt W=250 L=0.35 nf=50 ad=36.25 as=36.25 pd=264.5 ps=264.5 $ cascode matches the mirror input
-XMSINKP sinkp VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=62.5 L=0.5 nf=50 ad=9.06 as=9.06 pd=77 ps=77 $ 50 copies of the 1.25 um sink finger
-XMSINKN sinkn VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=62.5 L=0.5 nf=50 ad=9.06 as=9.06 pd=77 ps=77 $ 50 copies of the 1.25 um sink finger
+XMSRC src VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=270 L=0.35 nf=54 ad=39.15 as=39.15 pd=285.66 ps=285.66 $ 54 copies of the 5 um mirror finger
+XMCAS rail VBPC src VDD sky130_fd_pr__pfet_01v8_lvt W=270 L=0.35 nf=54 ad=39.15 as=39.15 pd=285.66 ps=285.66 $ cascode matches the mirror input
+XMSINKP sinkp VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=67.5 L=0.5 nf=54 ad=9.79 as=9.79 pd=83.16 ps=83.16 $ 54 copies of the 1.25 um sink finger
+XMSINKN sinkn VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=67.5 L=0.5 nf=54 ad=9.79 as=9.79 pd=83.16 ps=83.16 $ 54 copies of the 1.25 um sink finger
 
 * p half
 XMIPP OUTP INP rail VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=4 ad=2.9 as=2.9 pd=23.2 ps=23.2 $ lvt keeps the rail drop small at 1.62 V and -40 C
