@@ -15,7 +15,7 @@ Ren en_drive en 50
 
 xdut vctrl ibias en vbp vbpc vbn vdd_vtoi 0 vtoi
 
-* stage load, eight starved inverters of 3.75 um sink and 15 um source
+* stage mirror copies at the stage finger sizes, for current per um
 Vsinkd sinkd 0 0.5
 Vsourced sourced 0 {vdd-0.5}
 Vprobe_n probe_n sinkd 0
@@ -51,11 +51,11 @@ dc vctrl 0.6 1.2 0.005
 let is = -i(vprobe_n)
 let is_source = -i(vprobe_p)
 let vsd_source = v(vdd) - v(pc0)
-let vds_lvt = v(vbp) - v(xdut.vs)
+let vds_lvt = v(xdut.vix) - v(xdut.vs)
 let follow = deriv(v(xdut.vs))
 let slope = deriv(is)
 meas dc min_vds_lvt min vds_lvt from=0.7 to=1.1
-meas dc vd_lvt_min min v(vbp) from=0.7 to=1.1
+meas dc vd_lvt_min min v(xdut.vix) from=0.7 to=1.1
 meas dc slope_max max slope from=0.7 to=1.1
 meas dc slope_min min slope from=0.7 to=1.1
 meas dc is_0p7 find is at=0.7

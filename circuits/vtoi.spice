@@ -8,29 +8,27 @@ XMOFFN VBN enb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=2 ad=0.58 as=0.
 
 * bias copies
 XMBD IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=2 nf=6 ad=1.74 as=1.74 pd=15.48 ps=15.48 $ six 1 um fingers, long for matching
-XMFIX VBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=8 ad=2.32 as=2.32 pd=20.64 ps=20.64 $ fixed part, 4/3 of the pin current
+XMFIX vix IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ fixed part, 1/3 of the pin current
 XMBC VBPC IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=36 L=2 nf=36 ad=10.44 as=10.44 pd=92.88 ps=92.88 $ cascode bias at 6x the pin current, so VBPC recovers from the start kick within 10 ns
 XMPB VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=45 L=2 nf=10 ad=6.53 as=6.53 pd=47.9 ps=47.9 $ long diode puts the mirror vsd near 0.25 V
 
 * v to i
-XMVI VBP VCTRL vs vs sky130_fd_pr__nfet_01v8_lvt W=480 L=0.5 nf=48 ad=69.6 as=69.6 pd=493.92 ps=493.92 $ weak inversion keeps gm r above 6 at ss cold
-* four parallel strings of the degeneration meander, each of four legs
-XRa1 vs ra1 VSS sky130_fd_pr__res_high_po W=0.69 L=18
-XRa2 ra1 ra2 VSS sky130_fd_pr__res_high_po W=0.69 L=18
-XRa3 ra2 ra3 VSS sky130_fd_pr__res_high_po W=0.69 L=18
-XRa4 ra3 VSS VSS sky130_fd_pr__res_high_po W=0.69 L=18
-XRb1 vs rb1 VSS sky130_fd_pr__res_high_po W=0.69 L=18
-XRb2 rb1 rb2 VSS sky130_fd_pr__res_high_po W=0.69 L=18
-XRb3 rb2 rb3 VSS sky130_fd_pr__res_high_po W=0.69 L=18
-XRb4 rb3 VSS VSS sky130_fd_pr__res_high_po W=0.69 L=18
-XRc1 vs rc1 VSS sky130_fd_pr__res_high_po W=0.69 L=18
-XRc2 rc1 rc2 VSS sky130_fd_pr__res_high_po W=0.69 L=18
-XRc3 rc2 rc3 VSS sky130_fd_pr__res_high_po W=0.69 L=18
-XRc4 rc3 VSS VSS sky130_fd_pr__res_high_po W=0.69 L=18
-XRd1 vs rd1 VSS sky130_fd_pr__res_high_po W=0.69 L=18
-XRd2 rd1 rd2 VSS sky130_fd_pr__res_high_po W=0.69 L=18
-XRd3 rd2 rd3 VSS sky130_fd_pr__res_high_po W=0.69 L=18
-XRd4 rd3 VSS VSS sky130_fd_pr__res_high_po W=0.69 L=18
+XMVI vix VCTRL vs vs sky130_fd_pr__nfet_01v8_lvt W=120 L=0.5 nf=12 ad=17.4 as=17.4 pd=123.48 ps=123.48 $ weak inversion keeps gm r above 6 at ss cold, and 0.5 pF on VCTRL
+* degeneration meander
+XR1 vs r1 VSS sky130_fd_pr__res_high_po W=0.69 L=18 $ four legs
+XR2 r1 r2 VSS sky130_fd_pr__res_high_po W=0.69 L=18
+XR3 r2 r3 VSS sky130_fd_pr__res_high_po W=0.69 L=18
+XR4 r3 VSS VSS sky130_fd_pr__res_high_po W=0.69 L=18
+
+* gain of four into the stage mirror
+* The V-to-I drives a one-finger diode, so its gate and drain stay small. A 1:4 copy through an nmos mirror then
+* feeds the four-finger diode that sets VBP, which recovers from the start kick in a few ns.
+XMPX xin vix VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one stage finger
+XMPXC vix VBPC xin VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ cascode, as in the stage
+XMPG gin vix VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=4 ad=2.9 as=2.9 pd=23.2 ps=23.2 $ four fingers
+XMPGC vgn VBPC gin VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=4 ad=2.9 as=2.9 pd=23.2 ps=23.2 $ cascode of the copy
+XMNG vgn vgn VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 nf=4 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ long for matching
+XMNGC VBP vgn VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=1 nf=4 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ copy of the diode
 
 * cascoded mirror input
 XMPIN pin VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=4 ad=2.9 as=2.9 pd=23.2 ps=23.2 $ four stage fingers, so VBP recovers from the start kick in a few ns
