@@ -16,7 +16,12 @@ With the pmos bias left on and only the sinks off, the reset switch on P1 pulled
 Frequency drifted for 100 ns after EN
 -------------------------------------
 
-The cascode bias VBPC was made by 13 uA into a long pmos diode, about 10 kohm, against 2.3 pF of cascode gates. When the stage sources start, their cascode sources fall by about 0.25 V and kick VBPC down by 70 mV, and the frequency then crept by 0.4 % over the next 100 ns, so no pair of eight-period averages agreed within 0.1 % in an 80 ns run. A decoupling capacitor on VBPC reduced the kick but lengthened the recovery. The decoupling capacitor was removed and the VBPC branch now runs at six times the pin current, so VBPC recovers within 30 ns of EN.
+Two bias lines recovered slowly from the kick that the stage sources give when they start. The cascode bias VBPC was made by 13 uA into a long pmos diode, about 10 kohm against 2.3 pF of cascode gates, and the cascode sources fall by about 0.25 V at the start, which pulled VBPC down by 70 mV. VBP was set by a single 5 um mirror finger against more than 200 stage fingers. The frequency crept by 0.4 % over 100 ns, so no pair of eight-period averages agreed within 0.1 % in an 80 ns run. A decoupling capacitor on VBPC reduced the kick but lengthened the recovery, and was removed. The VBPC branch now runs at six times the pin current, and VBP is set by a four-finger diode fed with four times the V-to-I current, so both lines recover within 30 ns and the frequency settles within 0.1 % about 40 ns after EN.
+
+Test-mode exit disturbed the loop filter
+----------------------------------------
+
+Feeding the four-finger diode straight from a V-to-I device four times wider put 2 pF of gate on VCTRL. When TEST_EN falls, that gate charge is shared with the 10 pF loop filter, and VCTRL took 250 ns to return within 1 mV (mux_settle allows 160 ns). Shorter devices of the same current (L = 0.35 um and 0.3 um) settled in 210 and 195 ns and lost gm R. The V-to-I device is back to 120 um and drives a one-finger diode, and a 1:4 pmos copy through an nmos mirror feeds the VBP diode. The fall now settles in 146 ns at tt.
 
 Noise analysis gave no data
 ---------------------------
@@ -36,4 +41,9 @@ A pfet_01v8_lvt header of L = 0.15 um had no model bin (the lvt pmos starts at 0
 Tuning range too wide, bands apart at the top
 ---------------------------------------------
 
-The first sweep at tt (4 um MIM units, fixed current 2/3 of IBIAS) gave BAND 0 from 302 to 371 MHz and BAND 4 from 517 MHz at 0.7 V, which puts C(0)/C7 near 3.7 against 2.6 planned. The frequency rose only 1.23 times from VTUNE 0.7 V to 1.1 V while the stage current rose 1.45 times, so the upper band steps (about 38 % from BAND 6 to 7) are far wider than the fine range. The bank units were reduced to 3 um, the fixed part of the stage current to 1/3 of IBIAS (current ratio 1.65) and the stage mirrors were widened by 1/8 to hold the centre frequency.
+The first sweep at tt (4 um MIM units, fixed current 2/3 of IBIAS) gave BAND 0 from 302 to 371 MHz and BAND 4 from 517 MHz at 0.7 V, which puts C(0)/C7 near 3.7 against 2.6 planned. The frequency rose only 1.23 times from VTUNE 0.7 V to 1.1 V while the stage current rose 1.45 times, so the upper band steps (about 38 % from BAND 6 to 7) are far wider than the fine range. The bank units were reduced to 3 um and the fixed part of the stage current to 1/3 of IBIAS (current ratio 1.65), and the stage mirrors were widened from 40 to 45 fingers to hold the centre frequency. BAND 0 then spanned 388 to 528 MHz, a frequency ratio of 1.36.
+
+Ring held its static state with EN high
+---------------------------------------
+
+With latches at 0.3 of the inverters, the start_static bench at tt stayed in the alternating static state (both outputs of each stage equal) for the whole 130 ns run, in BAND 0 and in BAND 7. Trial runs with latches at 0.5, 0.7 and 1.0 of the inverters left that state after 34, 9 and 4 ns in BAND 0 and lowered the BAND 7 frequency by about 23, 38 and 50 %. The latches are now 0.6 of the inverters, and the stage mirrors went from 45 to 54 fingers to restore the centre frequency.
