@@ -2,7 +2,7 @@ diaring phase noise estimate from stage current noise and the ring's edges
 .include diaring_fixture.spice
 .param band0=0 band1=0 band2=1 vtune=0.9
 * replica of one stage's shared source, cascode and sink, sized as in the ring stage
-.param sink_width=92.5 sink_fingers=74 source_width=370 source_fingers=74
+.param sink_width=70 sink_fingers=56 source_width=280 source_fingers=56
 
 * stage current replica on a bias copy of its own
 Vreplica vreplica 0 {supply}

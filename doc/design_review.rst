@@ -15,8 +15,8 @@ The plan was reviewed against the specification before design work started. Each
    * - 1
      - Band coverage at the supply crossings. Stage current does not follow VDD, so f falls as 1/VDD and the extremes sit at ff with 1.62 V and ss with 1.98 V, which the CI corners do not reach. The first budget left BAND 0 at 578 MHz and BAND 7 at 736 MHz there.
      - high
-     - Bank ratio C(0)/C7 of 2.6 from MIM units of 4 um or more, fine ratio of 1.33 or more at every corner, BAND 0 near 320 MHz at tt. The total span is 3.6 against 2.84 needed.
-     - The sweep bench at ff with 1.62 V and at ss with 1.98 V, both temperatures, once before the corners close. Not run yet.
+     - Bank of 4 um MIM units, a V-to-I fine ratio of 1.33 or more at every corner, and stage switches strong enough that the sources and sinks set the edges, so that the frequency follows the stage current across each band.
+     - The sweep bench at the five CI corners. The crossings (ff with 1.62 V and ss with 1.98 V, both temperatures) are not run yet and stand in signoff/pending.
    * - 2
      - Test mode at the top band on a slow die. No sky130_fd_sc_hd flip-flop toggles above about 0.9 GHz at ss_n40C_1v60, while the VCO reaches about 1 GHz.
      - high
@@ -55,12 +55,12 @@ The plan was reviewed against the specification before design work started. Each
    * - R2.1
      - Frequency averaged while the bias is still starting. With a 5 ns settling time constant a BAND 0 point of 520 MHz reads 488 MHz, so band_low can pass falsely and the model agreement hides it.
      - high
-     - Every frequency figure averages eight periods only from 30 ns after EN rises (or the supply reaches 90 %), and only once two successive eight-period averages agree within 0.1 %. A run that never settles gives no figure.
+     - Every frequency figure averages eight periods only from 30 ns after EN rises (or the supply reaches 90 %), and only once two successive eight-period averages agree within 0.1 %. A run that never settles gives no figure. The first cut showed the case, since its bias lines crept for 100 ns after EN, and the bias was made to settle within about 40 ns.
      - measure.waveform.settled_period, used by every frequency bench, and its tests (a period that decays to its final value is read within 0.1 %, one that never settles fails).
    * - R2.2
      - The ring can hold its static state (each stage's two outputs equal) with EN high, because a supply ramp gives no reset kick and only latches strong enough can break it. Every other run starts from the EN kick.
      - high
-     - The latches are sized to break the static state.
+     - The latches are half as strong as the stage switches. At 0.3 of the switches the first cut held the static state for a whole 130 ns run at tt, in BAND 0 and BAND 7.
      - The start_static bench and the project's row startup_static: EN high, ring nodes set to the static state (alternating levels, and every node at mid-supply), VTUNE 0.7 V, BAND 0 and 7, at every corner, oscillating within 100 ns.
    * - R2.3
      - Averaging repeated test windows on a synchronous tester gains nothing, because each repeat restarts the dividers at the same phase. A linear BAND 0 then reads a KVCO max/min of 1.5.

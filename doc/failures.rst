@@ -47,3 +47,8 @@ Ring held its static state with EN high
 ---------------------------------------
 
 With latches at 0.3 of the inverters, the start_static bench at tt stayed in the alternating static state (both outputs of each stage equal) for the whole 130 ns run, in BAND 0 and in BAND 7. Trial runs with latches at 0.5, 0.7 and 1.0 of the inverters left that state after 34, 9 and 4 ns in BAND 0 and lowered the BAND 7 frequency by about 23, 38 and 50 %. The latches are now 0.6 of the inverters, and the stage mirrors went from 45 to 54 fingers to restore the centre frequency.
+
+Coverage and KVCO missed at the hot and cold corners
+----------------------------------------------------
+
+The first sweep at every corner (54-finger mirrors, 3 um bank units, stage switches of 20 um pmos and 6 um nmos) gave a lowest band of 524.6 MHz at ff_hot, a highest band of 745.9 MHz at ss_hot, a gap of 6.3 % between BAND 6 and 7 at ss_hot and a KVCO max/min of 2.06 at ss_cold. The stage current rose 1.5 to 1.7 times from VTUNE 0.7 V to 1.1 V, but the frequency only 1.17 times at ss_hot and 1.37 times at ss_cold, and KVCO fell towards 1.1 V in every band. The switches, not the sources and sinks, were setting the edges at high current. Trial runs of the band edges at four corners showed that switches of 40 um (pmos) and 14 um (nmos) bring KVCO max/min to 1.25 to 1.54. The latches were then too weak to break the static state and were raised to half of the new switches, the extra gate capacitance was offset by returning to 4 um bank units, and the stage mirrors went to 74 fingers.
