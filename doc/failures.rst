@@ -52,3 +52,8 @@ Coverage and KVCO missed at the hot and cold corners
 ----------------------------------------------------
 
 The first sweep at every corner (54-finger mirrors, 3 um bank units, stage switches of 20 um pmos and 6 um nmos) gave a lowest band of 524.6 MHz at ff_hot, a highest band of 745.9 MHz at ss_hot, a gap of 6.3 % between BAND 6 and 7 at ss_hot and a KVCO max/min of 2.06 at ss_cold. The stage current rose 1.5 to 1.7 times from VTUNE 0.7 V to 1.1 V, but the frequency only 1.17 times at ss_hot and 1.37 times at ss_cold, and KVCO fell towards 1.1 V in every band. The switches, not the sources and sinks, were setting the edges at high current. Trial runs of the band edges at four corners showed that switches of 40 um (pmos) and 14 um (nmos) bring KVCO max/min to 1.25 to 1.54. The latches were then too weak to break the static state and were raised to half of the new switches, the extra gate capacitance was offset by returning to 4 um bank units, and the stage mirrors went to 74 fingers.
+
+Supply current over 4 mA at 625 MHz
+-----------------------------------
+
+With the stronger switches and latches on pfet_01v8_lvt, whose shortest length is 0.35 um, each ring node carried about 440 fF, and the push bench read 5.08 mA at tt. The stage current at a given frequency grows with the node capacitance, so the pmos switches and latch devices moved to pfet_01v8 at 0.15 um, which has less than half the gate area for the same width, and the stage mirrors went back to 56 fingers. The push bench now reads 3.76 mA at tt. Its search also took the lowest band that reaches 625 MHz, which is the band with the most capacitance. Between the two bands that reach 625 MHz it now takes the one that does so nearer VTUNE 0.9 V, as a CDR would when it sets its band.
