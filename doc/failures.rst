@@ -6,7 +6,7 @@ Each entry is a failure met while the first cut was brought up at tt, with its c
 Ring dead after EN rises
 ------------------------
 
-The first cut gated VBP and VBPC with EN as well as VBN. The pmos bias lines carry about 4.5 pF of stage gate load, and the mirror diode took more than 40 ns to pull them back from VDD, so the run bench saw no edge in the averaging window. EN now gates only the sink bias (VBN), which settles in about 8 ns, and the pmos bias stays at its operating point while EN is low.
+The first cut gated VBP and VBPC with EN as well as VBN. The pmos bias lines carry about 4.5 pF of stage gate load, and the mirror diode took more than 40 ns to pull them back from VDD, so the run bench saw no edge in the averaging window. EN now gates only the sink bias (VBN), which settles within about 20 ns, and the pmos bias stays at its operating point while EN is low.
 
 Reset fought the stage current while EN was low
 -----------------------------------------------
