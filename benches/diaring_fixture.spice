@@ -43,3 +43,7 @@ Croute90 ck90 0 20f
 Croute180 ck180 0 20f
 Croute270 ck270 0 20f
 xsample_ckt ckt 0 0 0 vload vload sample_ckt sky130_fd_sc_hd__dfxtp_1
+
+* The sampling flops hold their state with a static clock, so the operating point is told where they start.
+* Without it gmin and source stepping can fail (seen at ff_cold with VDD 50 mV high), and ngspice falls back to a transient operating point.
+.nodeset v(sample0)=0 v(sample90)=0 v(sample180)=0 v(sample270)=0 v(sample_ckt)=0

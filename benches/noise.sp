@@ -50,6 +50,6 @@ echo "sink $sink_amps $sink_noise" > noise_stage.txt
 echo "source $source_amps $source_noise" >> noise_stage.txt
 
 * edges of the running ring
-tran 25p 80n
+tran 25p 110n
 wrdata noise_edges.txt v(vdd) v(en) v(ck0) v(xdut.p1)
 .endc

@@ -57,3 +57,13 @@ Supply current over 4 mA at 625 MHz
 -----------------------------------
 
 With the stronger switches and latches on pfet_01v8_lvt, whose shortest length is 0.35 um, each ring node carried about 440 fF, and the push bench read 5.08 mA at tt. The stage current at a given frequency grows with the node capacitance, so the pmos switches and latch devices moved to pfet_01v8 at 0.15 um, which has less than half the gate area for the same width, and the stage mirrors went back to 56 fingers. The push bench now reads 3.76 mA at tt. Its search also took the lowest band that reaches 625 MHz, which is the band with the most capacitance. Between the two bands that reach 625 MHz it now takes the one that does so nearer VTUNE 0.9 V, as a CDR would when it sets its band.
+
+Operating point fell back to a transient one
+--------------------------------------------
+
+In the first whole sign-off run, one push run at ff_cold (VDD 50 mV high) failed gmin and source stepping, and ngspice found its operating point by the transient fallback. Removing the five sampling flip-flops from the fixture let the operating point converge, because their slave latches hold either state while the clock is static. The fixture now gives their outputs a ``.nodeset`` of 0, and true gmin stepping converges.
+
+Noise run too short at ss_cold
+------------------------------
+
+The noise bench ran for 80 ns, and at ss_cold BAND 4 runs near 374 MHz, so only two eight-period averages fitted after the 30 ns wait and they did not agree within 0.1 %. The stretch row phase_noise then had no figure at that corner. The run is now 110 ns long.

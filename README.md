@@ -58,7 +58,7 @@ Every figure is from the schematic. The typical column was made by `signoff sim 
 | supply_current at 625 MHz | 4 mA or less, tt only | 3.76 mA | | push | |
 | quadrature (mean + 3 sigma, 30 samples) | 4 degrees or less, tt | 2.91 degrees | | quad | 1245 s |
 | test_count (COUNT less f x 80 ns) | -1 to 1, tt | 0.22 | | testmode | 360 s |
-| phase_noise at 1 MHz, an estimate | -90 dBc/Hz, stretch | -81.2 dBc/Hz | | noise | 13 s |
+| phase_noise at 1 MHz, an estimate | -90 dBc/Hz, stretch | -81.2 dBc/Hz | -84.8 dBc/Hz (ss_cold) | noise | 17 s |
 | function_typical (BAND 4, VTUNE 0.9 V) | 500 to 750 MHz, tt | 534.2 MHz | | run | 16 s |
 | function (least clock swing) | 90 % of VDD or more | 103.9 % | 101.7 % (ff_hot) | run | |
 | startup (EN step and supply ramp) | 100 ns or less | 45.1 ns | 69.8 ns (ff_hot) | start | 31 s |
