@@ -46,11 +46,11 @@ Every block is a first cut at transistor level. Nothing is drawn yet, so every f
 
 ## Results
 
-Every figure is from the schematic. The typical column was made by `signoff sim signoff/diaring.toml BENCH --corner tt`, and the worst-corner column by the same command at each of ss_hot, ss_cold, ff_hot and ff_cold (1.62 V for ss and 1.98 V for ff, 85 and -40 C). CPU is the ngspice and measurement time of the bench at tt on one core.
+Every figure is from the schematic, and was made by `signoff run signoff/diaring.toml` (the sign-off run of `make test`) on a clean clone at 1.8 V and 27 C for tt, 1.62 V for ss and 1.98 V for ff, at 85 and -40 C. The run writes them to build/signoff/diaring/spec/values.csv. CPU is the time of the bench at tt on one core, from `signoff sim signoff/diaring.toml BENCH --corner tt` (quad includes its 30 mismatch samples).
 
 | Row | Limit | tt | Worst other corner | Bench | CPU at tt |
 |---|---|---|---|---|---|
-| band_low (BAND 0 at VTUNE 0.7 V) | 500 MHz or less | 277.5 MHz | 468.9 MHz (ff_hot) | sweep | 692 s |
+| band_low (BAND 0 at VTUNE 0.7 V) | 500 MHz or less | 277.6 MHz | 468.9 MHz (ff_hot) | sweep | 692 s |
 | band_high (BAND 7 at VTUNE 1.1 V) | 750 MHz or more | 1027.1 MHz | 809.1 MHz (ss_cold) | sweep | |
 | band_overlap | 10 % or more | 56.1 % | 36.2 % (ss_hot) | sweep | |
 | kvco_ratio (max/min in a band) | 2.0 or less, 1.5 stretch | 1.11 | 1.43 (ss_hot) | sweep | |
@@ -58,10 +58,10 @@ Every figure is from the schematic. The typical column was made by `signoff sim 
 | supply_current at 625 MHz | 4 mA or less, tt only | 3.76 mA | | push | |
 | quadrature (mean + 3 sigma, 30 samples) | 4 degrees or less, tt | 2.91 degrees | | quad | 1245 s |
 | test_count (COUNT less f x 80 ns) | -1 to 1, tt | 0.22 | | testmode | 360 s |
-| phase_noise at 1 MHz, an estimate | -90 dBc/Hz, stretch | -81.2 dBc/Hz | -84.8 dBc/Hz (ss_cold) | noise | 17 s |
+| phase_noise at 1 MHz, an estimate | -90 dBc/Hz, stretch | -81.2 dBc/Hz | -78.7 dBc/Hz (ff_hot) | noise | 17 s |
 | function_typical (BAND 4, VTUNE 0.9 V) | 500 to 750 MHz, tt | 534.2 MHz | | run | 16 s |
 | function (least clock swing) | 90 % of VDD or more | 103.9 % | 101.7 % (ff_hot) | run | |
-| startup (EN step and supply ramp) | 100 ns or less | 45.1 ns | 69.8 ns (ff_hot) | start | 31 s |
+| startup (EN step and supply ramp) | 100 ns or less | 47.0 ns | 71.0 ns (ff_hot) | start | 31 s |
 | model_agreement | 2 % or less | not built | | model | |
 | logic_bench, logic_reset, flow_routing, flow_setup, flow_hold | | not built | | logic, flow | |
 | startup_static (project row) | 100 ns or less | 14.6 ns | 24.1 ns (ss_cold) | start_static | 58 s |
@@ -69,9 +69,9 @@ Every figure is from the schematic. The typical column was made by `signoff sim 
 | vtoi_linearity (project row) | 1.1 or less | 1.046 | 1.072 (ff_cold) | vtoi_dc | |
 | vtoi_fine_ratio (project row) | 1.33 or more | 1.60 | 1.47 (ff_hot) | vtoi_dc | |
 | mux_on_resistance (project row) | 5 kohm or less | 0.79 kohm | 2.88 kohm (ss_cold) | mux_settle | 4 s |
-| mux_settle (project row) | 160 ns or less | 145.9 ns | 150.4 ns (ss_hot) | mux_settle | |
+| mux_settle (project row) | 160 ns or less | 145.9 ns | 150.5 ns (ss_hot) | mux_settle | |
 
-The sweep takes 620 to 850 s at the other corners, because the slow bands need longer runs to settle within 0.1 %. At 625 MHz (BAND 5, VTUNE 0.93 V at tt) the push bench reads a frequency of 631 MHz, and the test count in BAND 4 at 0.9 V is 43 against 42.8 from the frequency measured in the same run.
+The sweep takes 620 to 850 s at the other corners, because the slow bands need runs of up to 190 ns to settle within 0.1 %, so it is the longest part of the sign-off run (865 s for all benches on 8 cores). At 625 MHz the push bench chooses BAND 5 at VTUNE 0.93 V at tt and reads 631 MHz. The test count in BAND 4 at 0.9 V is 43 against 42.8 from the frequency measured in the same run.
 
 The tuning curves at tt, from `make tuning` (the sweep bench, schematic, tt, 1.8 V, 27 C):
 
@@ -93,7 +93,7 @@ The project's own rows in signoff/diaring.toml hold the review's runs: vtoi_dc (
 | `make test` | the pytest tests of the measurement scripts and the test logic, then `signoff run signoff/diaring.toml` |
 | `make sim BENCH=quad CORNER=ss_cold` | one bench at one corner into build/ |
 
-`.ci/run` installs what the tests use and then runs `make test`. The whole run takes about 25 minutes on 8 cores.
+`.ci/run` installs what the tests use and then runs `make test`. The whole run takes about 20 minutes on 8 cores.
 
 The decks are in benches/, and each bench's post step (`python3 -m measure BENCH`) reads the waveform tables that its deck writes and prints the combined figures (kvco_ratio, overlap_pct, error_deg, pushing_mhz_per_v, start_ns, count_error, pn_1mhz_dbc_hz). Every frequency is an average of eight periods, taken no earlier than 30 ns after EN rises and only once two successive eight-period averages agree within 0.1 %.
 
