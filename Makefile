@@ -1,12 +1,11 @@
 SHELL := /bin/bash
 
 PYTHON ?= python3
-SIGNOFF ?= signoff
 CONFIG := signoff/diaring.toml
 CORNER ?= tt
 BENCH ?= run
 
-.PHONY: test pytest signoff tuning sim rtl clean
+.PHONY: test pytest signoff tuning sim clean
 
 test: pytest signoff
 
@@ -18,14 +17,14 @@ signoff:
 	@mkdir -p build
 	@echo "pending items (signoff/pending):"
 	@grep -v '^\s*#' signoff/pending | sed '/^\s*$$/d; s/^/  /'
-	set -o pipefail; $(SIGNOFF) run $(CONFIG) 2>&1 | tee build/signoff.log
+	set -o pipefail; signoff run signoff/diaring.toml 2>&1 | tee build/signoff.log
 
 tuning:
-	$(SIGNOFF) sim $(CONFIG) sweep --corner tt --out build/tuning
+	signoff sim $(CONFIG) sweep --corner tt --out build/tuning
 	$(PYTHON) -m measure.plot tuning build/tuning doc/figures/tuning_tt.png
 
 sim:
-	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim_$(BENCH)_$(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim_$(BENCH)_$(CORNER)
 
 clean:
 	rm -rf build

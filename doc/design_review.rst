@@ -55,12 +55,12 @@ The plan was reviewed against the specification before design work started. Each
    * - R2.1
      - Frequency averaged while the bias is still starting. With a 5 ns settling time constant a BAND 0 point of 520 MHz reads 488 MHz, so band_low can pass falsely and the model agreement hides it.
      - high
-     - Every frequency figure averages eight periods only from 30 ns after EN rises (or the supply reaches 90 %), and only once two successive eight-period averages agree within 0.1 %. A run that never settles gives no figure. The first cut showed the case, since its bias lines crept for 100 ns after EN, and the bias was made to settle within about 40 ns.
+     - Every frequency figure averages eight periods only from 30 ns after EN rises (or the supply reaches 90 %), and only once two successive eight-period averages agree within 0.1 %. A run that never settles gives no figure. The first cut showed the case: in a 200 ns run of the run deck at tt (schematic) its bias lines crept for 100 ns after EN. The bias was made to settle within about 40 ns.
      - measure.waveform.settled_period, used by every frequency bench, and its tests (a period that decays to its final value is read within 0.1 %, one that never settles fails).
    * - R2.2
      - The ring can hold its static state (each stage's two outputs equal) with EN high, because a supply ramp gives no reset kick and only latches strong enough can break it. Every other run starts from the EN kick.
      - high
-     - The latches are half as strong as the stage switches. At 0.3 of the switches the first cut held the static state for a whole 130 ns run at tt, in BAND 0 and BAND 7.
+     - The latches are half as strong as the stage switches. At 0.3 of the switches the first cut held the static state for the whole 130 ns run of the start_static bench at tt (``signoff sim``, schematic), in BAND 0 and BAND 7.
      - The start_static bench and the project's row startup_static: EN high, ring nodes set to the static state (alternating levels, and every node at mid-supply), VTUNE 0.7 V, BAND 0 and 7, at every corner, oscillating within 100 ns.
    * - R2.3
      - Averaging repeated test windows on a synchronous tester gains nothing, because each repeat restarts the dividers at the same phase. A linear BAND 0 then reads a KVCO max/min of 1.5.

@@ -1,32 +1,32 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was brought up at tt, with its cause and the fix that was made.
+Each entry is a failure met while the first cut was brought up, with its cause and the fix that was made. Every figure is from the schematic. Unless an entry names another run, it was made by ``signoff sim signoff/diaring.toml BENCH --corner CORNER`` with the bench and corner that the entry names. The trial runs were the same decks run in ngspice with the device sizes edited in a copy of the run folder, and the probe runs were the run deck with its control block replaced to save inner nodes, both at the corner named.
 
 Ring dead after EN rises
 ------------------------
 
-The first cut gated VBP and VBPC with EN as well as VBN. The pmos bias lines carry about 4.5 pF of stage gate load, and the mirror diode took more than 40 ns to pull them back from VDD, so the run bench saw no edge in the averaging window. EN now gates only the sink bias (VBN), which settles within about 20 ns, and the pmos bias stays at its operating point while EN is low.
+The first cut gated VBP and VBPC with EN as well as VBN. The pmos bias lines carry about 4.5 pF of stage gate load, and the mirror diode took more than 40 ns to pull them back from VDD, so the run bench at tt saw no edge in the averaging window. EN now gates only the sink bias (VBN), which settles within about 20 ns, and the pmos bias stays at its operating point while EN is low.
 
 Reset fought the stage current while EN was low
 -----------------------------------------------
 
-With the pmos bias left on and only the sinks off, the reset switch on P1 pulled against the stage's pull-up, and about 0.2 mA flowed with EN low although the pin table asks for zero stage current. A header switch in each stage stopped the current but left P1 and N1 both near 0.2 V, because the shared sink joined the two outputs of stage 1 through its input and latch transistors. Each half of a stage now has its own sink, and EN low holds P1 and P3 low and the other six nodes high. Every node held low then has both of its pull-ups off, so the reset draws only leakage (about 50 nA through a stage source at tt), and stages 1 and 3 start from a differential state.
+With the pmos bias left on and only the sinks off, the reset switch on P1 pulled against the stage's pull-up. A probe run of the run deck at tt with EN held low showed about 0.2 mA flowing although the pin table asks for zero stage current. A header switch in each stage stopped the current but left P1 and N1 both near 0.2 V, because the shared sink joined the two outputs of stage 1 through its input and latch transistors. Each half of a stage now has its own sink, and EN low holds P1 and P3 low and the other six nodes high. Every node held low then has both of its pull-ups off, so the reset draws only leakage (about 50 nA through a stage source at tt), and stages 1 and 3 start from a differential state.
 
 Frequency drifted for 100 ns after EN
 -------------------------------------
 
-Two bias lines recovered slowly from the kick that the stage sources give when they start. The cascode bias VBPC was made by 13 uA into a long pmos diode, about 10 kohm against 2.3 pF of cascode gates, and the cascode sources fall by about 0.25 V at the start, which pulled VBPC down by 70 mV. VBP was set by a single 5 um mirror finger against more than 200 stage fingers. The frequency crept by 0.4 % over 100 ns, so no pair of eight-period averages agreed within 0.1 % in an 80 ns run. A decoupling capacitor on VBPC reduced the kick but lengthened the recovery, and was removed. The VBPC branch now runs at six times the pin current, and VBP is set by a four-finger diode fed with four times the V-to-I current, so both lines recover within 30 ns and the frequency settles within 0.1 % about 40 ns after EN.
+Two bias lines recovered slowly from the kick that the stage sources give when they start. The cascode bias VBPC was made by 13 uA into a long pmos diode, about 10 kohm against 2.3 pF of cascode gates, and the cascode sources fall by about 0.25 V at the start, which pulled VBPC down by 70 mV. VBP was set by a single 5 um mirror finger against more than 200 stage fingers. In a 200 ns probe run of the run deck at tt the frequency crept by 0.4 % over 100 ns, and the push bench at tt found no pair of eight-period averages that agreed within 0.1 % in its 80 ns runs. A decoupling capacitor on VBPC reduced the kick but lengthened the recovery, and was removed. The VBPC branch now runs at six times the pin current, and VBP is set by a four-finger diode fed with four times the V-to-I current, so both lines recover within 30 ns and the frequency settles within 0.1 % about 40 ns after EN.
 
 Test-mode exit disturbed the loop filter
 ----------------------------------------
 
-Feeding the four-finger diode straight from a V-to-I device four times wider put 2 pF of gate on VCTRL. When TEST_EN falls, that gate charge is shared with the 10 pF loop filter, and VCTRL took 250 ns to return within 1 mV (mux_settle allows 160 ns). Shorter devices of the same current (L = 0.35 um and 0.3 um) settled in 210 and 195 ns and lost gm R. The V-to-I device is back to 120 um and drives a one-finger diode, and a 1:4 pmos copy through an nmos mirror feeds the VBP diode. The fall now settles in 146 ns at tt.
+Feeding the four-finger diode straight from a V-to-I device four times wider put 2 pF of gate on VCTRL. When TEST_EN falls, that gate charge is shared with the 10 pF loop filter, and the mux_settle bench at tt read 250 ns for VCTRL to return within 1 mV (the row allows 160 ns). Shorter devices of the same current (L = 0.35 um and 0.3 um) settled in 210 and 195 ns and lost gm R. The V-to-I device is back to 120 um and drives a one-finger diode, and a 1:4 pmos copy through an nmos mirror feeds the VBP diode. The mux_settle bench now reads 146 ns at tt and 150 ns at worst (ss_hot).
 
 Noise analysis gave no data
 ---------------------------
 
-With ``.save`` lines in the deck, ngspice kept no noise vectors and aborted the analysis. The noise deck issues ``save all`` before its ``noise`` commands. Its input source is a replica VTUNE source of its own with an AC value, since the loop-filter source has none.
+With ``.save`` lines in the deck, ngspice kept no noise vectors and aborted the analysis. The noise deck issues ``save all`` before its ``noise`` commands. Its input source is a replica VTUNE source of its own with an AC value, since the loop-filter source has none. Reading ``onoise_spectrum[0]`` then failed, because a one-point analysis gives a scalar, so the deck reads ``onoise_spectrum`` itself.
 
 Static-start deck compared strings as vectors
 ---------------------------------------------
@@ -46,24 +46,29 @@ The first sweep at tt (4 um MIM units, fixed current 2/3 of IBIAS) gave BAND 0 f
 Ring held its static state with EN high
 ---------------------------------------
 
-With latches at 0.3 of the inverters, the start_static bench at tt stayed in the alternating static state (both outputs of each stage equal) for the whole 130 ns run, in BAND 0 and in BAND 7. Trial runs with latches at 0.5, 0.7 and 1.0 of the inverters left that state after 34, 9 and 4 ns in BAND 0 and lowered the BAND 7 frequency by about 23, 38 and 50 %. The latches are now 0.6 of the inverters, and the stage mirrors went from 45 to 54 fingers to restore the centre frequency.
+With latches at 0.3 of the inverters, the start_static bench at tt stayed in the alternating static state (both outputs of each stage equal) for the whole 130 ns run, in BAND 0 and in BAND 7. Trial runs with latches at 0.5, 0.7 and 1.0 of the inverters left that state after 34, 9 and 4 ns in BAND 0 and lowered the BAND 7 frequency by about 23, 38 and 50 %. The latches went to 0.6 of the inverters, and the stage mirrors from 45 to 54 fingers to restore the centre frequency. They were changed again with the switches (see below), to half the strength of the stronger switches.
 
 Coverage and KVCO missed at the hot and cold corners
 ----------------------------------------------------
 
-The first sweep at every corner (54-finger mirrors, 3 um bank units, stage switches of 20 um pmos and 6 um nmos) gave a lowest band of 524.6 MHz at ff_hot, a highest band of 745.9 MHz at ss_hot, a gap of 6.3 % between BAND 6 and 7 at ss_hot and a KVCO max/min of 2.06 at ss_cold. The stage current rose 1.5 to 1.7 times from VTUNE 0.7 V to 1.1 V, but the frequency only 1.17 times at ss_hot and 1.37 times at ss_cold, and KVCO fell towards 1.1 V in every band. The switches, not the sources and sinks, were setting the edges at high current. Trial runs of the band edges at four corners showed that switches of 40 um (pmos) and 14 um (nmos) bring KVCO max/min to 1.25 to 1.54. The latches were then too weak to break the static state and were raised to half of the new switches, the extra gate capacitance was offset by returning to 4 um bank units, and the stage mirrors went to 74 fingers.
+The first sweep bench run at every corner (54-finger mirrors, 3 um bank units, stage switches of 20 um pmos and 6 um nmos) gave a lowest band of 524.6 MHz at ff_hot, a highest band of 745.9 MHz at ss_hot, a gap of 6.3 % between BAND 6 and 7 at ss_hot and a KVCO max/min of 2.06 at ss_cold. The stage current rose 1.5 to 1.7 times from VTUNE 0.7 V to 1.1 V, but the frequency only 1.17 times at ss_hot and 1.37 times at ss_cold, and KVCO fell towards 1.1 V in every band. The switches, not the sources and sinks, were setting the edges at high current. Trial runs of the band edges at four corners showed that switches of 40 um (pmos) and 14 um (nmos) bring KVCO max/min to 1.25 to 1.54. The latches were then too weak to break the static state and were raised to half of the new switches, the extra gate capacitance was offset by returning to 4 um bank units, and the stage mirrors went to 74 fingers.
 
 Supply current over 4 mA at 625 MHz
 -----------------------------------
 
-With the stronger switches and latches on pfet_01v8_lvt, whose shortest length is 0.35 um, each ring node carried about 440 fF, and the push bench read 5.08 mA at tt. The stage current at a given frequency grows with the node capacitance, so the pmos switches and latch devices moved to pfet_01v8 at 0.15 um, which has less than half the gate area for the same width, and the stage mirrors went back to 56 fingers. The push bench now reads 3.76 mA at tt. Its search also took the lowest band that reaches 625 MHz, which is the band with the most capacitance. Between the two bands that reach 625 MHz it now takes the one that does so nearer VTUNE 0.9 V, as a CDR would when it sets its band.
+With the stronger switches and latches on pfet_01v8_lvt, whose shortest length is 0.35 um, the push bench read 5.08 mA at tt. A probe run at tt put 4.0 mA of it in the four stage sources, which at 625 MHz means about 440 fF on each ring node. The stage current at a given frequency grows with the node capacitance, so the pmos switches and latch devices moved to pfet_01v8 at 0.15 um, which has less than half the gate area for the same width, and the stage mirrors went back to 56 fingers. The push bench now reads 3.76 mA at tt. Its search also took the lowest band that reaches 625 MHz, which is the band with the most capacitance. Between the two bands that reach 625 MHz it now takes the one that does so nearer VTUNE 0.9 V, as a CDR would when it sets its band.
 
 Operating point fell back to a transient one
 --------------------------------------------
 
-In the first whole sign-off run, one push run at ff_cold (VDD 50 mV high) failed gmin and source stepping, and ngspice found its operating point by the transient fallback. Removing the five sampling flip-flops from the fixture let the operating point converge, because their slave latches hold either state while the clock is static. The fixture now gives their outputs a ``.nodeset`` of 0, and true gmin stepping converges.
+In the first whole sign-off run (``signoff run signoff/diaring.toml`` from ``.ci/run`` on a clean clone), one push run at ff_cold (VDD 50 mV high) failed gmin and source stepping, and ngspice found its operating point by the transient fallback. Removing the five sampling flip-flops from the fixture let the operating point converge, because their slave latches hold either state while the clock is static. The fixture now gives their outputs a ``.nodeset`` of 0, and true gmin stepping converges.
 
 Noise run too short at ss_cold
 ------------------------------
 
 The noise bench ran for 80 ns, and at ss_cold BAND 4 runs near 374 MHz, so only two eight-period averages fitted after the 30 ns wait and they did not agree within 0.1 %. The stretch row phase_noise then had no figure at that corner. The run is now 110 ns long.
+
+Frequency runs too short at the slow corners
+--------------------------------------------
+
+The bias lines settle slowest at low current. In an early design (50-finger mirrors, before the gain of four into the VBP diode) the sweep bench at ss_cold gave no figure, because six of its VTUNE 0.7 V points (runs of 34 ns plus 24 periods) ended with two eight-period averages up to 0.6 % apart. With the 74-finger mirrors the run bench at ss_cold (90 ns) and 18 of the 30 mismatch samples of the quad bench at tt (80 ns) failed the same way. The mirrors went back to 56 fingers, which settle faster, and the runs were lengthened: the sweep to 34 ns plus 40 periods of its band's expected frequency, the run bench to 110 ns, the quad bench to 100 ns and the push bench's supply steps to 100 ns. Every one of these gives its figure at every corner in the sign-off run.

@@ -13,7 +13,7 @@ import sys
 from pathlib import Path
 
 from . import figures
-from .waveform import MeasureError, average, column, crossings, frequency, read_table, rise_times, settled_period, swing
+from .waveform import MeasureError, average, column, crossings, read_table, rise_times, settled_period, swing
 
 CLOCKS = ("v(ck0)", "v(ck90)", "v(ck180)", "v(ck270)")
 RING = ("v(xdut.p1)", "v(xdut.p3)", "v(xdut.n1)", "v(xdut.n3)")
@@ -41,9 +41,16 @@ def events(table):
     return final / 2, max(enabled[:1] + powered[:1] + [0.0])
 
 
-def clock_frequency(table, name="v(ck0)"):
+def settled_clock(table, name="v(ck0)"):
+    """(time, half supply, settled period, end of the accepted window) of a clock, by the project's averaging rule."""
     level, event = events(table)
-    return frequency(column(table, "time"), column(table, name), level, event + SETTLE)
+    time = column(table, "time")
+    period, end = settled_period(crossings(time, column(table, name), level, "rise", event + SETTLE), event + SETTLE)
+    return time, level, period, end
+
+
+def clock_frequency(table, name="v(ck0)"):
+    return 1.0 / settled_clock(table, name)[2]
 
 
 def tables(folder, pattern):
@@ -88,9 +95,7 @@ def sweep(folder):
 
 def run(folder):
     table = read_table(Path(folder, "run.txt"))
-    level, event = events(table)
-    time = column(table, "time")
-    period, end = settled_period(crossings(time, column(table, "v(ck0)"), level, "rise", event + SETTLE), event + SETTLE)
+    time, level, period, end = settled_clock(table)
     say("freq_mhz", 1e-6 / period)
     least = min(swing(time, column(table, name), end - 8 * period, end) for name in CLOCKS)
     say("swing_pct", 100 * least / (2 * level))
@@ -100,9 +105,7 @@ def push(folder):
     supplies, current = [], None
     for path in tables(folder, r"push_s(-?[\d.]+)\.txt"):
         table = read_table(path)
-        level, event = events(table)
-        time = column(table, "time")
-        period, end = settled_period(crossings(time, column(table, "v(ck0)"), level, "rise", event + SETTLE), event + SETTLE)
+        time, level, period, end = settled_clock(table)
         supplies.append((2 * level, 1 / period))
         if float(re.fullmatch(r"push_s(-?[\d.]+)\.txt", path.name)[1]) == 0:
             current = -average(time, column(table, "i(vsupply)"), end - 8 * period, end)
@@ -116,9 +119,7 @@ def push(folder):
 
 def quad(folder):
     table = read_table(Path(folder, "quad.txt"))
-    level, event = events(table)
-    time = column(table, "time")
-    period, end = settled_period(crossings(time, column(table, "v(ck0)"), level, "rise", event + SETTLE), event + SETTLE)
+    time, level, period, end = settled_clock(table)
     start = end - 8 * period - period / 2
     for figure, names in (("error_deg", CLOCKS), ("ring_error_deg", RING)):
         edges = {name: crossings(time, column(table, name), level, "rise", start) for name in names}
@@ -173,9 +174,7 @@ def stage_noise(path):
 def noise(folder):
     stage = stage_noise(Path(folder, "noise_stage.txt"))
     table = read_table(Path(folder, "noise_edges.txt"))
-    level, event = events(table)
-    time = column(table, "time")
-    period, end = settled_period(crossings(time, column(table, "v(ck0)"), level, "rise", event + SETTLE), event + SETTLE)
+    time, level, period, end = settled_clock(table)
     rises = rise_times(time, column(table, "v(xdut.p1)"), 0.2 * level, 1.8 * level, end - 8 * period)
     transition = sum(rises) / len(rises)
     current = sum(amps for amps, _ in stage.values()) / 2
@@ -199,15 +198,14 @@ def count_value(table, at, level):
 
 def testmode(folder):
     table = read_table(Path(folder, "testmode.txt"))
-    level, event = events(table)
+    level, _ = events(table)
     time = column(table, "time")
     done = crossings(time, column(table, "v(done)"), level, "rise")
     if not done:
         missed("count_error", "DONE never rose in the run")
         return
-    edges = crossings(time, column(table, "v(ck0)"), level, "rise", event + SETTLE)
-    _, settled = settled_period(edges, event + SETTLE)
-    late = [edge for edge in edges if edge >= settled]
+    _, _, _, settled = settled_clock(table)
+    late = crossings(time, column(table, "v(ck0)"), level, "rise", settled)
     if late[-1] < done[0]:
         raise MeasureError("CK0 stopped before DONE rose")
     # the count spans most of the run, so f is the mean over every settled period
