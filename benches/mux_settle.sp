@@ -1,5 +1,4 @@
 diaring tune_mux settling into the vtoi input
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include circuits/tune_mux.spice
 .include circuits/vtoi.spice
 .param vdd=1.8

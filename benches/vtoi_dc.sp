@@ -1,5 +1,4 @@
 diaring vtoi dc sweep of VCTRL with the stage mirror load
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include circuits/vtoi.spice
 .param vdd=1.8
 
