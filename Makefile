@@ -1,13 +1,14 @@
 SHELL := /bin/bash
 
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 CONFIG := signoff/diaring.toml
 CORNER ?= tt
 BENCH ?= run
 
-.PHONY: test pytest signoff tuning sim clean
+.PHONY: test pytest gds layout layout-figure signoff tuning sim clean
 
-test: pytest signoff
+test: pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -17,11 +18,23 @@ signoff:
 	@mkdir -p build
 	@echo "pending items (signoff/pending):"
 	@grep -v '^\s*#' signoff/pending | sed '/^\s*$$/d; s/^/  /'
+	set -o pipefail; signoff run signoff/ring_core.toml 2>&1 | tee build/signoff_ring_core.log
 	set -o pipefail; signoff run signoff/diaring.toml 2>&1 | tee build/signoff.log
 
 tuning:
 	signoff sim $(CONFIG) sweep --corner tt --out build/tuning
 	$(PYTHON) -m measure.plot tuning build/tuning doc/figures/tuning_tt.png
+
+# Magic's extraction has one device per finger; the benches simulate it with parallel fingers merged
+layout: gds
+	signoff extract layout/extract.toml ring_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/ring_core.spice build/layout/ring_core_merged.spice
+
+gds:
+	$(LAYOUT_PYTHON) layout/ring_core.py --gds build/layout/ring_core.gds --png ""
+
+layout-figure:
+	$(LAYOUT_PYTHON) layout/ring_core.py --gds build/layout/ring_core.gds --png doc/figures/ring_core.png
 
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim_$(BENCH)_$(CORNER)

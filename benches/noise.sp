@@ -2,7 +2,7 @@ diaring phase noise estimate from stage current noise and the ring's edges
 .include diaring_fixture.spice
 .param band0=0 band1=0 band2=1 vtune=0.9
 * replica of one stage's shared source, cascode and sink, sized as in the ring stage
-.param sink_width=70 sink_fingers=56 source_width=280 source_fingers=56
+.param sink_width=98 sink_fingers=56 source_width=280 source_fingers=56
 
 * stage current replica on a bias copy of its own
 Vreplica vreplica 0 {supply}
@@ -12,7 +12,7 @@ Vreplica_tune replica_tune 0 {vtune} ac 1
 xbias replica_tune ibias_replica vreplica bias_p bias_pc bias_n vreplica 0 vtoi
 Vsink_drain sink_drain 0 0.5
 Vsink_sense sink_drain sink 0
-XMsink sink bias_n 0 0 sky130_fd_pr__nfet_01v8_lvt W={sink_width} L=0.5 nf={sink_fingers} ad={0.145*sink_width} as={0.145*sink_width} pd={sink_width+0.29*sink_fingers} ps={sink_width+0.29*sink_fingers}
+XMsink sink bias_n 0 0 sky130_fd_pr__nfet_01v8 W={sink_width} L=0.7 nf={sink_fingers} ad={0.145*sink_width} as={0.145*sink_width} pd={sink_width+0.29*sink_fingers} ps={sink_width+0.29*sink_fingers}
 Vsource_drain source_drain 0 {supply-0.5}
 Vsource_sense source source_drain 0
 XMsource source_mid bias_p vreplica vreplica sky130_fd_pr__pfet_01v8_lvt W={source_width} L=0.35 nf={source_fingers} ad={0.145*source_width} as={0.145*source_width} pd={source_width+0.29*source_fingers} ps={source_width+0.29*source_fingers}

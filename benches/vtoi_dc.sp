@@ -19,28 +19,28 @@ Vsinkd sinkd 0 0.5
 Vsourced sourced 0 {vdd-0.5}
 Vprobe_n probe_n sinkd 0
 Vprobe_p sourced probe_p 0
-XMN0 probe_n vbn 0 0 sky130_fd_pr__nfet_01v8_lvt W=3.75 L=0.5 nf=3 ad=1.09 as=1.09 pd=9.24 ps=9.24
+XMN0 probe_n vbn 0 0 sky130_fd_pr__nfet_01v8 W=5.25 L=0.7 nf=3 ad=0.7612 as=0.7612 pd=6.12 ps=6.12
 XMP0 pc0 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
 XMC0 probe_p vbpc pc0 vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
-XMN1 sinkd vbn 0 0 sky130_fd_pr__nfet_01v8_lvt W=3.75 L=0.5 nf=3 ad=1.09 as=1.09 pd=9.24 ps=9.24
+XMN1 sinkd vbn 0 0 sky130_fd_pr__nfet_01v8 W=5.25 L=0.7 nf=3 ad=0.7612 as=0.7612 pd=6.12 ps=6.12
 XMP1 pc1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
 XMC1 sourced vbpc pc1 vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
-XMN2 sinkd vbn 0 0 sky130_fd_pr__nfet_01v8_lvt W=3.75 L=0.5 nf=3 ad=1.09 as=1.09 pd=9.24 ps=9.24
+XMN2 sinkd vbn 0 0 sky130_fd_pr__nfet_01v8 W=5.25 L=0.7 nf=3 ad=0.7612 as=0.7612 pd=6.12 ps=6.12
 XMP2 pc2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
 XMC2 sourced vbpc pc2 vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
-XMN3 sinkd vbn 0 0 sky130_fd_pr__nfet_01v8_lvt W=3.75 L=0.5 nf=3 ad=1.09 as=1.09 pd=9.24 ps=9.24
+XMN3 sinkd vbn 0 0 sky130_fd_pr__nfet_01v8 W=5.25 L=0.7 nf=3 ad=0.7612 as=0.7612 pd=6.12 ps=6.12
 XMP3 pc3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
 XMC3 sourced vbpc pc3 vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
-XMN4 sinkd vbn 0 0 sky130_fd_pr__nfet_01v8_lvt W=3.75 L=0.5 nf=3 ad=1.09 as=1.09 pd=9.24 ps=9.24
+XMN4 sinkd vbn 0 0 sky130_fd_pr__nfet_01v8 W=5.25 L=0.7 nf=3 ad=0.7612 as=0.7612 pd=6.12 ps=6.12
 XMP4 pc4 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
 XMC4 sourced vbpc pc4 vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
-XMN5 sinkd vbn 0 0 sky130_fd_pr__nfet_01v8_lvt W=3.75 L=0.5 nf=3 ad=1.09 as=1.09 pd=9.24 ps=9.24
+XMN5 sinkd vbn 0 0 sky130_fd_pr__nfet_01v8 W=5.25 L=0.7 nf=3 ad=0.7612 as=0.7612 pd=6.12 ps=6.12
 XMP5 pc5 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
 XMC5 sourced vbpc pc5 vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
-XMN6 sinkd vbn 0 0 sky130_fd_pr__nfet_01v8_lvt W=3.75 L=0.5 nf=3 ad=1.09 as=1.09 pd=9.24 ps=9.24
+XMN6 sinkd vbn 0 0 sky130_fd_pr__nfet_01v8 W=5.25 L=0.7 nf=3 ad=0.7612 as=0.7612 pd=6.12 ps=6.12
 XMP6 pc6 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
 XMC6 sourced vbpc pc6 vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
-XMN7 sinkd vbn 0 0 sky130_fd_pr__nfet_01v8_lvt W=3.75 L=0.5 nf=3 ad=1.09 as=1.09 pd=9.24 ps=9.24
+XMN7 sinkd vbn 0 0 sky130_fd_pr__nfet_01v8 W=5.25 L=0.7 nf=3 ad=0.7612 as=0.7612 pd=6.12 ps=6.12
 XMP7 pc7 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
 XMC7 sourced vbpc pc7 vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
 
@@ -50,11 +50,11 @@ dc vctrl 0.6 1.2 0.005
 let is = -i(vprobe_n)
 let is_source = -i(vprobe_p)
 let vsd_source = v(vdd) - v(pc0)
-let vds_lvt = v(xdut.vix) - v(xdut.vs)
+let vds_lvt = v(vbp) - v(xdut.vs)
 let follow = deriv(v(xdut.vs))
 let slope = deriv(is)
 meas dc min_vds_lvt min vds_lvt from=0.7 to=1.1
-meas dc vd_lvt_min min v(xdut.vix) from=0.7 to=1.1
+meas dc vd_lvt_min min v(vbp) from=0.7 to=1.1
 meas dc slope_max max slope from=0.7 to=1.1
 meas dc slope_min min slope from=0.7 to=1.1
 meas dc is_0p7 find is at=0.7
@@ -67,7 +67,7 @@ meas dc vsd_source_0p9 find vsd_source at=0.9
 let slope_spread = slope_max/slope_min
 let fine_ratio = is_1p1/is_0p7
 let is_0p9_ua = is_0p9*1e6
-let sink_ua_per_um = is_0p9*1e6/3.75
+let sink_ua_per_um = is_0p9*1e6/5.25
 let source_ua_per_um = is_source_0p9*1e6/15
 let gmr_0p7 = follow_0p7/(1-follow_0p7)
 let idd_vtoi_ua = idd_0p9*1e6

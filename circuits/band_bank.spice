@@ -18,8 +18,4 @@ XC2C bot2 NODE sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XC2D bot2 NODE sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XMS2 bot2 S2 VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=4 ad=1.16 as=1.45 pd=9.16 ps=12.9 $ twice bit 1
 
-* bottom plate wires
-Cwire_bot0 bot0 VSS 1f
-Cwire_bot1 bot1 VSS 2f
-Cwire_bot2 bot2 VSS 4f
 .ends band_bank

@@ -52,7 +52,7 @@ XMRP_P4 P4 EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.14
 XMRN_N4 N4 VSS VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ load only
 XMRP_N4 N4 EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ holds a node high, never against a pull-down
 
-* dummy buffer inputs, the first two inverters of clk_buffer
+* dummy buffer inputs, the first two inverters of clk_buffer and the gate of the third
 XMD1N_P2 d1_p2 P2 VSS VSS sky130_fd_pr__nfet_01v8 W=1.2 L=0.25 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ copy of the buffer input
 XMD1P_P2 d1_p2 P2 VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=0.25 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ copy of the buffer input
 XMD2N_P2 d2_p2 d1_p2 VSS VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the buffer load
@@ -69,22 +69,13 @@ XMD1N_N4 d1_n4 N4 VSS VSS sky130_fd_pr__nfet_01v8 W=1.2 L=0.25 nf=1 ad=0.348 as=
 XMD1P_N4 d1_n4 N4 VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=0.25 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ copy of the buffer input
 XMD2N_N4 d2_n4 d1_n4 VSS VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the buffer load
 XMD2P_N4 d2_n4 d1_n4 VDD VDD sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the buffer load
-Cdummy_p2 d2_p2 VSS 6f
-Cdummy_p4 d2_p4 VSS 6f
-Cdummy_n2 d2_n2 VSS 6f
-Cdummy_n4 d2_n4 VSS 6f
+XMD3N_P2 d3_p2 d2_p2 VSS VSS sky130_fd_pr__nfet_01v8 W=2.0 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load of the second inverter, as the output inverter's gate
+XMD3P_P2 d3_p2 d2_p2 VDD VDD sky130_fd_pr__pfet_01v8 W=4.0 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ load of the second inverter, as the output inverter's gate
+XMD3N_P4 d3_p4 d2_p4 VSS VSS sky130_fd_pr__nfet_01v8 W=2.0 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load of the second inverter, as the output inverter's gate
+XMD3P_P4 d3_p4 d2_p4 VDD VDD sky130_fd_pr__pfet_01v8 W=4.0 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ load of the second inverter, as the output inverter's gate
+XMD3N_N2 d3_n2 d2_n2 VSS VSS sky130_fd_pr__nfet_01v8 W=2.0 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load of the second inverter, as the output inverter's gate
+XMD3P_N2 d3_n2 d2_n2 VDD VDD sky130_fd_pr__pfet_01v8 W=4.0 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ load of the second inverter, as the output inverter's gate
+XMD3N_N4 d3_n4 d2_n4 VSS VSS sky130_fd_pr__nfet_01v8 W=2.0 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load of the second inverter, as the output inverter's gate
+XMD3P_N4 d3_n4 d2_n4 VDD VDD sky130_fd_pr__pfet_01v8 W=4.0 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ load of the second inverter, as the output inverter's gate
 
-* estimated wire loads, one stage pitch on every link
-Cwire_p1 P1 VSS 6f
-Cwire_p2 P2 VSS 6f
-Cwire_p3 P3 VSS 6f
-Cwire_p4 P4 VSS 6f
-Cwire_n1 N1 VSS 6f
-Cwire_n2 N2 VSS 6f
-Cwire_n3 N3 VSS 6f
-Cwire_n4 N4 VSS 6f
-Cwire_enb enb VSS 10f
-Cwire_s0 s0 VSS 10f
-Cwire_s1 s1 VSS 10f
-Cwire_s2 s2 VSS 10f
 .ends ring_core

@@ -7,8 +7,8 @@
 * so that with the sinks off (EN low) no path joins the two outputs of a stage and the reset draws no current.
 XMSRC src VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=280 L=0.35 nf=56 ad=40.6 as=40.6 pd=296.24 ps=296.24 $ 56 copies of the 5 um mirror finger
 XMCAS rail VBPC src VDD sky130_fd_pr__pfet_01v8_lvt W=280 L=0.35 nf=56 ad=40.6 as=40.6 pd=296.24 ps=296.24 $ cascode matches the mirror input
-XMSINKP sinkp VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=70 L=0.5 nf=56 ad=10.15 as=10.15 pd=86.24 ps=86.24 $ 56 copies of the 1.25 um sink finger
-XMSINKN sinkn VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=70 L=0.5 nf=56 ad=10.15 as=10.15 pd=86.24 ps=86.24 $ 56 copies of the 1.25 um sink finger
+XMSINKP sinkp VBN VSS VSS sky130_fd_pr__nfet_01v8 W=98 L=0.7 nf=56 ad=14.21 as=14.21 pd=114.2 ps=114.2 $ 56 copies of the sink finger, standard threshold for its lower mismatch
+XMSINKN sinkn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=98 L=0.7 nf=56 ad=14.21 as=14.21 pd=114.2 ps=114.2 $ 56 copies of the sink finger, standard threshold for its lower mismatch
 
 * p half
 XMIPP OUTP INP rail VDD sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ minimum length, strong enough that the source sets the edge, at less than half the lvt gate area
@@ -22,8 +22,4 @@ XMINN OUTN INN sinkn VSS sky130_fd_pr__nfet_01v8 W=14 L=0.15 nf=2 ad=2.03 as=2.0
 XMLPN OUTN OUTP rail VDD sky130_fd_pr__pfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ latch at 0.5 of the inverter breaks the static state
 XMLNN OUTN OUTP sinkn VSS sky130_fd_pr__nfet_01v8 W=7 L=0.15 nf=2 ad=1.02 as=1.02 pd=7.58 ps=7.58 $ latch at 0.5 of the inverter breaks the static state
 
-* rail wires
-Cwire_rail rail VSS 6f
-Cwire_sinkp sinkp VSS 4f
-Cwire_sinkn sinkn VSS 4f
 .ends ring_stage

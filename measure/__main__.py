@@ -13,7 +13,7 @@ import sys
 from pathlib import Path
 
 from . import figures
-from .waveform import MeasureError, average, column, crossings, read_table, rise_times, settled_period, swing
+from .waveform import MeasureError, average, column, crossings, cycles, read_table, rise_times, settled_period, swing
 
 CLOCKS = ("v(ck0)", "v(ck90)", "v(ck180)", "v(ck270)")
 RING = ("v(xdut.p1)", "v(xdut.p3)", "v(xdut.n1)", "v(xdut.n3)")
@@ -129,6 +129,20 @@ def quad(folder):
     say("freq_mhz", 1e-6 / period)
 
 
+def prescale(folder):
+    table = read_table(Path(folder, "prescale.txt"))
+    time, level, period, end = settled_clock(table)
+    # CK0 cycles are counted over exactly four CKT periods from the settled window on, so drift cancels
+    divided = crossings(time, column(table, "v(ckt)"), level, "rise", end - 8.5 * period)
+    if len(divided) < 5:
+        raise MeasureError(f"CKT has {len(divided)} rising edges after the settled CK0 window starts, and a ratio needs five")
+    span = divided[4] - divided[0]
+    ratio = cycles(crossings(time, column(table, "v(ck0)"), level, "rise"), divided[0], divided[4]) / 4
+    say("ratio", ratio)
+    say("freq_mhz", 1e-6 / period)
+    say("ckt_mhz", 4e-6 / span)
+
+
 def start(folder, pattern=r"start_\w+\.txt"):
     worst = 0.0
     for path in tables(folder, pattern):
@@ -217,7 +231,7 @@ def testmode(folder):
     say("count_error", figures.count_error(count, rate))
 
 
-BENCHES = {"testmode": testmode, "sweep": sweep, "noise": noise, "run": run, "push": push, "quad": quad, "start": start, "start_static": start_static}
+BENCHES = {"testmode": testmode, "sweep": sweep, "noise": noise, "run": run, "push": push, "quad": quad, "prescale": prescale, "start": start, "start_static": start_static}
 
 
 def main(argv=None):

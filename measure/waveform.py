@@ -84,6 +84,19 @@ def frequency(time, values, level, start, periods=8, tolerance=1e-3):
     return 1.0 / period
 
 
+def cycles(edges, start, stop):
+    """Periods of a clock with the given rising edges that pass between start and stop, interpolated within a period."""
+    def count(at):
+        for index, (earlier, later) in enumerate(zip(edges, edges[1:])):
+            if earlier <= at <= later:
+                return index + (at - earlier) / (later - earlier)
+        raise MeasureError(f"{at * 1e9:.4g} ns is not between two rising edges")
+
+    if stop <= start:
+        raise MeasureError("cycles need stop after start")
+    return count(stop) - count(start)
+
+
 def swing(time, values, start, stop):
     """Peak-to-peak value of a waveform between start and stop."""
     window = [value for at, value in zip(time, values) if start <= at <= stop]

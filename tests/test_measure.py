@@ -5,7 +5,7 @@ import pytest
 
 from measure import __main__ as cli
 from measure import figures
-from measure.waveform import MeasureError, average, crossings, frequency, read_table, rise_times, settled_period
+from measure.waveform import MeasureError, average, crossings, cycles, frequency, read_table, rise_times, settled_period
 
 CASES = Path(__file__).parent / "cases"
 
@@ -325,3 +325,79 @@ def test_testmode_without_done_prints_nan(tmp_path, capsys):
 def test_testmode_without_count_pins_fails(tmp_path):
     write_table(tmp_path / "testmode.txt", {"time": [0.0, 1e-9], "v(vdd)": [1.8, 1.8], "v(en)": [1.8, 1.8], "v(ck0)": [0.0, 1.8]})
     assert cli.main(["testmode", str(tmp_path)]) == 1
+
+
+# prescaler
+
+def prescale_table(path, frequency_hz, divide=2, columns=("time", "v(vdd)", "v(en)", "v(ck0)", "v(ckt)")):
+    # CKT rises 150 ps after a CK0 rising edge, as a divider output would
+    def divided(time):
+        return {"v(ckt)": clock(frequency_hz / divide, 120e-9, delay=3.15e-9, step=10e-12)[1]}
+
+    vco_table(path, frequency_hz, extra=divided)
+    table = read_table(path)
+    write_table(path, {name: table[name] for name in columns})
+
+
+def test_prescale_ratio_of_a_divide_by_two(tmp_path, capsys):
+    prescale_table(tmp_path / "prescale.txt", 1000e6)
+    assert cli.main(["prescale", str(tmp_path)]) == 0
+    found = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(found["ratio"]) == pytest.approx(2.0, abs=2e-4)
+    assert float(found["freq_mhz"]) == pytest.approx(1000, rel=1e-4)
+    assert float(found["ckt_mhz"]) == pytest.approx(500, rel=1e-4)
+
+
+def test_prescale_ratio_catches_a_wrong_division(tmp_path, capsys):
+    for divide in (1, 4):
+        prescale_table(tmp_path / "prescale.txt", 800e6, divide=divide)
+        assert cli.main(["prescale", str(tmp_path)]) == 0
+        found = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+        assert float(found["ratio"]) == pytest.approx(divide, abs=1e-3)
+
+
+def test_prescale_ratio_while_ck0_still_drifts(tmp_path, capsys):
+    # CK0 speeds up by 0.01 % a period, just inside the settling rule, and CKT toggles 150 ps after each CK0 rise
+    rises, at, period = [], 3e-9, 1.0e-9
+    while at < 120e-9:
+        rises.append(at)
+        at += period
+        period *= 0.9999
+    time = [number * 10e-12 for number in range(12001)]
+
+    def level(edges, at, high_time):
+        before = [edge for edge in edges if edge <= at]
+        return 1.8 if before and at - before[-1] < high_time else 0.0
+
+    divided = [edge + 150e-12 for edge in rises[::2]]
+    write_table(tmp_path / "prescale.txt", {
+        "time": time,
+        "v(vdd)": [1.8] * len(time),
+        "v(en)": [0.0 if at < 2e-9 else 1.8 for at in time],
+        "v(ck0)": [level(rises, at, 0.45e-9) for at in time],
+        "v(ckt)": [level(divided, at, 0.9e-9) for at in time],
+    })
+    assert cli.main(["prescale", str(tmp_path)]) == 0
+    found = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(found["ratio"]) == pytest.approx(2.0, abs=1e-4)
+
+
+def test_cycles_between_two_times():
+    edges = [1e-9 * number for number in range(10)]
+    assert cycles(edges, 0.5e-9, 4.25e-9) == pytest.approx(3.75)
+    stretched = [0, 1e-9, 3e-9, 4e-9]
+    assert cycles(stretched, 0.5e-9, 2e-9) == pytest.approx(1.0)
+    with pytest.raises(MeasureError):
+        cycles(edges, 0.5e-9, 12e-9)
+    with pytest.raises(MeasureError):
+        cycles(edges, 4e-9, 2e-9)
+
+
+def test_prescale_without_ckt_fails(tmp_path):
+    prescale_table(tmp_path / "prescale.txt", 1000e6, columns=("time", "v(vdd)", "v(en)", "v(ck0)"))
+    assert cli.main(["prescale", str(tmp_path)]) == 1
+
+
+def test_prescale_with_a_stopped_ckt_fails(tmp_path):
+    vco_table(tmp_path / "prescale.txt", 1000e6, extra=lambda time: {"v(ckt)": [0.0] * len(time)})
+    assert cli.main(["prescale", str(tmp_path)]) == 1

@@ -1,0 +1,729 @@
+"""Draw ring_core on sky130A with klayout.db: four ring stages, eight band banks and their periphery."""
+
+import argparse
+import math
+import os
+
+import klayout.db as db
+import klayout.lay as lay
+
+# stage bias devices, as sized in circuits/ring_stage.spice (total W, L in um, lvt or standard threshold)
+SOURCE_FINGERS, SOURCE_W, SOURCE_L, SOURCE_LVT = 56, 280.0, 0.35, True
+CASCODE_FINGERS, CASCODE_W, CASCODE_L, CASCODE_LVT = 56, 280.0, 0.35, True
+SINK_FINGERS, SINK_W, SINK_L, SINK_LVT = 56, 98.0, 0.7, False
+
+# rows of the source and cascode stack and of the sinks, which set the stage width
+STACK_ROWS = 4
+SINK_ROWS = 4
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
+}
+LABELS = {"met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+
+GRID = 0.005
+TRACK = 0.7          # met3 strap pitch
+CHANNEL_PITCH = 0.8  # met4 track pitch
+RING_PITCH = 1.6     # ring node tracks, spaced to keep their coupling down
+PLATE_CLEAR = 1.4    # other met3 to a MIM bottom plate and its capm
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Canvas:
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.index = {key: layout.layer(*spec) for key, spec in LAYERS.items()}
+        self.label_index = {key: layout.layer(*spec) for key, spec in LABELS.items()}
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        self.cell.shapes(self.index[layer]).insert(db.DBox(x0, y0, x1, y1))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, layer, text, x, y):
+        self.cell.shapes(self.label_index[layer]).insert(db.DText(text, snap(x), snap(y)))
+
+    def place(self, child, x, y):
+        self.cell.insert(db.DCellInstArray(child.cell.cell_index(), db.DTrans(snap(x), snap(y))))
+
+
+def spread(low, high, size, pitch):
+    """Centres of cuts of one size, evenly spread between low and high."""
+    count = max(1, int(math.floor((high - low - size) / pitch + 1e-9)) + 1)
+    start = (low + high) / 2 - (count - 1) * pitch / 2
+    return [snap(start + i * pitch) for i in range(count)]
+
+
+# devices
+
+class Island:
+    """One multi-finger device on its own diffusion, with a shorted dummy finger at each end.
+
+    gate is one net for every finger, or a list with one net per finger for a series stack. The strips of the
+    stack's inner net (quiet) get no metal, only a contact each into an li line below the diffusion.
+    """
+
+    def __init__(self, name, width, length, nets, gate, lvt=False, quiet=None):
+        self.name, self.width, self.length = name, width, length
+        self.nets, self.lvt, self.quiet = nets, lvt, quiet
+        self.fingers = len(nets) - 1
+        self.gates = list(gate) if isinstance(gate, (list, tuple)) else [gate] * self.fingers
+        self.gate = self.gates[0]
+
+    def gate_nets(self):
+        return list(dict.fromkeys(self.gates))
+
+    def metal_nets(self):
+        return [net for net in self.nets if net != self.quiet]
+
+    def size(self):
+        return 2 * 0.29 + (self.fingers + 2) * self.length + (self.fingers + 1) * 0.28
+
+
+def fingers(net_a, net_b, count):
+    return [net_a if i % 2 == 0 else net_b for i in range(count + 1)]
+
+
+def stack(outer, inner, drain, periods):
+    """Strips and gates of a series stack, outer gate, shared inner diffusion, drain gate, mirrored."""
+    nets, gates = [outer], []
+    for _ in range(periods):
+        nets += [inner, drain, inner, outer]
+        gates += ["outer", "drain", "drain", "outer"]
+    return nets, gates
+
+
+class Row:
+    """One row of islands with its met2 buses.
+
+    slots gives a bus slot for a net, so that nets on opposite halves share a height or a slot is left
+    empty between two nets to cut their coupling.
+    """
+
+    def __init__(self, kind, islands, lvt=False, top_w=0.0, sd_slots=0, gate_slots=0, centre_gap=None,
+                 slots=None):
+        self.kind, self.islands, self.lvt, self.centre_gap = kind, islands, lvt, centre_gap
+        self.top_w = max([top_w] + [island.width for island in islands])
+        self.sd_nets = []
+        for island in islands:
+            for net in island.metal_nets():
+                if net not in self.sd_nets:
+                    self.sd_nets.append(net)
+        self.gate_nets = []
+        for island in islands:
+            for net in island.gate_nets():
+                if net not in self.gate_nets:
+                    self.gate_nets.append(net)
+        self.quiet = {island.quiet for island in islands if island.quiet}
+        self.rail = "VDD" if kind == "p" else "VSS"
+
+        # bus heights, S/D buses downward from the top of the diffusion, gate buses above
+        slots = slots or {net: i for i, net in enumerate(self.sd_nets)}
+        self.sd_bus = {net: snap(self.top_w - 0.35 - slots[net] * 0.52) for net in self.sd_nets}
+        self.quiet_bus = {net: -0.45 for net in self.quiet}
+        self.gate_bus = {net: snap(self.top_w + 0.9 + i * 0.52) for i, net in enumerate(self.gate_nets)}
+        gate_count = max(gate_slots, len(self.gate_nets))
+        sd_count = max(sd_slots, len(self.sd_nets), max(slots.values(), default=0) + 1)
+        self.tap_y = snap(self.top_w + 0.9 + gate_count * 0.52 + 0.15)
+        self.tap_bus = self.tap_y + 0.205
+        self.bottom = snap(min(-0.8, self.top_w - 0.35 - (sd_count - 1) * 0.52 - 0.5))
+        self.top = snap(self.tap_y + 0.41 + 0.4)
+
+    def span(self):
+        gap = 0.6 if self.centre_gap is None else self.centre_gap
+        return sum(island.size() for island in self.islands) + 0.6 * (len(self.islands) - 2) + gap + 0.8
+
+    def buses(self):
+        """(net, y) of every met2 bus, tap included."""
+        found = [(net, y) for net, y in self.sd_bus.items()]
+        found += [(net, y) for net, y in self.quiet_bus.items()]
+        found += [(net, y) for net, y in self.gate_bus.items()]
+        found.append((self.rail, self.tap_bus))
+        return found
+
+
+def draw_island(canvas, island, x, y, row):
+    w, l = island.width, island.length
+    top = row.top_w
+    diff_x1 = x + island.size()
+    canvas.box("diff", x, y, diff_x1, y + w)
+
+    # strips and gates, left to right
+    strips = []
+    gates = []
+    cursor = x
+    for index in range(island.fingers + 3):
+        strip_w = 0.29 if index in (0, island.fingers + 2) else 0.28
+        strips.append((cursor, cursor + strip_w))
+        cursor += strip_w
+        if index < island.fingers + 2:
+            gates.append((cursor, cursor + l))
+            cursor += l
+    nets = [island.nets[0]] + island.nets + [island.nets[-1]]
+
+    licons = spread(y + 0.06, y + w - 0.06, 0.17, 0.34)
+    mcons = spread(licons[0] - 0.085, licons[-1] + 0.085, 0.17, 0.36)
+    quiet = []
+    for (x0, x1), net in zip(strips, nets):
+        centre = (x0 + x1) / 2
+        if net == island.quiet:
+            canvas.square("licon", centre, licons[0], 0.17)
+            canvas.box("li", centre - 0.085, y + row.quiet_bus[net] - 0.085, centre + 0.085, licons[0] + 0.165)
+            quiet.append(centre)
+            continue
+        for cy in licons:
+            canvas.square("licon", centre, cy, 0.17)
+        li_low = licons[0] - 0.085 - 0.08
+        li_high = licons[-1] + 0.085 + 0.08
+        canvas.box("li", centre - 0.085, li_low, centre + 0.085, li_high)
+        for cy in mcons:
+            canvas.square("mcon", centre, cy, 0.17)
+        bus = y + row.sd_bus[net]
+        low = min(mcons[0] - 0.085 - 0.06, bus - 0.16)
+        high = max(mcons[-1] + 0.085 + 0.06, bus + 0.16)
+        canvas.box("met1", centre - 0.13, low, centre + 0.13, high)
+        canvas.square("via", centre, bus, 0.15)
+
+    # dummy fingers, gate tied to the outer strip through a poly head below the diffusion
+    for side in (0, -1):
+        gx0, gx1 = gates[side]
+        outer = strips[side]
+        outer_centre = (outer[0] + outer[1]) / 2
+        if side == 0:
+            head = (min(gx0, gx1 - 0.33), gx1)
+        else:
+            head = (gx0, max(gx1, gx0 + 0.33))
+        canvas.box("poly", gx0, y - 0.3, gx1, y + w + 0.13)
+        canvas.box("poly", head[0], y - 0.57, head[1], y - 0.3)
+        head_centre = (head[0] + head[1]) / 2
+        canvas.square("licon", head_centre, y - 0.435, 0.17)
+        canvas.box("npc", head_centre - 0.185, y - 0.62, head_centre + 0.185, y - 0.25)
+        li_x0 = min(outer_centre - 0.085, head_centre - 0.165)
+        li_x1 = max(outer_centre + 0.085, head_centre + 0.165)
+        canvas.box("li", li_x0, y - 0.52, li_x1, y - 0.35)
+        canvas.box("li", outer_centre - 0.085, y - 0.52, outer_centre + 0.085, licons[0])
+
+    # li line that joins the quiet strips
+    if quiet:
+        line = y + row.quiet_bus[island.quiet]
+        canvas.box("li", quiet[0] - 0.085, line - 0.085, quiet[-1] + 0.085, line + 0.085)
+
+    # active gates
+    active = gates[1:-1]
+    for gx0, gx1 in active:
+        canvas.box("poly", gx0, y - 0.13, gx1, y + top + 0.58)
+    if len(island.gate_nets()) > 1:
+        draw_gate_contacts(canvas, island, active, y, row)
+    else:
+        draw_gate_bar(canvas, island, active, y, row)
+
+    # threshold implant
+    if island.lvt:
+        canvas.box("lvtn", x - 0.2, y - 0.4, diff_x1 + 0.2, y + w + 0.4)
+    return diff_x1
+
+
+def draw_gate_contacts(canvas, island, active, y, row):
+    """A contact on every gate and a met1 riser to the bus of its own net, for a stack of two gate nets."""
+    top = row.top_w
+    centres = [snap((gx0 + gx1) / 2) for gx0, gx1 in active]
+    canvas.box("npc", centres[0] - 0.185, y + top + 0.23, centres[-1] + 0.185, y + top + 0.6)
+    for centre, net in zip(centres, island.gates):
+        canvas.square("licon", centre, y + top + 0.415, 0.17)
+        canvas.box("li", centre - 0.085, y + top + 0.23, centre + 0.085, y + top + 0.6)
+        canvas.square("mcon", centre, y + top + 0.415, 0.17)
+        bus = y + row.gate_bus[net]
+        canvas.box("met1", centre - 0.13, y + top + 0.27, centre + 0.13, bus + 0.16)
+        canvas.square("via", centre, bus, 0.15)
+
+
+def draw_gate_bar(canvas, island, active, y, row):
+    top = row.top_w
+    extend = 0.09 if island.fingers == 1 else 0.0
+    bar_x0, bar_x1 = active[0][0] - extend, active[-1][1] + extend
+    canvas.box("poly", bar_x0, y + top + 0.25, bar_x1, y + top + 0.58)
+    bar_licons = spread(bar_x0 + 0.08, bar_x1 - 0.08, 0.17, 0.34)
+    for cx in bar_licons:
+        canvas.square("licon", cx, y + top + 0.415, 0.17)
+    canvas.box("npc", bar_licons[0] - 0.185, y + top + 0.23, bar_licons[-1] + 0.185, y + top + 0.6)
+    canvas.box("li", bar_licons[0] - 0.165, y + top + 0.33, bar_licons[-1] + 0.165, y + top + 0.5)
+    bar_mcons = spread(bar_licons[0] - 0.085, bar_licons[-1] + 0.085, 0.17, 0.36)
+    for cx in bar_mcons:
+        canvas.square("mcon", cx, y + top + 0.415, 0.17)
+    met_x0 = min(bar_mcons[0] - 0.145, (bar_x0 + bar_x1) / 2 - 0.2)
+    met_x1 = max(bar_mcons[-1] + 0.145, (bar_x0 + bar_x1) / 2 + 0.2)
+    canvas.box("met1", met_x0, y + top + 0.285, met_x1, y + top + 0.545)
+    riser = snap((bar_x0 + bar_x1) / 2)
+    bus = y + row.gate_bus[island.gate]
+    canvas.box("met1", riser - 0.13, y + top + 0.285, riser + 0.13, bus + 0.16)
+    canvas.square("via", riser, bus, 0.15)
+
+
+class Block:
+    """Rows stacked bottom to top, joined by met3 straps, one for each net that needs one.
+
+    ports maps each port to the side ("up" or "down") where its strap leaves the block.
+    """
+
+    def __init__(self, layout, name, rows, ports, width=None, strap_at=None, strap_from=0.5):
+        self.canvas = Canvas(layout, name)
+        self.rows = rows
+        self.width = snap(width or max(row.span() for row in rows))
+        self.row_y = []
+        cursor = 0.0
+        for row in rows:
+            base = snap(cursor - row.bottom)
+            self.row_y.append(base)
+            cursor = base + row.top + 0.1
+        self.height = snap(cursor)
+        self.ports = ports
+        self.strap_at = dict(strap_at or {})
+        self.strap_from = strap_from
+        self.draw()
+
+    def place_islands(self, row):
+        if row.centre_gap is None:
+            starts, cursor = [], 0.4
+            for island in row.islands:
+                starts.append(cursor)
+                cursor += island.size() + 0.6
+            return starts
+        half = len(row.islands) // 2
+        left, right = row.islands[:half], row.islands[half:]
+        cursor = self.width / 2 - row.centre_gap / 2 - sum(i.size() for i in left) - 0.6 * (len(left) - 1)
+        starts = []
+        for island in left:
+            starts.append(snap(cursor))
+            cursor += island.size() + 0.6
+        cursor = self.width / 2 + row.centre_gap / 2
+        for island in right:
+            starts.append(snap(cursor))
+            cursor += island.size() + 0.6
+        return starts
+
+    def draw(self):
+        canvas = self.canvas
+        x0, x1 = 0.0, self.width
+        starts = [self.place_islands(row) for row in self.rows]
+
+        # strap places
+        buses = {}
+        for row, y in zip(self.rows, self.row_y):
+            for net, bus in row.buses():
+                buses.setdefault(net, []).append(y + bus)
+        nets = [net for net in self.ports] + sorted(net for net in buses if net not in self.ports)
+        nets = [net for net in nets if net in self.ports or len(buses.get(net, [])) > 1]
+        taken = list(self.strap_at.values())
+        cursor = self.strap_from
+        for net in nets:
+            if net not in self.strap_at:
+                while any(abs(cursor - other) < TRACK - 1e-6 for other in taken):
+                    cursor += TRACK
+                self.strap_at[net] = snap(cursor)
+                taken.append(cursor)
+                cursor += TRACK
+        assert max(self.strap_at[net] for net in nets) < self.width - 0.3, "straps overflow the block"
+
+        for row, y, row_starts in zip(self.rows, self.row_y, starts):
+            implant = "psdm" if row.kind == "p" else "nsdm"
+            tap_implant = "nsdm" if row.kind == "p" else "psdm"
+            if row.kind == "p":
+                canvas.box("nwell", x0, y + row.bottom, x1, y + row.top + 0.1)
+            canvas.box(implant, x0, y - 0.125, x1, y + row.top_w + 0.125)
+            if row.lvt:
+                canvas.box("lvtn", x0, y - 0.4, x1, y + row.top_w + 0.4)
+            for island, start in zip(row.islands, row_starts):
+                draw_island(canvas, island, start, y, row)
+
+            # body tap along the top of the row
+            tap_y = y + row.tap_y
+            canvas.box("tap", x0 + 0.3, tap_y, x1 - 0.3, tap_y + 0.41)
+            canvas.box(tap_implant, x0, tap_y - 0.125, x1, tap_y + 0.535)
+            tap_licons = spread(x0 + 0.3 + 0.12, x1 - 0.3 - 0.12, 0.17, 0.34)
+            for cx in tap_licons:
+                canvas.square("licon", cx, tap_y + 0.205, 0.17)
+            canvas.box("li", tap_licons[0] - 0.165, tap_y + 0.12, tap_licons[-1] + 0.165, tap_y + 0.29)
+            tap_mcons = spread(tap_licons[0] - 0.085, tap_licons[-1] + 0.085, 0.17, 0.36)
+            for cx in tap_mcons:
+                canvas.square("mcon", cx, tap_y + 0.205, 0.17)
+            canvas.box("met1", tap_mcons[0] - 0.145, tap_y + 0.075, tap_mcons[-1] + 0.145, tap_y + 0.335)
+            for cx in spread(tap_mcons[0], tap_mcons[-1], 0.15, 1.0):
+                canvas.square("via", cx, tap_y + 0.205, 0.15)
+            canvas.box("met2", x0 + 0.2, y + row.tap_bus - 0.16, x1 - 0.2, y + row.tap_bus + 0.16)
+
+            # buses run only from the devices that use them to the net's strap
+            for net, bus in list(row.sd_bus.items()) + list(row.gate_bus.items()):
+                reach = []
+                for island, start in zip(row.islands, row_starts):
+                    if (net in island.metal_nets() and bus == row.sd_bus.get(net)) or \
+                            (net in island.gate_nets() and bus == row.gate_bus.get(net)):
+                        reach += [start, start + island.size()]
+                if net in self.strap_at:
+                    reach += [self.strap_at[net] - 0.3, self.strap_at[net] + 0.3]
+                canvas.box("met2", min(reach), y + bus - 0.16, max(reach), y + bus + 0.16)
+
+            # quiet nets leave their li line only at the strap
+            for net, bus in row.quiet_bus.items():
+                x = self.strap_at[net]
+                canvas.square("mcon", x, y + bus, 0.17)
+                canvas.box("met1", x - 0.14, y + bus - 0.16, x + 0.14, y + bus + 0.16)
+                canvas.square("via", x, y + bus, 0.15)
+                canvas.box("met2", x - 0.3, y + bus - 0.16, x + 0.3, y + bus + 0.16)
+
+        # straps
+        self.straps = {}
+        for net in nets:
+            x = self.strap_at[net]
+            heights = buses.get(net, [])
+            low, high = min(heights) - 0.2, max(heights) + 0.2
+            if self.ports.get(net) == "down":
+                low = 0.0
+            if self.ports.get(net) == "up":
+                high = self.height
+            canvas.box("met3", x - 0.19, low, x + 0.19, high)
+            for bus in heights:
+                canvas.square("via2", x, bus, 0.2)
+            self.straps[net] = (x, low, high)
+
+
+# circuit blocks
+
+def split(total_fingers, rows):
+    assert total_fingers % (2 * rows) == 0, "fingers must split into even rows"
+    return total_fingers // rows
+
+
+def stage_block(layout):
+    src_w, sink_w = SOURCE_W / SOURCE_FINGERS, SINK_W / SINK_FINGERS
+    rows = []
+
+    # switches and latch next to the ring channel, P half left of the centre and N half right
+    rows.append(Row("n", [
+        Island("inp", 7.0, 0.15, fingers("sinkp", "OUTP", 2), "INP"),
+        Island("lnp", 3.5, 0.15, fingers("sinkp", "OUTP", 2), "OUTN"),
+        Island("lnn", 3.5, 0.15, fingers("sinkn", "OUTN", 2), "OUTP"),
+        Island("inn", 7.0, 0.15, fingers("sinkn", "OUTN", 2), "INN"),
+    ], centre_gap=3.2, slots={"sinkp": 0, "sinkn": 0, "OUTP": 2, "OUTN": 3}))
+    rows.append(Row("p", [
+        Island("ipp", 5.0, 0.15, fingers("rail", "OUTP", 8), "INP"),
+        Island("lpp", 5.0, 0.15, fingers("rail", "OUTP", 4), "OUTN"),
+        Island("lpn", 5.0, 0.15, fingers("rail", "OUTN", 4), "OUTP"),
+        Island("ipn", 5.0, 0.15, fingers("rail", "OUTN", 8), "INN"),
+    ], centre_gap=3.2, slots={"rail": 0, "OUTP": 2, "OUTN": 3}))
+
+    # source and cascode as one series stack, src only in the diffusion between their gates
+    assert (SOURCE_FINGERS, SOURCE_W, SOURCE_L, SOURCE_LVT) == (CASCODE_FINGERS, CASCODE_W, CASCODE_L, CASCODE_LVT)
+    periods = split(SOURCE_FINGERS, STACK_ROWS) // 2
+    for _ in range(STACK_ROWS):
+        nets, roles = stack("VDD", "src", "rail", periods)
+        gates = ["VBP" if role == "outer" else "VBPC" for role in roles]
+        rows.append(Row("p", [Island("stack", src_w, SOURCE_L, nets, gates, lvt=SOURCE_LVT, quiet="src")],
+                        lvt=SOURCE_LVT, slots={"VDD": 0, "rail": 3}))
+
+    # sinks, one half per row in ABBA order so both halves share one centroid
+    for net in ["sinkp", "sinkn", "sinkn", "sinkp"][:SINK_ROWS]:
+        nets = fingers("VSS", net, split(2 * SINK_FINGERS, SINK_ROWS))
+        rows.append(Row("n", [Island("sink", sink_w, SINK_L, nets, "VBN", lvt=SINK_LVT)], lvt=SINK_LVT,
+                        slots={"VSS": 0, net: 2}))
+
+    ports = {"INP": "down", "OUTP": "down", "OUTN": "down", "INN": "down",
+             "VDD": "up", "VSS": "up", "VBP": "up", "VBPC": "up", "VBN": "up"}
+    width = snap(max(row.span() for row in rows))
+    centre = width / 2
+    strap_at = {"INP": centre - 1.05, "OUTP": centre - 0.35, "OUTN": centre + 0.35, "INN": centre + 1.05}
+
+    # sinkn is strapped on its own side, so the sink buses of both halves share one height
+    strap_at["sinkn"] = width - 0.8
+
+    # rail and src straps away from the bias straps
+    strap_at["src"] = centre
+    strap_at["rail"] = centre + 2.5
+    return Block(layout, "ring_stage", rows, ports, width=width, strap_at=strap_at)
+
+
+def switch_block(layout, width, strap_at):
+    islands = [
+        Island("s0", 2.0, 0.15, ["bot0", "VSS"], "S0"),
+        Island("s1", 2.0, 0.15, fingers("VSS", "bot1", 2), "S1"),
+        Island("s2", 2.0, 0.15, fingers("VSS", "bot2", 4), "S2"),
+    ]
+    ports = {"S0": "down", "S1": "down", "S2": "down", "VSS": "down", "bot0": "up", "bot1": "up", "bot2": "up"}
+    return Block(layout, "band_switches", [Row("n", islands)], ports, width=width, strap_at=strap_at)
+
+
+def bank_cell(layout, width):
+    """Seven 4 um MIM units in one column over their three switches."""
+    canvas = Canvas(layout, "band_bank")
+    centre = snap(width / 2 + 1.0)
+    risers = {"bot2": centre - 3.4, "bot0": centre, "bot1": centre + 3.4}
+    switches = switch_block(layout, width, risers)
+    canvas.place(switches.canvas, 0, 0)
+
+    # unit order from the bottom, bits 1 and 2 share a centroid
+    order = ["bot0", "bot2", "bot1", "bot2", "bot2", "bot1", "bot2"]
+    unit, gap = 4.0, 1.0
+    plate_y0 = switches.height + 2.6
+    first = plate_y0 + 0.3
+    units = [first + i * (unit + gap) for i in range(len(order))]
+    plate_y1 = units[-1] + unit + 0.3
+    canvas.box("met3", centre - unit / 2 - 0.3, plate_y0, centre + unit / 2 + 0.3, plate_y1)
+
+    via_y = plate_y0 - PLATE_CLEAR - 0.3
+    for net, x in risers.items():
+        strap_x, low, high = switches.straps[net]
+        canvas.box("met3", x - 0.19, high - 0.2, x + 0.19, via_y + 0.25)
+        canvas.square("via3", x, via_y, 0.2)
+        reach = max(units[i] for i, n in enumerate(order) if n == net) + unit / 2
+        canvas.box("met4", x - 0.2, via_y - 0.2, x + 0.2, reach + 0.2 if net != "bot0" else units[0] + 0.5)
+
+    for net, y in zip(order, units):
+        canvas.box("capm", centre - unit / 2, y, centre + unit / 2, y + unit)
+        for cx in spread(centre - unit / 2 + 0.2, centre + unit / 2 - 0.2, 0.2, 0.4):
+            for cy in spread(y + 0.2, y + unit - 0.2, 0.2, 0.4):
+                canvas.square("via3", cx, cy, 0.2)
+        x0, x1 = centre - unit / 2 + 0.1, centre + unit / 2 - 0.1
+        if net == "bot2":
+            x0 = risers["bot2"] - 0.2
+        if net == "bot1":
+            x1 = risers["bot1"] + 0.2
+        canvas.box("met4", x0, y + 0.1, x1, y + unit - 0.1)
+
+    bank = {
+        "canvas": canvas, "switches": switches, "centre": centre, "plate": (centre - unit / 2 - 0.3, plate_y0,
+                                                                            centre + unit / 2 + 0.3, plate_y1),
+        "height": plate_y1,
+    }
+    return bank
+
+
+def node_block(layout, node, width, strap_from):
+    reset_n, reset_p = ("enb", "VDD") if node in ("P1", "P3") else ("VSS", "EN")
+    n_islands = [Island("rn", 0.5, 0.15, [node, "VSS"], reset_n)]
+    p_islands = [Island("rp", 0.5, 0.15, [node, "VDD"], reset_p)]
+    ports = {net: "up" for net in (node, "VDD", "VSS", "EN" if reset_p == "EN" else "enb")}
+    if node in ("P2", "P4", "N2", "N4"):
+        tag = node.lower()
+        d1, d2, d3 = "d1_" + tag, "d2_" + tag, "d3_" + tag
+        n_islands += [
+            Island("d1n", 1.2, 0.25, [d1, "VSS"], node),
+            Island("d2n", 1.0, 0.15, [d2, "VSS"], d1),
+            Island("d3n", 2.0, 0.15, [d3, "VSS"], d2),
+        ]
+        p_islands += [
+            Island("d1p", 2.4, 0.25, [d1, "VDD"], node),
+            Island("d2p", 2.0, 0.15, [d2, "VDD"], d1),
+            Island("d3p", 4.0, 0.15, [d3, "VDD"], d2),
+        ]
+    rows = [Row("n", n_islands, top_w=2.0, sd_slots=5, gate_slots=4),
+            Row("p", p_islands, top_w=4.0, sd_slots=5, gate_slots=4)]
+    return Block(layout, "node_" + node.lower(), rows, ports, width=width, strap_from=strap_from)
+
+
+def periphery_block(layout):
+    n_islands, p_islands = [], []
+    for bit in range(3):
+        n_islands.append(Island("bn%d" % bit, 1.0, 0.15, ["s%d" % bit, "VSS"], "BAND%d" % bit))
+        p_islands.append(Island("bp%d" % bit, 2.0, 0.15, ["s%d" % bit, "VDD"], "BAND%d" % bit))
+    n_islands.append(Island("enn", 2.0, 0.15, ["enb", "VSS"], "EN"))
+    p_islands.append(Island("enp", 2.0, 0.15, fingers("VDD", "enb", 2), "EN"))
+    ports = {net: "up" for net in ("s0", "s1", "s2", "BAND0", "BAND1", "BAND2", "EN", "enb", "VDD", "VSS")}
+    return Block(layout, "band_select", [Row("n", n_islands), Row("p", p_islands)], ports)
+
+
+# assembly
+
+STAGE_NETS = {
+    1: {"INP": "N4", "INN": "P4", "OUTP": "P1", "OUTN": "N1"},
+    2: {"INP": "P1", "INN": "N1", "OUTP": "P2", "OUTN": "N2"},
+    3: {"INP": "P2", "INN": "N2", "OUTP": "P3", "OUTN": "N3"},
+    4: {"INP": "P3", "INN": "N3", "OUTP": "P4", "OUTN": "N4"},
+}
+STAGE_ORDER = [1, 4, 2, 3]
+NODES = ["P1", "N1", "P2", "N2", "P3", "N3", "P4", "N4"]
+
+
+class Channel:
+    """Horizontal met4 tracks that straps from the blocks above and below drop onto.
+
+    Each track runs only between its outermost drops, and is drawn by finish().
+    """
+
+    def __init__(self, canvas, nets, y, wide=()):
+        self.canvas = canvas
+        self.track = {}
+        cursor = y
+        for net in nets:
+            cursor += RING_PITCH / 2 if net in wide else CHANNEL_PITCH / 2
+            self.track[net] = snap(cursor)
+            cursor += RING_PITCH / 2 if net in wide else CHANNEL_PITCH / 2
+        self.top = cursor
+        self.reach = {net: [] for net in nets}
+        self.straps = []
+
+    def drop(self, net, x, end, width=0.38, clear=0.3):
+        """A met3 strap at x from height end onto the track of net."""
+        ty = self.track[net]
+        self.canvas.box("met3", x - width / 2, min(end, ty - 0.2), x + width / 2, max(end, ty + 0.2))
+        self.canvas.square("via3", x, ty, 0.2)
+        self.reach[net].append(x)
+        self.straps.append((x - width / 2, x + width / 2, clear))
+
+    def touch(self, net, x):
+        self.reach[net].append(x)
+
+    def finish(self):
+        for net, ty in self.track.items():
+            self.canvas.box("met4", min(self.reach[net]) - 0.4, ty - 0.2, max(self.reach[net]) + 0.4, ty + 0.2)
+        ordered = sorted(self.straps)
+        for (a0, a1, clear_a), (b0, b1, clear_b) in zip(ordered, ordered[1:]):
+            assert b0 - a1 >= max(clear_a, clear_b) - 1e-6, "straps too close in a channel at x %.2f" % a1
+
+    def left(self, net):
+        return min(self.reach[net]) - 0.2
+
+
+def core_cell(layout):
+    canvas = Canvas(layout, "ring_core")
+    stage = stage_block(layout)
+    pitch = stage.width
+    column = snap(pitch / 2)
+    bank = bank_cell(layout, column)
+    select = periphery_block(layout)
+    right = 4 * pitch
+    risers = {"VDD": -1.0, "VSS": -1.8, "EN": -2.6, "enb": -3.4}
+
+    # band select and its channel
+    select_x = right + 1.0
+    canvas.place(select.canvas, select_x, 0.0)
+    channel_b = Channel(canvas, ["VSS", "VDD", "s0", "s1", "s2", "BAND0", "BAND1", "BAND2", "EN", "enb"],
+                        select.height + 1.0)
+    for net in select.ports:
+        x, low, high = select.straps[net]
+        channel_b.drop(net, select_x + x, high - 0.2)
+
+    # banks, each under its own node
+    columns = []
+    for index in STAGE_ORDER:
+        columns += [STAGE_NETS[index]["OUTP"], STAGE_NETS[index]["OUTN"]]
+    bank_y = snap(channel_b.top + 1.0)
+    plate_top = bank_y + bank["plate"][3]
+    node_y = snap(plate_top + 2.0)
+    nodes = {}
+    for position, node in enumerate(columns):
+        bx = position * column
+        canvas.place(bank["canvas"], bx, bank_y)
+        for net, track in (("S0", "s0"), ("S1", "s1"), ("S2", "s2"), ("VSS", "VSS")):
+            x, low, high = bank["switches"].straps[net]
+            channel_b.drop(track, bx + x, bank_y + low + 0.2)
+        block = node_block(layout, node, column, bank["plate"][0] + 1.0 + PLATE_CLEAR + 0.2)
+        canvas.place(block.canvas, bx, node_y)
+        nodes[node] = (bx, block)
+    node_top = node_y + max(block.height for _, block in nodes.values())
+
+    # ring nodes in phase order, so that neighbouring tracks are 45 degrees apart
+    phase_order = ["P1", "N2", "P3", "N4", "N1", "P2", "N3", "P4"]
+    channel_a = Channel(canvas, ["VDD", "VSS", "EN", "enb"] + phase_order, node_top + 1.0, wide=["enb"] + phase_order)
+    for position, node in enumerate(columns):
+        bx, block = nodes[node]
+        for net in block.ports:
+            x, low, high = block.straps[net]
+            channel_a.drop(net, bx + x, node_y + high - 0.2)
+        plate_x0 = bx + bank["plate"][0]
+        channel_a.drop(node, plate_x0 + 0.3, plate_top - 0.5, width=0.6, clear=PLATE_CLEAR)
+
+    # stages in the order 1, 4, 2, 3
+    stage_y = snap(channel_a.top + 1.0)
+    channel_t_y = stage_y + stage.height + 1.0
+    channel_t = Channel(canvas, ["VDD", "VSS", "VBP", "VBPC", "VBN"], channel_t_y)
+    for slot, index in enumerate(STAGE_ORDER):
+        sx = slot * pitch
+        canvas.place(stage.canvas, sx, stage_y)
+        for port in stage.ports:
+            x, low, high = stage.straps[port]
+            if port in STAGE_NETS[index]:
+                channel_a.drop(STAGE_NETS[index][port], sx + x, stage_y + low + 0.2)
+            else:
+                channel_t.drop(port, sx + x, stage_y + high - 0.2)
+
+    # supplies and reset lines down the left edge
+    for net, x in risers.items():
+        low = channel_b.track[net]
+        high = channel_t.track[net] if net in channel_t.track else channel_a.track[net]
+        canvas.box("met3", x - 0.19, low - 0.2, x + 0.19, high + 0.2)
+        for channel in (channel_b, channel_a, channel_t):
+            if net in channel.track:
+                canvas.square("via3", x, channel.track[net], 0.2)
+                channel.touch(net, x)
+    for channel in (channel_b, channel_a, channel_t):
+        channel.finish()
+
+    # ports
+    for net in NODES:
+        canvas.label("met4", net, channel_a.left(net), channel_a.track[net])
+    for net in ["VDD", "VSS", "VBP", "VBPC", "VBN"]:
+        canvas.label("met4", net, channel_t.left(net), channel_t.track[net])
+    for net in ["BAND0", "BAND1", "BAND2", "EN"]:
+        canvas.label("met4", net, channel_b.left(net), channel_b.track[net])
+    canvas.width, canvas.height = right + 1.0 + select.width + 4.0, channel_t.top
+    return canvas
+
+
+def draw_png(gds, png):
+    """A small picture of the layout, in the kit's layer colours."""
+    view = lay.LayoutView()
+    view.load_layout(gds, False)
+    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    os.makedirs(os.path.dirname(png) or ".", exist_ok=True)
+    view.save_image(png, 640, 960)
+
+
+def label_straps(block):
+    for net in block.ports:
+        x, low, high = block.straps[net]
+        block.canvas.label("met3", net, x, high - 0.3)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--gds", default="build/layout/ring_core.gds")
+    parser.add_argument("--png", default="doc/figures/ring_core.png")
+    parser.add_argument("--cell", default="ring_core", help="ring_core, or one block alone for a check")
+    args = parser.parse_args()
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    if args.cell == "ring_stage":
+        top = stage_block(layout)
+        label_straps(top)
+    elif args.cell == "band_bank":
+        bank = bank_cell(layout, 12.25)
+        top = bank["canvas"]
+        for net in ("S0", "S1", "S2", "VSS"):
+            x, low, high = bank["switches"].straps[net]
+            top.label("met3", net, x, low + 0.3)
+        x0, y0, x1, y1 = bank["plate"]
+        top.label("met3", "NODE", (x0 + x1) / 2, y1 - 0.2)
+        top.width, top.height = 12.25, bank["height"]
+    else:
+        top = core_cell(layout)
+    os.makedirs(os.path.dirname(args.gds) or ".", exist_ok=True)
+    layout.write(args.gds)
+    if args.cell == "ring_core" and args.png:
+        draw_png(args.gds, args.png)
+    print("wrote", args.gds, "width %.2f height %.2f" % (top.width, top.height))
+
+
+if __name__ == "__main__":
+    main()
