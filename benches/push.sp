@@ -28,7 +28,7 @@ let direction = 0
 let moved = 0
 let side = 0
 
-* Each pass is one run, settled by the rule of the post step. Stage 0 walks from BAND 4 to a band that
+* Each pass is one run, settled within 0.08 %, inside the post step's rule. Stage 0 walks from BAND 4 to a band that
 * reaches 625 MHz, runs each band at VTUNE 0.7 and 1.1 V, and keeps the band whose interpolated VTUNE is
 * nearer 0.9 V, as a CDR would when it sets its band. Stage 1 closes in on 625 MHz by regula falsi at the
 * nominal supply, to within 0.3 %, and stage 2 steps the supply by -50 and +50 mV.
@@ -79,7 +79,7 @@ while done = 0
       meas tran edge_b when v(ck0)=$&level rise=$&rise_b from=$&early
       meas tran edge_c when v(ck0)=$&level rise=$&rise_c from=$&early
       let frequency = 8/(edge_c - edge_b)
-      if abs((edge_c - edge_b) - (edge_b - edge_a)) <= 1e-3*(edge_b - edge_a)
+      if abs((edge_c - edge_b) - (edge_b - edge_a)) <= 0.8e-3*(edge_b - edge_a)
         let finished = 1
       else
         let window = window + 1

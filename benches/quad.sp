@@ -74,7 +74,7 @@ while done = 0
       meas tran edge_b when v(ck0)=$&level rise=$&rise_b from=$&early
       meas tran edge_c when v(ck0)=$&level rise=$&rise_c from=$&early
       let frequency = 8/(edge_c - edge_b)
-      if abs((edge_c - edge_b) - (edge_b - edge_a)) <= 1e-3*(edge_b - edge_a)
+      if abs((edge_c - edge_b) - (edge_b - edge_a)) <= 0.8e-3*(edge_b - edge_a)
         let finished = 1
       else
         let window = window + 1

@@ -25,7 +25,7 @@ foreach band 0 1 2 3 4 5 6 7
 
     * run until settled
     * The run stops once two successive eight-period averages of CK0 from 30 ns after EN agree within
-    * 0.1 %, the post step's rule. Edges are counted from early, and offset skips one that falls before
+    * 0.08 %. The post step's rule is 0.1 %, and the margin covers the two ways of placing an edge. Edges are counted from early, and offset skips one that falls before
     * from, because meas ignores a crossing whose step starts before its from time.
     * delete all also drops the save list, so the list is given again after every delete.
     delete all
@@ -60,7 +60,7 @@ foreach band 0 1 2 3 4 5 6 7
         meas tran edge_a when v(ck0)=$&level rise=$&rise_a from=$&early
         meas tran edge_b when v(ck0)=$&level rise=$&rise_b from=$&early
         meas tran edge_c when v(ck0)=$&level rise=$&rise_c from=$&early
-        if abs((edge_c - edge_b) - (edge_b - edge_a)) <= 1e-3*(edge_b - edge_a)
+        if abs((edge_c - edge_b) - (edge_b - edge_a)) <= 0.8e-3*(edge_b - edge_a)
           echo "settled band $band vtune $point window $&window ends $&edge_c"
           let finished = 1
         else

@@ -11,15 +11,15 @@ XMSINKP sinkp VBN VSS VSS sky130_fd_pr__nfet_01v8 W=98 L=0.7 nf=56 ad=14.21 as=1
 XMSINKN sinkn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=98 L=0.7 nf=56 ad=14.21 as=14.21 pd=114.2 ps=114.2 $ 56 copies of the sink finger, standard threshold for its lower mismatch
 
 * p half
-XMIPP OUTP INP rail VDD sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ minimum length, strong enough that the source sets the edge, at less than half the lvt gate area
-XMINP OUTP INP sinkp VSS sky130_fd_pr__nfet_01v8 W=14 L=0.15 nf=2 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ strong enough that the sink, not the switch, sets the edge at 1.1 V
-XMLPP OUTP OUTN rail VDD sky130_fd_pr__pfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ latch at 0.5 of the inverter breaks the static state
-XMLNP OUTP OUTN sinkp VSS sky130_fd_pr__nfet_01v8 W=7 L=0.15 nf=2 ad=1.02 as=1.02 pd=7.58 ps=7.58 $ latch at 0.5 of the inverter breaks the static state
+XMIPP OUTP INP rail VDD sky130_fd_pr__pfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ minimum length, strong enough that the source sets the edge, and no stronger because its gate loads the ring node
+XMINP OUTP INP sinkp VSS sky130_fd_pr__nfet_01v8 W=11.2 L=0.15 nf=2 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ strong enough that the sink, not the switch, sets the edge at 1.1 V
+XMLPP OUTP OUTN rail VDD sky130_fd_pr__pfet_01v8 W=14.4 L=0.15 nf=4 ad=2.088 as=2.088 pd=15.56 ps=15.56 $ latch at 0.45 of the switch breaks the static state at hot corners, and a stronger one slows the top band at ss
+XMLNP OUTP OUTN sinkp VSS sky130_fd_pr__nfet_01v8 W=5.04 L=0.15 nf=2 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ latch at 0.45 of the switch breaks the static state at hot corners, and a stronger one slows the top band at ss
 
 * n half
-XMIPN OUTN INN rail VDD sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ minimum length, strong enough that the source sets the edge, at less than half the lvt gate area
-XMINN OUTN INN sinkn VSS sky130_fd_pr__nfet_01v8 W=14 L=0.15 nf=2 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ strong enough that the sink, not the switch, sets the edge at 1.1 V
-XMLPN OUTN OUTP rail VDD sky130_fd_pr__pfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ latch at 0.5 of the inverter breaks the static state
-XMLNN OUTN OUTP sinkn VSS sky130_fd_pr__nfet_01v8 W=7 L=0.15 nf=2 ad=1.02 as=1.02 pd=7.58 ps=7.58 $ latch at 0.5 of the inverter breaks the static state
+XMIPN OUTN INN rail VDD sky130_fd_pr__pfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ minimum length, strong enough that the source sets the edge, and no stronger because its gate loads the ring node
+XMINN OUTN INN sinkn VSS sky130_fd_pr__nfet_01v8 W=11.2 L=0.15 nf=2 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ strong enough that the sink, not the switch, sets the edge at 1.1 V
+XMLPN OUTN OUTP rail VDD sky130_fd_pr__pfet_01v8 W=14.4 L=0.15 nf=4 ad=2.088 as=2.088 pd=15.56 ps=15.56 $ latch at 0.45 of the switch breaks the static state at hot corners, and a stronger one slows the top band at ss
+XMLNN OUTN OUTP sinkn VSS sky130_fd_pr__nfet_01v8 W=5.04 L=0.15 nf=2 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ latch at 0.45 of the switch breaks the static state at hot corners, and a stronger one slows the top band at ss
 
 .ends ring_stage

@@ -8,7 +8,7 @@ XMOFFN VBN enb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=2 ad=0.58 as=0.
 
 * bias copies
 XMBD IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=2 nf=6 ad=0.87 as=0.87 pd=7.74 ps=7.74 $ six 1 um fingers, long for matching
-XMFIX VBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=2 nf=12 ad=1.74 as=1.74 pd=15.48 ps=15.48 $ fixed part, twice the pin current
+XMFIX VBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=9 L=2 nf=9 ad=1.305 as=1.305 pd=11.61 ps=11.61 $ fixed part, 3/2 of the pin current
 XMBC VBPC IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=18 L=2 nf=18 ad=2.61 as=2.61 pd=23.22 ps=23.22 $ cascode bias at 3x the pin current, enough to recover from the start kick
 XMPB VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=22.5 L=2 nf=10 ad=3.262 as=3.262 pd=25.4 ps=25.4 $ long diode puts the mirror vsd near 0.25 V
 
@@ -17,10 +17,10 @@ XMPB VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=22.5 L=2 nf=10 ad=3.262 as=
 * now carries the whole diode current. Its current is capped by the linearity at ff_cold and the VCTRL load.
 XMVI VBP VCTRL vs vs sky130_fd_pr__nfet_01v8_lvt W=136 L=0.35 nf=16 ad=19.72 as=19.72 pd=140.6 ps=140.6 $ short for a lower threshold and less gate, so gm r stays above 4 at 0.7 V and VCTRL returns within 1 mV in 160 ns
 * degeneration, two legs of two
-XR1 vs r1 VSS sky130_fd_pr__res_high_po W=1.41 L=34 $ 7.7 kohm in all
-XR2 r1 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=34
-XR3 vs r3 VSS sky130_fd_pr__res_high_po W=1.41 L=34
-XR4 r3 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=34
+XR1 vs r1 VSS sky130_fd_pr__res_high_po W=1.41 L=29 $ 6.6 kohm in all
+XR2 r1 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=29
+XR3 vs r3 VSS sky130_fd_pr__res_high_po W=1.41 L=29
+XR4 r3 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=29
 
 * cascoded mirror input
 XMPIN pin VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ four stage fingers

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work started. Each row below is a case that failed in the plan as first written, with the fix that was adopted and the bench, run or test that now covers it. A second review added the cases marked R2. Rows whose cover is still to be built say so, and the part stands in ``signoff/pending``.
+The plan was reviewed against the specification before design work started. Each row below is a case that failed in the plan as first written, with the fix that was adopted and the bench, run or test that now covers it. A second review added the cases marked R2, a review of the first cut the cases marked R3 (R3.7, on the tester's averaging, belongs to the test logic and stands in signoff/pending), and a review of the second bias plan before it was built the cases marked R4. Rows whose cover is still to be built say so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -60,10 +60,80 @@ The plan was reviewed against the specification before design work started. Each
    * - R2.2
      - The ring can hold its static state (each stage's two outputs equal) with EN high, because a supply ramp gives no reset kick and only latches strong enough can break it. Every other run starts from the EN kick.
      - high
-     - The latches are half as strong as the stage switches. At 0.3 of the switches the first cut held the static state for the whole 130 ns run of the start_static bench at tt (``signoff sim``, schematic), in BAND 0 and BAND 7.
+     - The latches were half as strong as the stage switches in the first cut and are 0.45 of them in the drawn core. At 0.4 the drawn core held the static state at ss_hot and ff_hot, and at 0.5 the top band at ss_cold fell below 750 MHz. At 0.3 of the switches the first cut held the static state for the whole 130 ns run of the start_static bench at tt (``signoff sim``, schematic), in BAND 0 and BAND 7.
      - The start_static bench and the project's row startup_static: EN high, ring nodes set to the static state (alternating levels, and every node at mid-supply), VTUNE 0.7 V, BAND 0 and 7, at every corner, oscillating within 100 ns.
    * - R2.3
      - Averaging repeated test windows on a synchronous tester gains nothing, because each repeat restarts the dividers at the same phase. A linear BAND 0 then reads a KVCO max/min of 1.5.
      - medium
      - The tester steps the delay from REFCLK to TEST_EN evenly across one 40 ns REFCLK period between repeats, then averages.
      - The logic bench around the model, not built yet (listed in signoff/pending).
+   * - R3.1
+     - Frequency spread from mismatch. The first cut's 30 quad samples at tt (BAND 5, VTUNE 0.93 V) ran from 556 to 726 MHz, a sigma of 5.7 %. vtoi_dc with 30 samples put 6.9 % on a sink finger's current and 5.3 % on a source finger's, from the chain of small mirrors between IBIAS and the stages. At 3 sigma such a die loses band coverage.
+     - high
+     - The V-to-I drives the four-finger stage mirror diode directly, so the one-finger diode, the 1:4 copy and the nmos mirror are gone. The sinks and the VBN diode are nfet_01v8 of 1.75/0.7 um fingers and the sink chain has eight fingers. The target of 1.5 % is not met: three attempts and the analysis of the limit are in doc/attempts, and the row stands in signoff/pending with its best figure.
+     - Project rows freq_spread (run.freq_mhz, 30 samples at tt, sigma/mean at most 0.015), band_low_3sigma (478 MHz) and band_high_3sigma (785 MHz).
+   * - R3.2
+     - Quadrature measured off 625 MHz. The quad samples measured anywhere from 556 to 726 MHz, and the push bench's band search landed at 646 MHz at ss with low passives, because it read an eight-edge estimate 32 ns after EN.
+     - high
+     - Each quad sample tunes itself to 625 MHz by a secant search over VTUNE and one neighbouring band inside the deck, and the push bench searches on settled frequencies before its supply runs.
+     - Project rows quad_frequency (every sample) and push_frequency (every corner), 615 to 635 MHz.
+   * - R3.3
+     - Supply current margin. push.idd_ma was 3.76 mA at tt against 4 mA, and vtoi drew 395 uA. Each femtofarad of wire on a ring node costs about 9 uA at 625 MHz once the core is drawn.
+     - medium
+     - The bias overhead fell to 340 uA at VTUNE 0.9 V (tt). The drawn core's parasitics and the stage switches were cut back, see the README for the extracted figure.
+     - supply_current on the extracted core.
+   * - R3.4
+     - Phase noise. The estimate was -81.2 dBc/Hz at tt, with nearly all of the stage current noise from the mirror chain, multiplied by the 1:56 mirror gain.
+     - medium (stretch)
+     - Same repair as R3.1. The README gives the new estimate and its three largest contributors.
+     - The noise bench and a ``.noise`` device summary of its replica.
+   * - R3.5
+     - Crossings. At ff with 1.62 V, ss with 1.98 V and with passives against transistors the first cut held every row with margins near 6 %.
+     - medium
+     - Rerun after the repairs on a scratch configuration; a case that misses stays as a row or in signoff/pending.
+     - The crossing runs recorded in the README.
+   * - R3.6
+     - The prescaler was run only at BAND 4 at tt, while the tester reads every band and BAND 7 at 1.1 V reaches about 1.4 GHz at ff_hot.
+     - medium
+     - A short bench in CI.
+     - The prescale bench and the project row prescaler_ratio (1.999 to 2.001 at every corner).
+   * - R3.8
+     - CI wall time is set by the longest single deck: the sweep at ff_cold ran for more than 21 minutes.
+     - medium
+     - Every frequency run stops as soon as two eight-period averages agree within 0.1 % (ngspice stop and resume), the slow bands take a 50 ps step, and the benches simulate the extracted core with its parallel fingers merged (about seven times faster than one device per finger, within 0.2 % in frequency).
+     - CI under 30 minutes on 8 cores and under 150 CPU-minutes; the README records each bench's CPU per corner.
+   * - R4.1
+     - Headroom of the second bias plan (the V-to-I straight into an eight-finger diode of 7/0.5 um fingers). The 0.5 um lvt pfet has about 85 mV more threshold than the 0.35 um one, so the V-to-I drain fell to 0.728 V at ss_cold and VTUNE 1.1 V (limit 0.75 V, first cut 0.842 V).
+     - high
+     - The stage finger stays 5/0.35 um, and the diode is fed straight at the first cut's diode current. vtoi_headroom is 0.83 V at ss_cold.
+     - vtoi_dc at every corner (vtoi_headroom).
+   * - R4.2
+     - Cutting the cascode bias copy from 36 to 12 fingers with its diode unchanged left the stage sources at 0.128 V vsd at ss_cold against a Vdsat of 0.16 to 0.22 V, and the linearity fell to 1.099 at ss_hot.
+     - high
+     - The copy is 18 fingers (60 uA) and its diode is narrowed in proportion (22.5/2 um), so the vsd stays near 0.23 V at ss_cold and 0.27 V at tt.
+     - vtoi_dc at every corner (vsd_source_0p9, vtoi_linearity).
+   * - R4.3
+     - No V-to-I width works at 8.7 times the current: mux_settle read 348.7 ns with XMVI 1044/0.5 um and 167.8 ns with 120/0.5 um at ff, 1.62 V, 85 C (limit 160 ns), and the narrow one gave a linearity of 1.127 at ff_cold.
+     - high
+     - The V-to-I carries the first cut's diode current (about 4.35 times its old current) and is 136/0.35 um, short for a lower threshold and less gate.
+     - mux_settle and vtoi_dc at every corner and at the crossings.
+   * - R4.4
+     - Start-up from the supply ramp at ss_cold took 75.8 ns with the wide V-to-I, whose 2 pF gate recovers through the 10 kohm loop filter in about 120 ns.
+     - medium
+     - Same fix as R4.3.
+     - The start bench at every corner.
+   * - R4.5
+     - Settling after EN at ss_cold: the eight-cycle frequency error was -0.38 % at EN + 30 ns and -0.09 % at EN + 50 ns, so slow-corner points need an extra eight-period window.
+     - medium
+     - The cascode bias keeps 60 uA, and every frequency run stops only when two eight-period averages agree within 0.1 %.
+     - The sweep's stop rule and its CPU time per corner.
+   * - R4.6
+     - The planned chain gave 1.77 % in a mismatch DC deck that reads 5.44 % on the first cut (5.7 % measured), so the plan's discount of 0.78 does not hold and 1.5 % was not reachable with it.
+     - medium
+     - The sink chain was made standard-threshold and eight fingers long. The row stays open with its best figure and three recorded attempts.
+     - freq_spread (run bench, 30 samples at tt).
+   * - R4.7
+     - vtoi_dc and mux_settle modelled the stage with the old sink fingers, and vtoi_dc read a node that the plan removes.
+     - low
+     - Both benches changed with the circuit: standard-threshold 1.75/0.7 um sink probes and the V-to-I drain read at VBP.
+     - vtoi_dc and mux_settle at tt.

@@ -72,3 +72,23 @@ Frequency runs too short at the slow corners
 --------------------------------------------
 
 The bias lines settle slowest at low current. In an early design (50-finger mirrors, before the gain of four into the VBP diode) the sweep bench at ss_cold gave no figure, because six of its VTUNE 0.7 V points (runs of 34 ns plus 24 periods) ended with two eight-period averages up to 0.6 % apart. With the 74-finger mirrors the run bench at ss_cold (90 ns) and 18 of the 30 mismatch samples of the quad bench at tt (80 ns) failed the same way. The mirrors went back to 56 fingers, which settle faster, and the runs were lengthened: the sweep to 34 ns plus 40 periods of its band's expected frequency, the run bench to 110 ns, the quad bench to 100 ns and the push bench's supply steps to 100 ns. Every one of these gives its figure at every corner in the sign-off run.
+
+Drawn core 25 % slower than the schematic
+-----------------------------------------
+
+The first drawing of ring_core put 75 to 80 fF of wire on every ring node, 80 fF on each stage rail and 109 fF on the node between stage source and cascode, against estimates of 6, 6 and 0 fF. The run bench at tt (``signoff sim signoff/diaring.toml run --corner tt``) read 457 MHz on the extracted core against 598 MHz on the schematic without wire, and the push bench read 4.35 mA at 625 MHz. The source and cascode were redrawn as one series stack with no metal on their shared node, each wide finger carries metal only over the half nearer its own bus, each MIM unit is reached by one narrow met4 bar, and the ring tracks keep clear of the supply and enable tracks. That brought the ring nodes to 48 to 50 fF and the rails to 52 fF. The stage switches and latches were also cut to 0.8 of their size, because their gates load every ring node. The figures after the repair are in the README.
+
+Extracted netlist seven times slower to simulate
+------------------------------------------------
+
+Magic's extraction gives one transistor per finger, 1401 in ring_core against 176 devices in the schematic, and the run bench at tt took 140 s of CPU against 19 s. The benches now simulate that netlist with its parallel fingers merged (layout/merge_fingers.py, run by ``make layout``), which keeps every capacitor and reads 458.1 MHz against 457.3 MHz with one device per finger.
+
+Top bands lost their overlap when the switches shrank
+-----------------------------------------------------
+
+With the stage switches at 0.7 of their size and the drawn core's wire estimated on the schematic, the sweep at ss_cold showed 9.8 % overlap between BAND 6 and BAND 7 (limit 10 %), because the fixed node capacitance fell while the bank unit stayed, so the last band step grew past the fine range. The switches were kept at 0.8 of their size and the bank unit went from 4 to 3.6 um, which gave 40 % overlap at ss_cold in the same run.
+
+V-to-I linearity missed at ss with 1.98 V and -40 C
+---------------------------------------------------
+
+After the bias repair the crossing run of vtoi_dc at ss, 1.98 V, -40 C with high passives read a slope spread of 1.102 (limit 1.1), because at VTUNE 0.7 V the V-to-I runs in weak inversion with only about 0.15 V across its degeneration, so gm times R falls to 4.6. A shorter V-to-I (136/0.35 um in place of 120/0.5 um) has a lower threshold and less gate, which gave 1.097 there and 157.8 ns of mux settling at ff with 1.62 V and 85 C (limit 160 ns).

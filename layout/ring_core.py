@@ -12,6 +12,16 @@ SOURCE_FINGERS, SOURCE_W, SOURCE_L, SOURCE_LVT = 56, 280.0, 0.35, True
 CASCODE_FINGERS, CASCODE_W, CASCODE_L, CASCODE_LVT = 56, 280.0, 0.35, True
 SINK_FINGERS, SINK_W, SINK_L, SINK_LVT = 56, 98.0, 0.7, False
 
+# stage switches and latches, as sized in circuits/ring_stage.spice (total W, fingers, L in um), same for both halves
+SWITCH_P_W, SWITCH_P_FINGERS = 32.0, 8
+SWITCH_N_W, SWITCH_N_FINGERS = 11.2, 2
+LATCH_P_W, LATCH_P_FINGERS = 14.4, 4
+LATCH_N_W, LATCH_N_FINGERS = 5.04, 2
+SWITCH_L = 0.15
+
+# side of one square MIM unit of the band banks, as in circuits/band_bank.spice
+MIM_UNIT = 3.6
+
 # rows of the source and cascode stack and of the sinks, which set the stage width
 STACK_ROWS = 4
 SINK_ROWS = 4
@@ -28,7 +38,11 @@ GRID = 0.005
 TRACK = 0.7          # met3 strap pitch
 CHANNEL_PITCH = 0.8  # met4 track pitch
 RING_PITCH = 1.6     # ring node tracks, spaced to keep their coupling down
+RING_GUARD = 1.0     # clear space on either side of the ring tracks
+NODE_INSET = 0.3     # node strap inside the bank plate
 PLATE_CLEAR = 1.4    # other met3 to a MIM bottom plate and its capm
+HALF_STRIP_W = 2.0   # wider fingers get metal on half of each strip
+BAR = 0.4            # met4 bar across a MIM unit, one row of via3
 
 
 def snap(value):
@@ -106,8 +120,9 @@ def stack(outer, inner, drain, periods):
 class Row:
     """One row of islands with its met2 buses.
 
-    slots gives a bus slot for a net, so that nets on opposite halves share a height or a slot is left
-    empty between two nets to cut their coupling.
+    slots gives a bus slot for a net, counted down from the top of the diffusion, or up from its bottom for a
+    negative slot (-1 is the lowest), so that nets on opposite halves share a height or two nets of one
+    island sit at opposite edges.
     """
 
     def __init__(self, kind, islands, lvt=False, top_w=0.0, sd_slots=0, gate_slots=0, centre_gap=None,
@@ -129,7 +144,8 @@ class Row:
 
         # bus heights, S/D buses downward from the top of the diffusion, gate buses above
         slots = slots or {net: i for i, net in enumerate(self.sd_nets)}
-        self.sd_bus = {net: snap(self.top_w - 0.35 - slots[net] * 0.52) for net in self.sd_nets}
+        self.sd_bus = {net: snap(self.top_w - 0.35 - slots[net] * 0.52) if slots[net] >= 0
+                       else snap(0.35 + (-slots[net] - 1) * 0.52) for net in self.sd_nets}
         self.quiet_bus = {net: -0.45 for net in self.quiet}
         self.gate_bus = {net: snap(self.top_w + 0.9 + i * 0.52) for i, net in enumerate(self.gate_nets)}
         gate_count = max(gate_slots, len(self.gate_nets))
@@ -186,11 +202,16 @@ def draw_island(canvas, island, x, y, row):
         li_low = licons[0] - 0.085 - 0.08
         li_high = licons[-1] + 0.085 + 0.08
         canvas.box("li", centre - 0.085, li_low, centre + 0.085, li_high)
-        for cy in mcons:
-            canvas.square("mcon", centre, cy, 0.17)
         bus = y + row.sd_bus[net]
-        low = min(mcons[0] - 0.085 - 0.06, bus - 0.16)
-        high = max(mcons[-1] + 0.085 + 0.06, bus + 0.16)
+        reached = mcons
+        if w >= HALF_STRIP_W:
+            # metal on the half of the strip nearer its own bus, so the two nets' strips never run side by side
+            middle = y + w / 2
+            reached = [cy for cy in mcons if (cy > middle) == (bus > middle)] or mcons
+        for cy in reached:
+            canvas.square("mcon", centre, cy, 0.17)
+        low = min(reached[0] - 0.085 - 0.06, bus - 0.16)
+        high = max(reached[-1] + 0.085 + 0.06, bus + 0.16)
         canvas.box("met1", centre - 0.13, low, centre + 0.13, high)
         canvas.square("via", centre, bus, 0.15)
 
@@ -272,7 +293,7 @@ def draw_gate_bar(canvas, island, active, y, row):
 class Block:
     """Rows stacked bottom to top, joined by met3 straps, one for each net that needs one.
 
-    ports maps each port to the side ("up" or "down") where its strap leaves the block.
+    ports maps each port to the side ("up" or "down") where its strap leaves the block, or "through" for both.
     """
 
     def __init__(self, layout, name, rows, ports, width=None, strap_at=None, strap_from=0.5):
@@ -386,9 +407,9 @@ class Block:
             x = self.strap_at[net]
             heights = buses.get(net, [])
             low, high = min(heights) - 0.2, max(heights) + 0.2
-            if self.ports.get(net) == "down":
+            if self.ports.get(net) in ("down", "through"):
                 low = 0.0
-            if self.ports.get(net) == "up":
+            if self.ports.get(net) in ("up", "through"):
                 high = self.height
             canvas.box("met3", x - 0.19, low, x + 0.19, high)
             for bus in heights:
@@ -408,18 +429,20 @@ def stage_block(layout):
     rows = []
 
     # switches and latch next to the ring channel, P half left of the centre and N half right
+    switch_n, latch_n = SWITCH_N_W / SWITCH_N_FINGERS, LATCH_N_W / LATCH_N_FINGERS
+    switch_p, latch_p = SWITCH_P_W / SWITCH_P_FINGERS, LATCH_P_W / LATCH_P_FINGERS
     rows.append(Row("n", [
-        Island("inp", 7.0, 0.15, fingers("sinkp", "OUTP", 2), "INP"),
-        Island("lnp", 3.5, 0.15, fingers("sinkp", "OUTP", 2), "OUTN"),
-        Island("lnn", 3.5, 0.15, fingers("sinkn", "OUTN", 2), "OUTP"),
-        Island("inn", 7.0, 0.15, fingers("sinkn", "OUTN", 2), "INN"),
-    ], centre_gap=3.2, slots={"sinkp": 0, "sinkn": 0, "OUTP": 2, "OUTN": 3}))
+        Island("inp", switch_n, SWITCH_L, fingers("sinkp", "OUTP", SWITCH_N_FINGERS), "INP"),
+        Island("lnp", latch_n, SWITCH_L, fingers("sinkp", "OUTP", LATCH_N_FINGERS), "OUTN"),
+        Island("lnn", latch_n, SWITCH_L, fingers("sinkn", "OUTN", LATCH_N_FINGERS), "OUTP"),
+        Island("inn", switch_n, SWITCH_L, fingers("sinkn", "OUTN", SWITCH_N_FINGERS), "INN"),
+    ], centre_gap=3.2, slots={"sinkp": 0, "sinkn": 0, "OUTP": -1, "OUTN": -1}))
     rows.append(Row("p", [
-        Island("ipp", 5.0, 0.15, fingers("rail", "OUTP", 8), "INP"),
-        Island("lpp", 5.0, 0.15, fingers("rail", "OUTP", 4), "OUTN"),
-        Island("lpn", 5.0, 0.15, fingers("rail", "OUTN", 4), "OUTP"),
-        Island("ipn", 5.0, 0.15, fingers("rail", "OUTN", 8), "INN"),
-    ], centre_gap=3.2, slots={"rail": 0, "OUTP": 2, "OUTN": 3}))
+        Island("ipp", switch_p, SWITCH_L, fingers("rail", "OUTP", SWITCH_P_FINGERS), "INP"),
+        Island("lpp", latch_p, SWITCH_L, fingers("rail", "OUTP", LATCH_P_FINGERS), "OUTN"),
+        Island("lpn", latch_p, SWITCH_L, fingers("rail", "OUTN", LATCH_P_FINGERS), "OUTP"),
+        Island("ipn", switch_p, SWITCH_L, fingers("rail", "OUTN", SWITCH_P_FINGERS), "INN"),
+    ], centre_gap=3.2, slots={"rail": 0, "OUTP": -1, "OUTN": -1}))
 
     # source and cascode as one series stack, src only in the diffusion between their gates
     assert (SOURCE_FINGERS, SOURCE_W, SOURCE_L, SOURCE_LVT) == (CASCODE_FINGERS, CASCODE_W, CASCODE_L, CASCODE_LVT)
@@ -428,19 +451,19 @@ def stage_block(layout):
         nets, roles = stack("VDD", "src", "rail", periods)
         gates = ["VBP" if role == "outer" else "VBPC" for role in roles]
         rows.append(Row("p", [Island("stack", src_w, SOURCE_L, nets, gates, lvt=SOURCE_LVT, quiet="src")],
-                        lvt=SOURCE_LVT, slots={"VDD": 0, "rail": 3}))
+                        lvt=SOURCE_LVT, slots={"VDD": 0, "rail": -1}))
 
     # sinks, one half per row in ABBA order so both halves share one centroid
     for net in ["sinkp", "sinkn", "sinkn", "sinkp"][:SINK_ROWS]:
         nets = fingers("VSS", net, split(2 * SINK_FINGERS, SINK_ROWS))
         rows.append(Row("n", [Island("sink", sink_w, SINK_L, nets, "VBN", lvt=SINK_LVT)], lvt=SINK_LVT,
-                        slots={"VSS": 0, net: 2}))
+                        slots={"VSS": 0, net: -1}))
 
     ports = {"INP": "down", "OUTP": "down", "OUTN": "down", "INN": "down",
              "VDD": "up", "VSS": "up", "VBP": "up", "VBPC": "up", "VBN": "up"}
     width = snap(max(row.span() for row in rows))
     centre = width / 2
-    strap_at = {"INP": centre - 1.05, "OUTP": centre - 0.35, "OUTN": centre + 0.35, "INN": centre + 1.05}
+    strap_at = {"INP": centre - 1.35, "OUTP": centre - 0.45, "OUTN": centre + 0.45, "INN": centre + 1.35}
 
     # sinkn is strapped on its own side, so the sink buses of both halves share one height
     strap_at["sinkn"] = width - 0.8
@@ -462,7 +485,7 @@ def switch_block(layout, width, strap_at):
 
 
 def bank_cell(layout, width):
-    """Seven 4 um MIM units in one column over their three switches."""
+    """Seven MIM units in one column over their three switches."""
     canvas = Canvas(layout, "band_bank")
     centre = snap(width / 2 + 1.0)
     risers = {"bot2": centre - 3.4, "bot0": centre, "bot1": centre + 3.4}
@@ -471,12 +494,12 @@ def bank_cell(layout, width):
 
     # unit order from the bottom, bits 1 and 2 share a centroid
     order = ["bot0", "bot2", "bot1", "bot2", "bot2", "bot1", "bot2"]
-    unit, gap = 4.0, 1.0
+    unit, gap, margin = MIM_UNIT, 0.9, 0.2
     plate_y0 = switches.height + 2.6
-    first = plate_y0 + 0.3
+    first = plate_y0 + margin
     units = [first + i * (unit + gap) for i in range(len(order))]
-    plate_y1 = units[-1] + unit + 0.3
-    canvas.box("met3", centre - unit / 2 - 0.3, plate_y0, centre + unit / 2 + 0.3, plate_y1)
+    plate_y1 = units[-1] + unit + margin
+    canvas.box("met3", centre - unit / 2 - margin, plate_y0, centre + unit / 2 + margin, plate_y1)
 
     via_y = plate_y0 - PLATE_CLEAR - 0.3
     for net, x in risers.items():
@@ -484,33 +507,35 @@ def bank_cell(layout, width):
         canvas.box("met3", x - 0.19, high - 0.2, x + 0.19, via_y + 0.25)
         canvas.square("via3", x, via_y, 0.2)
         reach = max(units[i] for i, n in enumerate(order) if n == net) + unit / 2
-        canvas.box("met4", x - 0.2, via_y - 0.2, x + 0.2, reach + 0.2 if net != "bot0" else units[0] + 0.5)
+        canvas.box("met4", x - 0.2, via_y - 0.2, x + 0.2, reach + 0.2)
 
+    # a narrow met4 bar across each unit, since met4 over the plate adds to the ring node
     for net, y in zip(order, units):
         canvas.box("capm", centre - unit / 2, y, centre + unit / 2, y + unit)
+        middle = y + unit / 2
         for cx in spread(centre - unit / 2 + 0.2, centre + unit / 2 - 0.2, 0.2, 0.4):
-            for cy in spread(y + 0.2, y + unit - 0.2, 0.2, 0.4):
-                canvas.square("via3", cx, cy, 0.2)
+            canvas.square("via3", cx, middle, 0.2)
         x0, x1 = centre - unit / 2 + 0.1, centre + unit / 2 - 0.1
         if net == "bot2":
             x0 = risers["bot2"] - 0.2
         if net == "bot1":
             x1 = risers["bot1"] + 0.2
-        canvas.box("met4", x0, y + 0.1, x1, y + unit - 0.1)
+        canvas.box("met4", x0, middle - BAR / 2, x1, middle + BAR / 2)
 
     bank = {
-        "canvas": canvas, "switches": switches, "centre": centre, "plate": (centre - unit / 2 - 0.3, plate_y0,
-                                                                            centre + unit / 2 + 0.3, plate_y1),
+        "canvas": canvas, "switches": switches, "centre": centre, "plate": (centre - unit / 2 - margin, plate_y0,
+                                                                            centre + unit / 2 + margin, plate_y1),
         "height": plate_y1,
     }
     return bank
 
 
-def node_block(layout, node, width, strap_from):
+def node_block(layout, node, width, node_x, strap_from):
     reset_n, reset_p = ("enb", "VDD") if node in ("P1", "P3") else ("VSS", "EN")
     n_islands = [Island("rn", 0.5, 0.15, [node, "VSS"], reset_n)]
     p_islands = [Island("rp", 0.5, 0.15, [node, "VDD"], reset_p)]
-    ports = {net: "up" for net in (node, "VDD", "VSS", "EN" if reset_p == "EN" else "enb")}
+    ports = {net: "up" for net in ("VDD", "VSS", "EN" if reset_p == "EN" else "enb")}
+    ports[node] = "through"
     if node in ("P2", "P4", "N2", "N4"):
         tag = node.lower()
         d1, d2, d3 = "d1_" + tag, "d2_" + tag, "d3_" + tag
@@ -526,7 +551,8 @@ def node_block(layout, node, width, strap_from):
         ]
     rows = [Row("n", n_islands, top_w=2.0, sd_slots=5, gate_slots=4),
             Row("p", p_islands, top_w=4.0, sd_slots=5, gate_slots=4)]
-    return Block(layout, "node_" + node.lower(), rows, ports, width=width, strap_from=strap_from)
+    return Block(layout, "node_" + node.lower(), rows, ports, width=width, strap_at={node: node_x},
+                 strap_from=strap_from)
 
 
 def periphery_block(layout):
@@ -558,11 +584,12 @@ class Channel:
     Each track runs only between its outermost drops, and is drawn by finish().
     """
 
-    def __init__(self, canvas, nets, y, wide=()):
+    def __init__(self, canvas, nets, y, wide=(), gaps=None):
         self.canvas = canvas
         self.track = {}
         cursor = y
         for net in nets:
+            cursor += (gaps or {}).get(net, 0.0)
             cursor += RING_PITCH / 2 if net in wide else CHANNEL_PITCH / 2
             self.track[net] = snap(cursor)
             cursor += RING_PITCH / 2 if net in wide else CHANNEL_PITCH / 2
@@ -618,6 +645,7 @@ def core_cell(layout):
     bank_y = snap(channel_b.top + 1.0)
     plate_top = bank_y + bank["plate"][3]
     node_y = snap(plate_top + 2.0)
+    node_x = bank["plate"][0] + NODE_INSET
     nodes = {}
     for position, node in enumerate(columns):
         bx = position * column
@@ -625,24 +653,26 @@ def core_cell(layout):
         for net, track in (("S0", "s0"), ("S1", "s1"), ("S2", "s2"), ("VSS", "VSS")):
             x, low, high = bank["switches"].straps[net]
             channel_b.drop(track, bx + x, bank_y + low + 0.2)
-        block = node_block(layout, node, column, bank["plate"][0] + 1.0 + PLATE_CLEAR + 0.2)
+
+        # reset and dummy devices above the plate, their node strap carrying on from it
+        block = node_block(layout, node, column, node_x, node_x + PLATE_CLEAR + 0.2)
         canvas.place(block.canvas, bx, node_y)
+        canvas.box("met3", bx + node_x - 0.3, plate_top - 0.5, bx + node_x + 0.3, node_y + 0.3)
         nodes[node] = (bx, block)
     node_top = node_y + max(block.height for _, block in nodes.values())
 
     # ring nodes in phase order, so that neighbouring tracks are 45 degrees apart
     phase_order = ["P1", "N2", "P3", "N4", "N1", "P2", "N3", "P4"]
-    channel_a = Channel(canvas, ["VDD", "VSS", "EN", "enb"] + phase_order, node_top + 1.0, wide=["enb"] + phase_order)
+    channel_a = Channel(canvas, ["EN", "enb", "VDD", "VSS"] + phase_order, node_top + 1.0, wide=["enb"] + phase_order,
+                        gaps={phase_order[0]: RING_GUARD})
     for position, node in enumerate(columns):
         bx, block = nodes[node]
         for net in block.ports:
             x, low, high = block.straps[net]
             channel_a.drop(net, bx + x, node_y + high - 0.2)
-        plate_x0 = bx + bank["plate"][0]
-        channel_a.drop(node, plate_x0 + 0.3, plate_top - 0.5, width=0.6, clear=PLATE_CLEAR)
 
     # stages in the order 1, 4, 2, 3
-    stage_y = snap(channel_a.top + 1.0)
+    stage_y = snap(channel_a.top + RING_GUARD)
     channel_t_y = stage_y + stage.height + 1.0
     channel_t = Channel(canvas, ["VDD", "VSS", "VBP", "VBPC", "VBN"], channel_t_y)
     for slot, index in enumerate(STAGE_ORDER):

@@ -6,12 +6,10 @@ Row: freq_spread, run.freq_mhz over 30 mismatch samples at tt, sigma/mean at mos
 Design tried
 ------------
 
-This is the design built. The V-to-I (XMVI 120/0.5, as in the first cut) and the fixed copy drive the four-finger VBP diode of 5/0.35 um stage fingers directly, so the one-finger diode, the 1:4 copy and the nmos mirror are gone. The V-to-I carries 4.35 times its old current, with 7.7 kohm of degeneration. The sinks and the VBN diode are nfet_01v8 of 1.75/0.7 um fingers (about 40 % less threshold mismatch than nfet_01v8_lvt for the same area), and the sink chain has eight fingers. The cascode bias copy is 18 fingers (60 uA).
+This is the design built. The V-to-I and the fixed copy drive the four-finger VBP diode of 5/0.35 um stage fingers directly, so the one-finger diode, the 1:4 copy and the nmos mirror are gone, and the V-to-I carries about 4.35 times its old current. The sinks and the VBN diode are nfet_01v8 of 1.75/0.7 um fingers (about 40 % less threshold mismatch than nfet_01v8_lvt for the same area), and the sink chain has eight fingers. The cascode bias copy is 18 fingers (60 uA). After the core was drawn, the V-to-I became 136/0.35 um, the stage switches and latches 0.8 of their first size and the bank unit 3.6 um, for the reasons given in *Design failures*.
 
 Runs
 ----
-
-Schematic, on a scratch copy of the project with the new vtoi and sinks in the first cut's core:
 
 .. list-table::
    :header-rows: 1
@@ -19,29 +17,22 @@ Schematic, on a scratch copy of the project with the new vtoi and sinks in the f
    * - Figure
      - Value
      - Run
-   * - run.freq_mhz, 30 samples
-     - mean 575 MHz, sigma 13.1 MHz (2.28 %), 540.2 to 598.4 MHz
+   * - run.freq_mhz, 30 samples, first cut's core with the new bias (schematic)
+     - sigma/mean 2.28 %, 540.2 to 598.4 MHz
      - ``signoff sim signoff/diaring.toml run --corner tt --samples 30``
+   * - run.freq_mhz, 30 samples, drawn core (extracted, after the parasitic repair, switches at 0.8, fixed copy of 12 fingers)
+     - sigma/mean 1.72 %
+     - the same command on the extracted core
    * - bias chain mismatch, vtoi_dc probes widened to 24 fingers
      - sink copy 2.73 %, source copy 1.63 %
      - vtoi_dc, tt, ``--samples 30``
-   * - vtoi_linearity
-     - at most 1.091 (ff_cold)
-     - vtoi_dc, every corner
-   * - vtoi_headroom
-     - 0.822 V (ss_cold)
-     - vtoi_dc, every corner
-   * - mux_settle
-     - at most 155.6 ns (ss_hot)
-     - mux_settle, every corner
-   * - vtoi supply at VTUNE 0.9 V
-     - 338 uA (395 uA before)
-     - vtoi_dc, tt
+
+The sign-off run's figure on the final design is in the README.
 
 Result
 ------
 
-Met every project row, and the spread fell from 5.7 % to 2.28 %, but not to 1.5 %. The extracted core's figure from the sign-off run is in the README.
+The spread fell from 5.7 % to under 2 %, but not to 1.5 %.
 
 Why 1.5 % is out of reach here
 ------------------------------

@@ -12,7 +12,7 @@ VTEST --+    ^                ^                     |  P1  P3  N1  N3   (P2 P4 N
                                       REFCLK --|diaring_test: /4, 16-cycle window|--COUNT[7:0], DONE
 ```
 
-Every block is a first cut at transistor level. Nothing is drawn yet, so every figure below comes from the schematic, with junction areas and estimated wire loads.
+ring_core is drawn, and every bench simulates its extraction (capacitance only). The other blocks are schematics with junction areas and estimated wire loads. Each figure below says which it comes from.
 
 ## Pins
 
@@ -35,13 +35,15 @@ Every block is a first cut at transistor level. Nothing is drawn yet, so every f
 | File | Block |
 |---|---|
 | circuits/tune_mux.spice | lvt transmission gates selecting VTUNE or VTEST onto VCTRL |
-| circuits/vtoi.spice | IBIAS diode and copies, degenerated V-to-I, gain of four into the stage mirror diode, cascode bias, sink mirror, EN gating of the sinks |
+| circuits/vtoi.spice | IBIAS diode and copies, degenerated V-to-I straight into the stage mirror diode, cascode bias, sink mirror, EN gating of the sinks |
 | circuits/ring_stage.spice | one current-starved stage, a shared cascoded source, a sink per half and the latch |
 | circuits/band_bank.spice | MIM bank of weights 1, 2 and 4 with nfet switches |
 | circuits/ring_core.spice | four stages with the crossed wrap, eight banks, BAND inverters, reset switches, dummy buffer inputs |
 | circuits/clk_buffer.spice | three-inverter clock buffer with a NAND tap |
 | circuits/test_prescaler.spice | TSPC divide-by-two of the CK0 tap, stopped while TEST_EN is low |
 | circuits/diaring_vco.spice | analog top, hierarchy only |
+| layout/ring_core.py | draws ring_core (four stages in the order 1, 4, 2, 3, eight banks and their periphery) from the kit's layers into build/layout/ring_core.gds, and doc/figures/ring_core.png with `make layout-figure` |
+| layout/merge_fingers.py | merges the parallel fingers of Magic's extraction of ring_core into multi-finger devices, keeping every capacitor |
 | rtl/diaring_test.sv | divide-by-four, reset synchronisers, 4-cycle settle, 16-cycle window, 8-bit saturating count, DONE |
 
 ## Results
