@@ -70,7 +70,7 @@ The plan was reviewed against the specification before design work started. Each
    * - R3.1
      - Frequency spread from mismatch. The first cut's 30 quad samples at tt (BAND 5, VTUNE 0.93 V) ran from 556 to 726 MHz, a sigma of 5.7 %. vtoi_dc with 30 samples put 6.9 % on a sink finger's current and 5.3 % on a source finger's, from the chain of small mirrors between IBIAS and the stages. At 3 sigma such a die loses band coverage.
      - high
-     - The V-to-I drives the four-finger stage mirror diode directly, so the one-finger diode, the 1:4 copy and the nmos mirror are gone. The sinks and the VBN diode are nfet_01v8 of 1.75/0.7 um fingers and the sink chain has eight fingers. The target of 1.5 % is not met: three attempts and the analysis of the limit are in doc/attempts, and the row stands in signoff/pending with its best figure.
+     - The V-to-I drives the four-finger stage mirror diode directly, so the one-finger diode, the 1:4 copy and the nmos mirror are gone. The sinks and the VBN diode are nfet_01v8 of 1.75/0.7 um fingers and the sink chain has eight fingers. The sign-off run reads 1.81 %, so the target of 1.5 % is not met: three attempts and the analysis of the limit are in doc/attempts, and the row stands in signoff/pending with its best figure.
      - Project rows freq_spread (run.freq_mhz, 30 samples at tt, sigma/mean at most 0.015), band_low_3sigma (478 MHz) and band_high_3sigma (785 MHz).
    * - R3.2
      - Quadrature measured off 625 MHz. The quad samples measured anywhere from 556 to 726 MHz, and the push bench's band search landed at 646 MHz at ss with low passives, because it read an eight-edge estimate 32 ns after EN.
@@ -80,7 +80,7 @@ The plan was reviewed against the specification before design work started. Each
    * - R3.3
      - Supply current margin. push.idd_ma was 3.76 mA at tt against 4 mA, and vtoi drew 395 uA. Each femtofarad of wire on a ring node costs about 9 uA at 625 MHz once the core is drawn.
      - medium
-     - The bias overhead fell to 340 uA at VTUNE 0.9 V (tt). The drawn core's parasitics and the stage switches were cut back, see the README for the extracted figure.
+     - The bias overhead fell from 395 to about 330 uA at VTUNE 0.9 V (tt). The drawn core's parasitics, the stage switches and the latches were cut back, so the extracted core reads 3.79 mA at tt, 5.3 % under the limit.
      - supply_current on the extracted core.
    * - R3.4
      - Phase noise. The estimate was -81.2 dBc/Hz at tt, with nearly all of the stage current noise from the mirror chain, multiplied by the 1:56 mirror gain.
@@ -105,7 +105,7 @@ The plan was reviewed against the specification before design work started. Each
    * - R4.1
      - Headroom of the second bias plan (the V-to-I straight into an eight-finger diode of 7/0.5 um fingers). The 0.5 um lvt pfet has about 85 mV more threshold than the 0.35 um one, so the V-to-I drain fell to 0.728 V at ss_cold and VTUNE 1.1 V (limit 0.75 V, first cut 0.842 V).
      - high
-     - The stage finger stays 5/0.35 um, and the diode is fed straight at the first cut's diode current. vtoi_headroom is 0.83 V at ss_cold.
+     - The stage finger stays 5/0.35 um, and the diode is fed straight at the first cut's diode current. vtoi_headroom is 0.82 V at ss_cold.
      - vtoi_dc at every corner (vtoi_headroom).
    * - R4.2
      - Cutting the cascode bias copy from 36 to 12 fingers with its diode unchanged left the stage sources at 0.128 V vsd at ss_cold against a Vdsat of 0.16 to 0.22 V, and the linearity fell to 1.099 at ss_hot.

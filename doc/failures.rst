@@ -92,3 +92,13 @@ V-to-I linearity missed at ss with 1.98 V and -40 C
 ---------------------------------------------------
 
 After the bias repair the crossing run of vtoi_dc at ss, 1.98 V, -40 C with high passives read a slope spread of 1.102 (limit 1.1), because at VTUNE 0.7 V the V-to-I runs in weak inversion with only about 0.15 V across its degeneration, so gm times R falls to 4.6. A shorter V-to-I (136/0.35 um in place of 120/0.5 um) has a lower threshold and less gate, which gave 1.097 there and 157.8 ns of mux settling at ff with 1.62 V and 85 C (limit 160 ns).
+
+Top band under 750 MHz at ss_cold, and the static state held at hot corners
+---------------------------------------------------------------------------
+
+On the drawn core BAND 7 at VTUNE 1.1 V read 726 MHz at ss_cold (sweep bench, extracted core), with the latches at half the switch strength. Near the top of its range the stage switch at 1.62 V has to overpower the latch on every edge, so more stage current bought little: a 3.8 % higher current at 1.1 V gave 1.2 % more frequency. With the latches at 0.4 of the switches the top band reached 796 MHz, but the start_static bench then held the alternating static state for its whole run at ss_hot and ff_hot (``signoff sim signoff/diaring.toml start_static --corner ss_hot``) and at three hot crossings. The latches are 0.45 of the switches, which started within 28 ns at ss_hot and gave 753.6 MHz at ss_cold on a single run of that band (run deck at BAND 7 and VTUNE 1.1 V).
+
+A sweep point with no figure at ff_hot
+--------------------------------------
+
+One sweep run at ff_hot (BAND 5, VTUNE 1.1 V) gave no figure: the deck had stopped when its own check found two eight-period averages within 0.1 %, while the post step, which places the edges on the written table, read 946.02 and 946.97 MHz, just over 0.1 % apart. The decks now stop at 0.08 %.

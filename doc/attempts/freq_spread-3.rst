@@ -27,12 +27,12 @@ Runs
      - sink copy 2.73 %, source copy 1.63 %
      - vtoi_dc, tt, ``--samples 30``
 
-The sign-off run's figure on the final design is in the README.
+The sign-off run of ``.ci/run`` on a clean clone reads sigma/mean 1.81 % on the final design (extracted core, 30 samples at tt).
 
 Result
 ------
 
-The spread fell from 5.7 % to under 2 %, but not to 1.5 %.
+The spread fell from 5.7 % to 1.81 %, but not to 1.5 %.
 
 Why 1.5 % is out of reach here
 ------------------------------

@@ -48,55 +48,119 @@ ring_core is drawn, and every bench simulates its extraction (capacitance only).
 
 ## Results
 
-Every figure is from the schematic, and was made by `signoff run signoff/diaring.toml` (the sign-off run of `make test`) on a clean clone at 1.8 V and 27 C for tt, 1.62 V for ss and 1.98 V for ff, at 85 and -40 C. The run writes them to build/signoff/diaring/spec/values.csv. CPU is the time of the bench at tt on one core, from `signoff sim signoff/diaring.toml BENCH --corner tt` (quad includes its 30 mismatch samples).
+The figures come from `signoff run signoff/diaring.toml`, the sign-off run of `make test`, on a clean clone (`.ci/run`) at 1.8 V and 27 C for tt, 1.62 V for ss and 1.98 V for ff, at 85 and -40 C, with high passives at ss and low ones at ff. The run writes them to build/signoff/diaring/spec/values.csv. Every whole-VCO bench simulates the extracted ring_core (capacitance only, parallel fingers merged) with the other blocks as schematics, so the origin column says "extracted core" for those rows. The block benches vtoi_dc and mux_settle simulate the vtoi and tune_mux schematics alone.
 
-| Row | Limit | tt | Worst other corner | Bench | CPU at tt |
+| Row | Limit | tt | Worst other corner | Origin | Bench |
 |---|---|---|---|---|---|
-| band_low (BAND 0 at VTUNE 0.7 V) | 500 MHz or less | 277.6 MHz | 468.9 MHz (ff_hot) | sweep | 692 s |
-| band_high (BAND 7 at VTUNE 1.1 V) | 750 MHz or more | 1027.1 MHz | 809.1 MHz (ss_cold) | sweep | |
-| band_overlap | 10 % or more | 56.1 % | 36.2 % (ss_hot) | sweep | |
-| kvco_ratio (max/min in a band) | 2.0 or less, 1.5 stretch | 1.11 | 1.43 (ss_hot) | sweep | |
-| pushing_mhz_per_v at 625 MHz | 500 MHz/V or less | 12.9 MHz/V | 137.0 MHz/V (ss_hot) | push | 95 s |
-| supply_current at 625 MHz | 4 mA or less, tt only | 3.76 mA | | push | |
-| quadrature (mean + 3 sigma, 30 samples) | 4 degrees or less, tt | 2.91 degrees | | quad | 1245 s |
-| test_count (COUNT less f x 80 ns) | -1 to 1, tt | 0.22 | | testmode | 360 s |
-| phase_noise at 1 MHz, an estimate | -90 dBc/Hz, stretch | -81.2 dBc/Hz | -78.7 dBc/Hz (ff_hot) | noise | 17 s |
-| function_typical (BAND 4, VTUNE 0.9 V) | 500 to 750 MHz, tt | 534.2 MHz | | run | 16 s |
-| function (least clock swing) | 90 % of VDD or more | 103.9 % | 101.7 % (ff_hot) | run | |
-| startup (EN step and supply ramp) | 100 ns or less | 47.0 ns | 71.0 ns (ff_hot) | start | 31 s |
-| model_agreement | 2 % or less | not built | | model | |
-| logic_bench, logic_reset, flow_routing, flow_setup, flow_hold | | not built | | logic, flow | |
-| startup_static (project row) | 100 ns or less | 14.6 ns | 24.1 ns (ss_cold) | start_static | 58 s |
-| vtoi_headroom (project row) | 0.75 V or more | 1.19 V | 0.84 V (ss_cold) | vtoi_dc | 2 s |
-| vtoi_linearity (project row) | 1.1 or less | 1.046 | 1.072 (ff_cold) | vtoi_dc | |
-| vtoi_fine_ratio (project row) | 1.33 or more | 1.60 | 1.47 (ff_hot) | vtoi_dc | |
-| mux_on_resistance (project row) | 5 kohm or less | 0.79 kohm | 2.88 kohm (ss_cold) | mux_settle | 4 s |
-| mux_settle (project row) | 160 ns or less | 145.9 ns | 150.5 ns (ss_hot) | mux_settle | |
+| band_low (BAND 0 at VTUNE 0.7 V) | 500 MHz or less | 301.8 MHz | 462.6 MHz (ff_hot) | extracted core | sweep |
+| band_high (BAND 7 at VTUNE 1.1 V) | 750 MHz or more | 1019.8 MHz | 753.6 MHz (ss_cold) | extracted core | sweep |
+| band_overlap | 10 % or more | 56.9 % | 32.3 % (ss_hot) | extracted core | sweep |
+| kvco_ratio (max/min in a band) | 2.0 or less, 1.5 stretch | 1.65 | 1.83 (ss_hot) | extracted core | sweep |
+| pushing at 625 MHz | 500 MHz/V or less | 65.8 MHz/V | 372.8 MHz/V (ss_hot) | extracted core | push |
+| supply_current at 625 MHz | 4 mA or less, tt only | 3.79 mA | | extracted core | push |
+| quadrature (mean + 3 sigma, 30 samples) | 4 degrees or less, tt | 3.10 degrees | | extracted core | quad |
+| test_count (COUNT less f x 80 ns) | -1 to 1, tt | 0.08 | | extracted core | testmode |
+| phase_noise at 1 MHz, an estimate | -90 dBc/Hz, stretch | -83.1 dBc/Hz | -80.8 dBc/Hz (ff_hot) | extracted core | noise |
+| function_typical (BAND 4, VTUNE 0.9 V) | 500 to 750 MHz, tt | 583.6 MHz | | extracted core | run |
+| function (least clock swing) | 90 % of VDD or more | 103.2 % | 102.0 % (ff_hot) | extracted core | run |
+| startup (EN step and supply ramp) | 100 ns or less | 40.8 ns | 73.8 ns (ff_hot) | extracted core | start |
+| model_agreement | 2 % or less | not built | | | model |
+| logic_bench, logic_reset, flow_routing, flow_setup, flow_hold | | not built | | | logic, flow |
+| freq_spread (project row, 30 samples) | sigma/mean 0.015 or less, tt | 0.0181, not met | | extracted core | run |
+| band_low_3sigma (project row) | 478 MHz or less | 301.8 MHz | 462.6 MHz (ff_hot) | extracted core | sweep |
+| band_high_3sigma (project row) | 785 MHz or more | 1019.8 MHz | 753.6 MHz (ss_cold), not met | extracted core | sweep |
+| quad_frequency (project row, 30 samples) | 615 to 635 MHz, tt | 620.6 MHz at the farthest sample | | extracted core | quad |
+| push_frequency (project row) | 615 to 635 MHz | 625.0 MHz | 622.9 MHz (ss_hot) | extracted core | push |
+| prescaler_ratio (project row) | 1.999 to 2.001 | 2.00006 | 2.00006 (ss_cold) | extracted core | prescale |
+| startup_static (project row) | 100 ns or less | 22.1 ns | 29.5 ns (ff_cold) | extracted core | start_static |
+| vtoi_headroom (project row) | 0.75 V or more | 1.16 V | 0.82 V (ss_cold) | schematic | vtoi_dc |
+| vtoi_linearity (project row) | 1.1 or less | 1.063 | 1.086 (ff_cold) | schematic | vtoi_dc |
+| vtoi_fine_ratio (project row) | 1.33 or more | 1.75 | 1.63 (ff_hot) | schematic | vtoi_dc |
+| mux_on_resistance (project row) | 5 kohm or less | 0.79 kohm | 2.88 kohm (ss_cold) | schematic | mux_settle |
+| mux_settle (project row) | 160 ns or less | 152.4 ns | 155.5 ns (ss_hot) | schematic | mux_settle |
 
-The sweep takes 620 to 850 s at the other corners, because the slow bands need runs of up to 190 ns to settle within 0.1 %, so it is the longest part of the sign-off run (865 s for all benches on 8 cores). At 625 MHz the push bench chooses BAND 5 at VTUNE 0.93 V at tt and reads 631 MHz. The test count in BAND 4 at 0.9 V is 43 against 42.8 from the frequency measured in the same run.
+The run's values.csv labels every row of signoff/diaring.toml "schematic", while its notes list the blocks simulated without a layout (tune_mux, vtoi, clk_buffer, test_prescaler and the sampling flip-flop), so ring_core in the whole-VCO benches is the extracted one. The supply current at tt has 5.3 % margin to its limit.
 
-The tuning curves at tt, from `make tuning` (the sweep bench, schematic, tt, 1.8 V, 27 C):
+Rows that are not met stand in signoff/pending with their best figures, and `make signoff` prints that list before the run. The spread of freq_spread is the root of the two 3 sigma rows: the analysis of its limit and the three attempts to reach 1.5 % are in doc/attempts. At 625 MHz the push bench settles in BAND 5 at VTUNE 0.86 V at tt and reads 625.0 MHz, and the test count in BAND 4 at 0.9 V is within 0.08 count of the frequency measured in the same run.
+
+The tuning curves at tt, from `make tuning` (the sweep bench at tt, extracted core, 1.8 V, 27 C):
 
 ![tuning curves](doc/figures/tuning_tt.png)
 
-The phase-noise figure is an estimate: the noise bench takes the stage current noise density from `.noise` on a replica of one stage's source and sink, and the edge time and current from the transient, as the specification describes. It is not a periodic noise analysis.
+## Layout
+
+ring_core is drawn by layout/ring_core.py from the kit's layers: the four stages in the order 1, 4, 2, 3 with the crossed wrap, each stage's source and cascode as one series stack on a shared diffusion, the two sink halves common-centroid across four rows, and one column of MIM units over its switches for each of the eight banks, with the BAND inverters, reset switches and dummy buffer inputs below. Every device has a shorted dummy finger at each end. `signoff run signoff/ring_core.toml` finds zero DRC errors (KLayout and Magic) and an LVS match, and holds the systematic quadrature error of the extracted core alone (BAND 5, VTUNE 0.9 V, vtoi bias, clk_buffer loads on P1, P3, N1 and N3) to 0.5 degree: it reads 0.24 degree at tt, 0.21 at ss_cold and 0.22 at ff_hot (the sign-off run of `make test`).
+
+![ring_core layout](doc/figures/ring_core.png)
+
+The figure is drawn by `make layout-figure`. ring_core.area_um2 is 24,592 and ring_core.wiring_fF is 2,647 (from the same run). Summed over every capacitor on a net in Magic's extraction (`make layout`), each ring node carries 48 to 50 fF, each stage rail 52 fF, each sink node 33 to 36 fF and each source-to-cascode node 23 fF. Magic extracts one transistor per finger (1401 in all), which made the run bench seven times slower. `make layout` therefore merges the parallel fingers into multi-finger devices and keeps every capacitor (layout/merge_fingers.py), and both configurations simulate that netlist. On the run bench at tt the merged netlist read 458.1 MHz against 457.3 MHz for one device per finger (an earlier drawing).
+
+## Crossings
+
+The crossings were run once on the final design with a scratch configuration (not committed) that holds the project's rows at six corners: `signoff run CONFIG --only spec`, rows limited to tt or to mismatch samples left out. The ss corners have high passives and the ff corners low ones, except where the corner says otherwise.
+
+| Row | Limit | ff, 1.62 V, 85 C | ff, 1.62 V, -40 C | ss, 1.98 V, -40 C | ss, 1.98 V, 85 C | ss, low passives, 1.62 V, -40 C | ff, high passives, 1.98 V, 85 C |
+|---|---|---|---|---|---|---|---|
+| band_low | 500 MHz or less | 454.4 MHz | 355.0 MHz | 196.8 MHz | 259.0 MHz | 266.7 MHz | 344.9 MHz |
+| band_high | 750 MHz or more | 1098.3 MHz | 1127.2 MHz | 869.9 MHz | 947.4 MHz | 819.5 MHz | 1167.0 MHz |
+| band_overlap | 10 % or more | 36.1 % | 63.7 % | 62.9 % | 48.2 % | 62.9 % | 41.8 % |
+| kvco_ratio | 2.0 or less | 1.84 | 1.75 | 1.36 | 1.51 | 2.04 | 1.43 |
+| pushing | 500 MHz/V or less | 303.1 MHz/V | 158.1 MHz/V | 95.7 MHz/V | 25.4 MHz/V | 459.8 MHz/V | 45.4 MHz/V |
+| function | 90 % or more | 104.1 % | 104.2 % | 104.6 % | 103.7 % | 106.4 % | 101.8 % |
+| startup | 100 ns or less | 34.7 ns | 44.4 ns | 43.2 ns | 74.4 ns | 43.0 ns | 73.0 ns |
+| startup_static | 100 ns or less | 23.1 ns | 15.5 ns | 34.3 ns | 27.7 ns | 16.8 ns | 27.3 ns |
+| vtoi_headroom | 0.75 V or more | 1.10 V | 0.98 V | 1.18 V | 1.34 V | 0.79 V | 1.51 V |
+| vtoi_linearity | 1.1 or less | 1.068 | 1.050 | 1.101 | 1.075 | 1.063 | 1.043 |
+| vtoi_fine_ratio | 1.33 or more | 1.61 | 1.88 | 1.85 | 1.66 | 2.00 | 1.55 |
+| mux_settle | 160 ns or less | 159.9 ns | 154.8 ns | 142.6 ns | 151.0 ns | 149.6 ns | 150.5 ns |
+| push_frequency | 615 to 635 MHz | 626.5 MHz | 626.1 MHz | 625.8 MHz | 625.4 MHz | 625.1 MHz | 625.4 MHz |
+| prescaler_ratio | 1.999 to 2.001 | 2.00001 | 2.00004 | 2.00002 | 1.99999 | 2.00004 | 1.99990 |
+
+Two rows miss at the crossings and stand in signoff/pending: kvco_ratio reads 2.04 at ss with low passives, 1.62 V and -40 C, where the top band compresses, and vtoi_linearity reads 1.101 at ss with 1.98 V and -40 C, where the V-to-I is in weak inversion at VTUNE 0.7 V. The band edges are worst at the CI corners (BAND 7 at 1.1 V is lowest at ss_cold, which has high passives). The phase-noise estimate gave no figure at two slow crossings, because its 110 ns run ended before two eight-period averages agreed; the row is a stretch row.
+
+## Phase noise
+
+The phase-noise figure is an estimate: the noise bench takes the stage current noise density from `.noise` on a replica of one stage's source and sink, and the edge time and current from the transient, as the specification describes. It is not a periodic noise analysis. At tt it reads -83.1 dBc/Hz on the extracted core (-81.2 dBc/Hz for the first cut's schematic), and -80.8 dBc/Hz at ff_hot. A `.noise` device summary of the same replica at 1 MHz (the noise deck at tt with ngspice's per-device summary) puts the three largest parts of the stage current noise, averaged over sink and source, in the VBN diode XMNVBN (57 %), the IBIAS diode XMBD (11 %) and the VBP diode XMPIN (11 %). The degeneration resistors give less than 1 %.
+
+## CPU time
+
+The table gives each bench's time per corner in seconds, summed over its runs (quad and run include their 30 mismatch samples at tt), from the file times of each run folder of the sign-off run of `.ci/run` on a clean clone. Every run is one single-threaded ngspice process and the run kept at most eight of them on eight cores, so these times are CPU times. The whole `.ci/run` took 19 min 2 s of wall time and 140 CPU-minutes (/usr/bin/time: 8374 s user, 44 s system). The longest single deck is the sweep at ff_cold.
+
+| Bench | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| sweep | 550 | 442 | 494 | 554 | 721 |
+| quad (30 samples) | 2476 | | | | |
+| run (30 samples at tt) | 938 | 20 | 19 | 27 | 34 |
+| testmode | 344 | | | | |
+| push | 159 | 160 | 165 | 194 | 181 |
+| start_static | 74 | 64 | 69 | 86 | 89 |
+| prescale | 49 | 39 | 34 | 37 | 43 |
+| start | 30 | 28 | 33 | 41 | 43 |
+| noise | 23 | 22 | 22 | 25 | 31 |
+| mux_settle | 2 | 2 | 2 | 2 | 2 |
+| vtoi_dc | 1 | 0 | 0 | 0 | 1 |
+| ring_quad (signoff/ring_core.toml) | 17 | | 16 | 17 | |
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45, Icarus Verilog 13 and the sky130A PDK under `$PDK_ROOT`. `signoff run signoff/diaring.toml` runs every bench at every corner of signoff/diaring.limits.toml (a locked copy of the specification's rows) and judges the rows. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing row stands in signoff/pending, which also lists the parts of the specification that are not built yet. `make signoff` prints that list before the run.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45, Icarus Verilog 13 and the sky130A PDK under `$PDK_ROOT`. `signoff run signoff/diaring.toml` runs every bench at every corner of signoff/diaring.limits.toml (a locked copy of the specification's rows) and judges the rows. `signoff run signoff/ring_core.toml` judges the drawn core on its own: DRC, LVS, its extraction and the ring_quad row at tt, ss_cold and ff_hot. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing row stands in signoff/pending, which also lists the parts of the specification that are not built yet. `make signoff` prints that list before the run.
 
-The project's own rows in signoff/diaring.toml hold the review's runs: vtoi_dc (headroom and linearity of the V-to-I), mux_settle (VCTRL within 1 mV after TEST_EN moves, and the mux on resistance) and startup_static (oscillation from the static state of the crossed ring with EN high).
+The project's own rows in signoff/diaring.toml hold the review's runs: vtoi_dc (headroom and linearity of the V-to-I), mux_settle (VCTRL within 1 mV after TEST_EN moves, and the mux on resistance), startup_static (oscillation from the static state of the crossed ring with EN high), freq_spread with the 3 sigma band edges, quad_frequency and push_frequency (the 625 MHz searches), and prescaler_ratio (the prescale bench at BAND 7 and VTEST 1.1 V).
+
+Two planted faults are [[fault]] entries, each a patch in tests/faults whose first lines say that it is a deliberate test bug. In signoff/diaring.toml the fixed-part copy of the V-to-I keeps its two first-cut fingers, which the function_typical row catches at tt. In signoff/ring_core.toml two bank switches land on each other's switched plates, which LVS catches.
 
 ## Use
 
 | Command | Does |
 |---|---|
-| `make tuning` | the tuning sweep at tt, a band-by-VTUNE table, and doc/figures/tuning_tt.png |
-| `make test` | the pytest tests of the measurement scripts and the test logic, then `signoff run signoff/diaring.toml` |
+| `make layout` | draws ring_core into build/layout/ring_core.gds, extracts it with `signoff extract` and merges its parallel fingers into build/layout/ring_core_merged.spice |
+| `make layout-figure` | doc/figures/ring_core.png from the same script |
+| `make tuning` | the tuning sweep at tt, a band-by-VTUNE table, and doc/figures/tuning_tt.png (the plot needs matplotlib, which the venv of `.ci/run` holds: `make tuning PYTHON=build/venv/bin/python`) |
+| `make test` | the pytest tests of the measurement scripts, the finger merge and the test logic, then `make layout` and both sign-off runs |
 | `make sim BENCH=quad CORNER=ss_cold` | one bench at one corner into build/ |
 
-`.ci/run` installs what the tests use and then runs `make test`. The whole run takes about 20 minutes on 8 cores.
+`.ci/run` installs what the tests use and then runs `make test`. On a clean clone with 8 cores it took 19 minutes.
 
-The decks are in benches/, and each bench's post step (`python3 -m measure BENCH`) reads the waveform tables that its deck writes and prints the combined figures (kvco_ratio, overlap_pct, error_deg, pushing_mhz_per_v, start_ns, count_error, pn_1mhz_dbc_hz). Every frequency is an average of eight periods, taken no earlier than 30 ns after EN rises and only once two successive eight-period averages agree within 0.1 %.
+The decks are in benches/, and each bench's post step (`python3 -m measure BENCH`) reads the waveform tables that its deck writes and prints the combined figures (kvco_ratio, overlap_pct, error_deg, pushing_mhz_per_v, start_ns, count_error, pn_1mhz_dbc_hz). Every frequency is an average of eight periods, taken no earlier than 30 ns after EN rises and only once two successive eight-period averages agree within 0.1 %. The sweep, push and quad decks stop each run as soon as their own check finds two averages within 0.08 %, so the post step's rule holds when it reads them.
 
 The design failures met so far, with their causes and fixes, are kept in *Design failures*, and the findings on the plan with the runs that cover them in *Design review*, both in doc/.
