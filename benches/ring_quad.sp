@@ -39,6 +39,20 @@ run
 meas tran supply find v(vdd) at=1n
 let half = supply / 2
 
+* every node needs nine rising edges after 40 ns, or no figure is printed
+let last = length(time) - 1
+let late = time gt 40n
+let edges_ok = 1
+foreach node p1 p3 n1 n3
+  let above = 0*time
+  let above = v($node) gt half
+  let rising = (above[1,last] gt above[0,last - 1]) * late[1,last]
+  let found = floor(mean(rising)*last + 0.5)
+  if found < 9
+    let edges_ok = 0
+  end
+end
+
 * edges of eight settled cycles, each node against the P1 edge of its cycle
 let dp3 = 0
 let dn1 = 0
@@ -71,8 +85,12 @@ end
 if abs(e4) > error_deg
   let error_deg = abs(e4)
 end
-echo "interval errors $&e1 $&e2 $&e3 $&e4"
-echo "error_deg = $&error_deg"
 let freq_mhz = 1e-6 / period
-echo "freq_mhz = $&freq_mhz"
+if edges_ok = 1
+  echo "interval errors $&e1 $&e2 $&e3 $&e4"
+  echo "error_deg = $&error_deg"
+  echo "freq_mhz = $&freq_mhz"
+else
+  echo "ring_quad: a ring node has fewer than nine rising edges after 40 ns, so no figure"
+end
 .endc

@@ -156,7 +156,7 @@ Two planted faults are [[fault]] entries, each a patch in tests/faults whose fir
 | `make layout` | draws ring_core into build/layout/ring_core.gds, extracts it with `signoff extract` and merges its parallel fingers into build/layout/ring_core_merged.spice |
 | `make layout-figure` | doc/figures/ring_core.png from the same script |
 | `make tuning` | the tuning sweep at tt, a band-by-VTUNE table, and doc/figures/tuning_tt.png (the plot needs matplotlib, which the venv of `.ci/run` holds: `make tuning PYTHON=build/venv/bin/python`) |
-| `make test` | the pytest tests of the measurement scripts, the finger merge and the test logic, then `make layout` and both sign-off runs |
+| `make test` | the pytest tests of the measurement scripts, the ring_quad measurement on ideal clocks, the finger merge and the test logic, then `make layout` and both sign-off runs |
 | `make sim BENCH=quad CORNER=ss_cold` | one bench at one corner into build/ |
 
 `.ci/run` installs what the tests use and then runs `make test`. On a clean clone with 8 cores it took 19 minutes.
