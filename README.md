@@ -124,22 +124,22 @@ The phase-noise figure is an estimate: the noise bench takes the stage current n
 
 ## CPU time
 
-The table gives each bench's time per corner in seconds, summed over its runs (quad and run include their 30 mismatch samples at tt), from the file times of each run folder of the sign-off run of `.ci/run` on a clean clone. Every run is one single-threaded ngspice process and the run kept at most eight of them on eight cores, so these times are CPU times. The whole `.ci/run` took 19 min 2 s of wall time and 140 CPU-minutes (/usr/bin/time: 8374 s user, 44 s system). The longest single deck is the sweep at ff_cold.
+The table gives each bench's time per corner in seconds, summed over its runs (quad and run include their 30 mismatch samples at tt), from the file times of each run folder of the sign-off run of `.ci/run` on a clean clone. Every run is one single-threaded ngspice process and the run kept at most eight of them on eight cores, so these times are CPU times. The last `.ci/run` took 20 min 13 s of wall time and 151 CPU-minutes in all (/usr/bin/time: 9043 s user, 45 s system), of which the benches took 150.0 minutes, at the budget of 150. The run before it, on the same design, took 19 min 2 s and 139.5 bench minutes. The quad bench's search (about 90 s a sample) and the sweep at ff_cold, the longest single deck, are the levers, and the budget stands in signoff/pending.
 
 | Bench | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| sweep | 550 | 442 | 494 | 554 | 721 |
-| quad (30 samples) | 2476 | | | | |
-| run (30 samples at tt) | 938 | 20 | 19 | 27 | 34 |
-| testmode | 344 | | | | |
-| push | 159 | 160 | 165 | 194 | 181 |
-| start_static | 74 | 64 | 69 | 86 | 89 |
-| prescale | 49 | 39 | 34 | 37 | 43 |
-| start | 30 | 28 | 33 | 41 | 43 |
-| noise | 23 | 22 | 22 | 25 | 31 |
-| mux_settle | 2 | 2 | 2 | 2 | 2 |
+| sweep | 577 | 465 | 528 | 532 | 811 |
+| quad (30 samples) | 2791 | | | | |
+| run (30 samples at tt) | 879 | 29 | 33 | 39 | 41 |
+| testmode | 365 | | | | |
+| push | 170 | 180 | 183 | 178 | 165 |
+| start_static | 93 | 80 | 78 | 98 | 112 |
+| prescale | 44 | 43 | 37 | 45 | 48 |
+| start | 39 | 35 | 34 | 49 | 53 |
+| noise | 25 | 21 | 18 | 27 | 42 |
+| mux_settle | 2 | 2 | 2 | 2 | 3 |
 | vtoi_dc | 1 | 0 | 0 | 0 | 1 |
-| ring_quad (signoff/ring_core.toml) | 17 | | 16 | 17 | |
+| ring_quad (signoff/ring_core.toml) | 22 | | 21 | 23 | |
 
 ## Sign-off
 
@@ -159,7 +159,7 @@ Two planted faults are [[fault]] entries, each a patch in tests/faults whose fir
 | `make test` | the pytest tests of the measurement scripts, the ring_quad measurement on ideal clocks, the finger merge and the test logic, then `make layout` and both sign-off runs |
 | `make sim BENCH=quad CORNER=ss_cold` | one bench at one corner into build/ |
 
-`.ci/run` installs what the tests use and then runs `make test`. On a clean clone with 8 cores it took 19 minutes.
+`.ci/run` installs what the tests use and then runs `make test`. On a clean clone with 8 cores it takes about 20 minutes.
 
 The decks are in benches/, and each bench's post step (`python3 -m measure BENCH`) reads the waveform tables that its deck writes and prints the combined figures (kvco_ratio, overlap_pct, error_deg, pushing_mhz_per_v, start_ns, count_error, pn_1mhz_dbc_hz). Every frequency is an average of eight periods, taken no earlier than 30 ns after EN rises and only once two successive eight-period averages agree within 0.1 %. The sweep, push and quad decks stop each run as soon as their own check finds two averages within 0.08 %, so the post step's rule holds when it reads them.
 
