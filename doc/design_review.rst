@@ -70,7 +70,7 @@ The plan was reviewed against the specification before design work started. Each
    * - R3.1
      - Frequency spread from mismatch. The first cut's 30 quad samples at tt (BAND 5, VTUNE 0.93 V) ran from 556 to 726 MHz, a sigma of 5.7 %. vtoi_dc with 30 samples put 6.9 % on a sink finger's current and 5.3 % on a source finger's, from the chain of small mirrors between IBIAS and the stages. At 3 sigma such a die loses band coverage.
      - high
-     - The V-to-I drives the four-finger stage mirror diode directly, so the one-finger diode, the 1:4 copy and the nmos mirror are gone. The sinks and the VBN diode are nfet_01v8 of 1.75/0.7 um fingers and the sink chain has eight fingers. The sign-off run reads 1.81 %, so the target of 1.5 % is not met: three attempts and the analysis of the limit are in doc/attempts, and the row stands in signoff/pending with its best figure.
+     - The V-to-I drives the four-finger stage mirror diode directly, so the one-finger diode, the 1:4 copy and the nmos mirror are gone. The sinks and the VBN diode are nfet_01v8 of 1.75/0.7 um fingers and the sink chain has eight fingers. The sign-off run reads 1.81 %, so the target of 1.5 % is not met: three attempts and the analysis of the limit are in the three freq_spread attempt records (*freq_spread, attempt 1* to *attempt 3*, the last with the section *Why 1.5 % is out of reach here*), and the row stands in signoff/pending with its best figure.
      - Project rows freq_spread (run.freq_mhz, 30 samples at tt, sigma/mean at most 0.015), band_low_3sigma (478 MHz) and band_high_3sigma (785 MHz).
    * - R3.2
      - Quadrature measured off 625 MHz. The quad samples measured anywhere from 556 to 726 MHz, and the push bench's band search landed at 646 MHz at ss with low passives, because it read an eight-edge estimate 32 ns after EN.

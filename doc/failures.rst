@@ -81,17 +81,17 @@ The first drawing of ring_core put 75 to 80 fF of wire on every ring node, 80 fF
 Extracted netlist seven times slower to simulate
 ------------------------------------------------
 
-Magic's extraction gives one transistor per finger, 1401 in ring_core against 176 devices in the schematic, and the run bench at tt took 140 s of CPU against 19 s. The benches now simulate that netlist with its parallel fingers merged (layout/merge_fingers.py, run by ``make layout``), which keeps every capacitor and reads 458.1 MHz against 457.3 MHz with one device per finger.
+Magic's extraction gives one transistor per finger, 1401 in ring_core against 176 devices in the schematic, and the run bench at tt (``signoff sim signoff/diaring.toml run --corner tt``) took 140 s of CPU against 19 s. The benches now simulate that netlist with its parallel fingers merged (layout/merge_fingers.py, run by ``make layout``), which keeps every capacitor and reads 458.1 MHz against 457.3 MHz with one device per finger.
 
 Top bands lost their overlap when the switches shrank
 -----------------------------------------------------
 
-With the stage switches at 0.7 of their size and the drawn core's wire estimated on the schematic, the sweep at ss_cold showed 9.8 % overlap between BAND 6 and BAND 7 (limit 10 %), because the fixed node capacitance fell while the bank unit stayed, so the last band step grew past the fine range. The switches were kept at 0.8 of their size and the bank unit went from 4 to 3.6 um, which gave 40 % overlap at ss_cold in the same run.
+With the stage switches at 0.7 of their size and the drawn core's wire estimated on the schematic, the sweep at ss_cold (``signoff sim signoff/diaring.toml sweep --corner ss_cold`` on a scratch copy) showed 9.8 % overlap between BAND 6 and BAND 7 (limit 10 %), because the fixed node capacitance fell while the bank unit stayed, so the last band step grew past the fine range. The switches were kept at 0.8 of their size and the bank unit went from 4 to 3.6 um, which gave 40 % overlap at ss_cold in the same run.
 
 V-to-I linearity missed at ss with 1.98 V and -40 C
 ---------------------------------------------------
 
-After the bias repair the crossing run of vtoi_dc at ss, 1.98 V, -40 C with high passives read a slope spread of 1.102 (limit 1.1), because at VTUNE 0.7 V the V-to-I runs in weak inversion with only about 0.15 V across its degeneration, so gm times R falls to 4.6. A shorter V-to-I (136/0.35 um in place of 120/0.5 um) has a lower threshold and less gate, which gave 1.097 there and 157.8 ns of mux settling at ff with 1.62 V and 85 C (limit 160 ns).
+After the bias repair the crossing run of vtoi_dc at ss, 1.98 V, -40 C with high passives (``signoff sim`` on the scratch crossing configuration) read a slope spread of 1.102 (limit 1.1), because at VTUNE 0.7 V the V-to-I runs in weak inversion with only about 0.15 V across its degeneration, so gm times R falls to 4.6. A shorter V-to-I (136/0.35 um in place of 120/0.5 um) has a lower threshold and less gate, which gave 1.097 there and 157.8 ns of mux settling at ff with 1.62 V and 85 C (limit 160 ns).
 
 Top band under 750 MHz at ss_cold, and the static state held at hot corners
 ---------------------------------------------------------------------------
@@ -101,4 +101,19 @@ On the drawn core BAND 7 at VTUNE 1.1 V read 726 MHz at ss_cold (sweep bench, ex
 A sweep point with no figure at ff_hot
 --------------------------------------
 
-One sweep run at ff_hot (BAND 5, VTUNE 1.1 V) gave no figure: the deck had stopped when its own check found two eight-period averages within 0.1 %, while the post step, which places the edges on the written table, read 946.02 and 946.97 MHz, just over 0.1 % apart. The decks now stop at 0.08 %.
+One sweep run at ff_hot (BAND 5, VTUNE 1.1 V, ``signoff sim signoff/diaring.toml sweep --corner ff_hot``) gave no figure: the deck had stopped when its own check found two eight-period averages within 0.1 %, while the post step, which places the edges on the written table, read 946.02 and 946.97 MHz, just over 0.1 % apart. The decks now stop at 0.08 %.
+
+Mismatch samples of the run bench without a figure
+--------------------------------------------------
+
+With the drawn core, 2 of the 30 mismatch samples of the run bench at tt (``signoff sim signoff/diaring.toml run --corner tt``) gave no frequency, because within the 110 ns run their eight-period averages never came within 0.1 % of each other: the cascode bias, now fed 60 uA instead of 120 uA, recovers more slowly from the start kick. The run deck lasts 150 ns, and every sample of the sign-off run gives a figure.
+
+Direct V-to-I drive at full diode current
+-----------------------------------------
+
+Feeding an eight-finger diode of 7/0.5 um fingers straight from the V-to-I at 8.7 times its first current failed vtoi_headroom (0.728 V at ss_cold), mux_settle (167.8 ns at ff, 1.62 V, 85 C) and vtoi_linearity (1.127 at ff_cold), and no V-to-I width met the last two together. The diode keeps the 5/0.35 um stage finger and the first cut's current. The runs are in *freq_spread, attempt 1* and *attempt 2*.
+
+Misses at the crossings, not mended
+-----------------------------------
+
+The crossing runs of the final design (scratch configuration, ``signoff run CONFIG --only spec``) read kvco_ratio 2.04 at ss with low passives, 1.62 V and -40 C, because BAND 7 compresses near VTUNE 1.1 V where the switches and latches, not the stage current, set the edge, and vtoi_linearity 1.101 at ss, 1.98 V and -40 C, where the V-to-I has about 0.15 V across its degeneration at VTUNE 0.7 V. A wider or lower-current V-to-I would mend the second at the cost of mux settling or fine range, which are as close to their limits there. Both stand in signoff/pending.

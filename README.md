@@ -81,7 +81,7 @@ The figures come from `signoff run signoff/diaring.toml`, the sign-off run of `m
 
 The run's values.csv labels every row of signoff/diaring.toml "schematic", while its notes list the blocks simulated without a layout (tune_mux, vtoi, clk_buffer, test_prescaler and the sampling flip-flop), so ring_core in the whole-VCO benches is the extracted one. The supply current at tt has 5.3 % margin to its limit.
 
-Rows that are not met stand in signoff/pending with their best figures, and `make signoff` prints that list before the run. The spread of freq_spread is the root of the two 3 sigma rows: the analysis of its limit and the three attempts to reach 1.5 % are in doc/attempts. At 625 MHz the push bench settles in BAND 5 at VTUNE 0.86 V at tt and reads 625.0 MHz, and the test count in BAND 4 at 0.9 V is within 0.08 count of the frequency measured in the same run.
+Rows that are not met stand in signoff/pending with their best figures, and `make signoff` prints that list before the run. The spread of freq_spread is the root of the two 3 sigma rows: the analysis of its limit and the three attempts to reach 1.5 % are in the three freq_spread attempt records (*freq_spread, attempt 1* to *attempt 3*, the last with the section *Why 1.5 % is out of reach here*). At 625 MHz the push bench settles in BAND 5 at VTUNE 0.86 V at tt and reads 625.0 MHz, and the test count in BAND 4 at 0.9 V is within 0.08 count of the frequency measured in the same run.
 
 The tuning curves at tt, from `make tuning` (the sweep bench at tt, extracted core, 1.8 V, 27 C):
 
