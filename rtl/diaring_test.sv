@@ -26,14 +26,18 @@ module diaring_test (
   assign ref_reset_n = ref_reset_sync[1];
 
   // reset release in the ckt domain
-  // The ckt and divided domains are cleared from ref_reset_n, which falls as soon
-  // as test_en does. Clearing them from test_en would leave a simulation unknown
-  // when test_en starts low, since ckt is stopped and no reset edge is seen.
+  // The divider's phase must follow the prescaler's first edge, so its reset is released by test_en
+  // itself and not by the refclk domain. ref_reset_n is low whenever test_en is, so the or changes
+  // nothing in silicon. It gives simulation a clear when test_en is low from time zero and ckt
+  // never runs.
+  logic       ckt_clear_n;
   logic [1:0] ckt_reset_sync;
   logic       ckt_reset_n;
 
-  always_ff @(posedge ckt or negedge ref_reset_n)
-    if (!ref_reset_n) ckt_reset_sync <= 2'b00;
+  assign ckt_clear_n = test_en | ref_reset_n;
+
+  always_ff @(posedge ckt or negedge ckt_clear_n)
+    if (!ckt_clear_n) ckt_reset_sync <= 2'b00;
     else ckt_reset_sync <= {ckt_reset_sync[0], 1'b1};
 
   assign ckt_reset_n = ckt_reset_sync[1];
@@ -46,7 +50,10 @@ module diaring_test (
     if (!ckt_reset_n) divider <= 2'b00;
     else divider <= divider + 2'b01;
 
-  assign slow_clock = divider[1];
+  // The and changes nothing, since divider[1] is low whenever test_en is. It gives the flow a gate
+  // to carry the divided clock's definition, because clock tree synthesis crashes on a generated
+  // clock defined at a register's own output.
+  assign slow_clock = divider[1] & test_en;
 
   // settle, window and done sequence
   logic [4:0] cycle;
