@@ -6,9 +6,9 @@ set wr_singlescale
 set wr_vecnames
 let target = 625e6
 let limit = 400n
-let band = 4
-let vtune = 0.9
-let step = 25p
+let band = 5
+let vtune = 0.86
+let step = 50p
 let stage = 0
 let probes = 0
 let previous_vtune = 0
@@ -20,8 +20,10 @@ let kept_vtune = 0
 let done = 0
 
 * A run keeps its mismatch across alterparam and reset, so each sample tunes itself to 625 MHz here.
-* Stage 0 probes at 25 ps steps and moves VTUNE by the secant through the last two probes in the band,
-* leaving the band when VTUNE would pass 0.7 or 1.1 V. It starts at the centre, BAND 4 and 0.9 V.
+* Stage 0 probes at 50 ps steps and moves VTUNE by the secant through the last two probes in the band,
+* leaving the band when VTUNE would pass 0.7 or 1.1 V. It starts at BAND 5 and 0.86 V, where the typical die
+* without mismatch reaches 625 MHz, so most samples need two probes. A 50 ps probe reads up to 0.3 % low,
+* well inside the 615 to 635 MHz that the quadrature run must land in.
 * Stage 1 is the quadrature run at 10 ps steps.
 while done = 0
   let bit2 = floor(band/4)
@@ -164,7 +166,7 @@ while done = 0
           if band <= 7
             let mirrored = 1
             let stage = 0
-            let step = 25p
+            let step = 50p
             let vtune = 1.8 - kept_vtune
             let previous_frequency = 0
           end

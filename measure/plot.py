@@ -30,14 +30,30 @@ def table(points):
     return "\n".join(lines)
 
 
-def tuning(folder, output, title):
+def read_model(path):
+    """{band: [(vtune, frequency)]} from the model sweep's table."""
+    curves = {}
+    with open(path) as stream:
+        for row in csv.DictReader(stream):
+            curves.setdefault(int(row["band"]), []).append((float(row["vtune_v"]), float(row["freq_mhz"])))
+    if len(curves) != 8:
+        raise SystemExit(f"plot: {path} holds {len(curves)} bands, not 8")
+    return curves
+
+
+def tuning(folder, output, title, model=None):
     source, points = read_sweep(folder)
     print(f"tuning curves from {source}")
     print(table(points))
+    curves = read_model(model) if model else {}
     figure, axes = plt.subplots(figsize=(5.0, 3.6), dpi=100)
     for band, pairs in sorted(points.items()):
         pairs = sorted(pairs)
-        axes.plot([vtune for vtune, _ in pairs], [value for _, value in pairs], marker="o", markersize=3, label=f"BAND {band}")
+        marker = axes.plot([vtune for vtune, _ in pairs], [value for _, value in pairs], marker="o", markersize=3,
+                           linestyle="none" if curves else "-", label=f"BAND {band}")
+        if band in curves:
+            line = sorted(curves[band])
+            axes.plot([vtune for vtune, _ in line], [value for _, value in line], color=marker[0].get_color(), linewidth=0.8)
     axes.axhspan(500, 750, color="0.9", zorder=0)
     axes.set_xlabel("VTUNE (V)")
     axes.set_ylabel("frequency (MHz)")
@@ -51,10 +67,14 @@ def tuning(folder, output, title):
 
 
 def main(argv):
-    if len(argv) != 4 or argv[1] != "tuning":
-        print("usage: python3 -m measure.plot tuning RUN_FOLDER OUTPUT.png", file=sys.stderr)
+    if len(argv) not in (4, 5) or argv[1] != "tuning":
+        print("usage: python3 -m measure.plot tuning RUN_FOLDER OUTPUT.png [MODEL_SWEEP.csv]", file=sys.stderr)
         return 2
-    tuning(argv[2], argv[3], "schematic, tt, 1.8 V, 27 C: make tuning (signoff sim sweep --corner tt)")
+    if len(argv) == 5:
+        title = "points: extracted core, sweep bench; lines: model, make sweep; tt, 1.8 V, 27 C"
+        tuning(argv[2], argv[3], title, argv[4])
+    else:
+        tuning(argv[2], argv[3], "extracted core, tt, 1.8 V, 27 C: make tuning (signoff sim sweep --corner tt)")
     return 0
 
 
