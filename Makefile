@@ -6,7 +6,7 @@ CONFIG := signoff/diaring.toml
 CORNER ?= tt
 BENCH ?= run
 
-.PHONY: test pytest gds layout layout-figure signoff tuning sim clean
+.PHONY: test pytest gds layout layout-figure signoff tuning sweep flow sim clean
 
 test: pytest layout signoff
 
@@ -35,6 +35,13 @@ gds:
 
 layout-figure:
 	$(LAYOUT_PYTHON) layout/ring_core.py --gds build/layout/ring_core.gds --png doc/figures/ring_core.png
+
+# the model fitted at tt, 101 points per band through it, and the committed typical table
+sweep:
+	$(PYTHON) -m model.sweep
+
+flow:
+	bash flow/run.sh build/flow
 
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim_$(BENCH)_$(CORNER)

@@ -106,7 +106,7 @@ One sweep run at ff_hot (BAND 5, VTUNE 1.1 V, ``signoff sim signoff/diaring.toml
 Mismatch samples of the run bench without a figure
 --------------------------------------------------
 
-With the drawn core, 2 of the 30 mismatch samples of the run bench at tt (``signoff sim signoff/diaring.toml run --corner tt``) gave no frequency, because within the 110 ns run their eight-period averages never came within 0.1 % of each other: the cascode bias, now fed 60 uA instead of 120 uA, recovers more slowly from the start kick. The run deck lasts 150 ns, and every sample of the sign-off run gives a figure.
+With the drawn core, 2 of the 30 mismatch samples of the run bench at tt (``signoff sim signoff/diaring.toml run --corner tt``) gave no frequency, because within the 110 ns run their eight-period averages never came within 0.1 % of each other: the cascode bias, now fed 60 uA instead of 120 uA, recovers more slowly from the start kick. The run deck now goes on until two averages agree, for at most 150 ns, and every sample of the sign-off run gives a figure.
 
 Direct V-to-I drive at full diode current
 -----------------------------------------
@@ -117,3 +117,33 @@ Misses at the crossings, not mended
 -----------------------------------
 
 The crossing runs of the final design (scratch configuration, ``signoff run CONFIG --only spec``) read kvco_ratio 2.04 at ss with low passives, 1.62 V and -40 C, because BAND 7 compresses near VTUNE 1.1 V where the switches and latches, not the stage current, set the edge, and vtoi_linearity 1.101 at ss, 1.98 V and -40 C, where the V-to-I has about 0.15 V across its degeneration at VTUNE 0.7 V. A wider or lower-current V-to-I would mend the second at the cost of mux settling or fine range, which are as close to their limits there. Both stand in signoff/pending.
+
+Tester averaging stuck at whole counts
+--------------------------------------
+
+The first test logic released its divide-by-four from the REFCLK-synchronised reset, so the divided clock started at the same REFCLK-related phase in every window, whatever the delay from REFCLK to TEST_EN. In the logic bench (``signoff sim signoff/diaring.toml logic --corner tt``) that logic missed 11 checks: averages of 16 stepped repeats were up to 0.5 count off, and a band of constant KVCO read a max/min of 1.096. The divider is now released by its own two-flop synchroniser on CKT, which TEST_EN clears, so the divided clock starts with the prescaler's first edges and its phase at the window opening follows the TEST_EN delay.
+
+Divider unknown with TEST_EN low from time zero
+-----------------------------------------------
+
+Cleared from TEST_EN alone, the CKT-domain synchroniser saw no reset edge in simulation when TEST_EN was low from time zero and CKT never ran, so a copy of the logic started that way held unknown state in the logic bench. Its clear is the OR of TEST_EN and the REFCLK-domain reset, which is low whenever TEST_EN is, so the gate changes nothing in silicon.
+
+Divided clock crashed clock tree synthesis
+------------------------------------------
+
+With the divided clock defined as a generated clock on the divider register's own output, the stock flow's clock tree synthesis stopped with signal 11 (``make flow``). The divided clock now passes an AND gate with TEST_EN, which changes nothing since the divider's top bit is low whenever TEST_EN is, and the SDC defines the generated clock at the gate's output.
+
+Sixteen stepped repeats miss 0.1 count at two frequencies
+---------------------------------------------------------
+
+With the typical model table, the averages of 16 repeats at 631.25 and 644.375 MHz read 0.125 and 0.1125 count from f x 80 ns, while the other ten frequencies of the logic bench are within 0.1. The divided clock starts on a CKT edge, so stepping the TEST_EN delay moves its phase in whole VCO periods, and 40 ns of delay is not a whole number of divided periods, so the 16 phases cover the divided period unevenly. Copies of the testbench with more repeats, run in Icarus outside sign-off on the same table, read at most 0.1125 count off with 32 repeats and 0.053 with 64. The two cases stay in the logic bench as listed misses (tests/cases/logic_listed_misses.txt), and the datasheet's tester procedure gives the accuracy of each repeat count.
+
+Smooth bends escape the model row
+---------------------------------
+
+A parabola through VTUNE 0.7, 0.9 and 1.1 V follows a smooth tuning curve to within about 0.5 %. Slips that only flatten or bend the curve gently stayed under the 2 % of model_agreement at ss_cold in shortened model-bench runs of BAND 0 and 7: pfet_01v8 as the VBP diode XMPIN gave 0.08 %, pfet_01v8 as the cascode-bias diode XMPB 0.14 %, the V-to-I body on VSS 0.27 %, and gate or well slips in the mux up to 1.46 %. The planted model fault therefore bends the curve hard inside the VTUNE range (the mux's select inverter wired to VTUNE), and the full bench then misses at tt (2.23 %), ss_cold (2.50 %) and ff_cold (3.11 %).
+
+Model started before its table was read
+---------------------------------------
+
+The model's ring and its table reader both start at time zero, so with EN high from time zero the ring could take its first period from an empty table. The ring now waits until the table has been read.

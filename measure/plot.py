@@ -71,7 +71,7 @@ def main(argv):
         print("usage: python3 -m measure.plot tuning RUN_FOLDER OUTPUT.png [MODEL_SWEEP.csv]", file=sys.stderr)
         return 2
     if len(argv) == 5:
-        title = "points: extracted core, sweep bench; lines: model, make sweep; tt, 1.8 V, 27 C"
+        title = "points: extracted core (sweep bench), lines: model (make sweep), tt"
         tuning(argv[2], argv[3], title, argv[4])
     else:
         tuning(argv[2], argv[3], "extracted core, tt, 1.8 V, 27 C: make tuning (signoff sim sweep --corner tt)")

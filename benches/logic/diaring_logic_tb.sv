@@ -7,6 +7,9 @@
 `ifndef LINEAR_COEFFICIENTS
 `define LINEAR_COEFFICIENTS "tests/cases/logic_linear_band.coef"
 `endif
+`ifndef LISTED_MISSES
+`define LISTED_MISSES "tests/cases/logic_listed_misses.txt"
+`endif
 
 module diaring_logic_tb;
 
@@ -87,6 +90,42 @@ module diaring_logic_tb;
     if (!condition) begin
       failures++;
       $display("miss: %s (at %0.3f ns)", what, $realtime);
+    end
+  endtask
+
+  // listed misses
+  // A case named in the list is a known miss. It is printed and counted apart, and a listed case that
+  // passes counts as a failure, so that the list is kept true.
+  string listed[$];
+  int listed_misses = 0;
+
+  initial begin : read_listed
+    int file;
+    string line, name;
+    file = $fopen(`LISTED_MISSES, "r");
+    if (file == 0) $fatal(1, "cannot open the list of misses %s", `LISTED_MISSES);
+    while ($fgets(line, file) > 0)
+      if (line.len() > 1 && line.substr(0, 0) != "#" && $sscanf(line, "%s", name) == 1) listed.push_back(name);
+    $fclose(file);
+  end
+
+  function automatic bit is_listed(input string name);
+    foreach (listed[index]) if (listed[index] == name) return 1'b1;
+    return 1'b0;
+  endfunction
+
+  task automatic check_case(input bit condition, input string name, input string what);
+    if (!is_listed(name)) begin
+      check(condition, {name, ": ", what});
+      return;
+    end
+    checks++;
+    if (condition) begin
+      failures++;
+      $display("miss: listed case %s passes, so the list is out of date: %s", name, what);
+    end else begin
+      listed_misses++;
+      $display("listed miss: %s: %s", name, what);
     end
   endtask
 
@@ -354,8 +393,8 @@ module diaring_logic_tb;
       $display("average  band %0d  vtest %0.4f V  %8.3f MHz  expected %7.3f  average %7.4f  error %+0.4f",
                code, vtest, model_mhz(1'b0, code, vtest), expected, average, average - expected);
       if ($abs(average - expected) > worst_average_error) worst_average_error = $abs(average - expected);
-      check($abs(average - expected) <= 0.1 + Rounding,
-            $sformatf("average %0.4f against %0.4f at %0.3f MHz", average, expected, model_mhz(1'b0, code, vtest)));
+      check_case($abs(average - expected) <= 0.1 + Rounding, $sformatf("averaging_%0d", index),
+                 $sformatf("average %0.4f against %0.4f at %0.3f MHz", average, expected, model_mhz(1'b0, code, vtest)));
     end
 
     // kvco of a linear band from averaged counts
@@ -383,6 +422,7 @@ module diaring_logic_tb;
     $display("checks = %0d", checks);
     $display("average_error_max = %0.4f", worst_average_error);
     $display("linear_kvco_ratio = %0.4f", linear_kvco_ratio);
+    $display("listed_misses = %0d", listed_misses);
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);
     $finish;

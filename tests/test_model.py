@@ -1,0 +1,203 @@
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from measure.waveform import MeasureError
+from model import bench, fit, icarus
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+def law(vtune, band=0, supply=0.0):
+    return 140.0 + 25.0 * band + 310.0 * vtune - 45.0 * vtune * vtune - 80.0 * supply
+
+
+def runs(drop=None):
+    found = {}
+    for band in fit.BANDS:
+        for vtune in fit.CHECK_POINTS:
+            found[(band, vtune, 0.0)] = law(vtune, band)
+        found[(band, fit.SUPPLY_POINT, fit.SUPPLY_STEP)] = law(fit.SUPPLY_POINT, band, fit.SUPPLY_STEP)
+    found.pop(drop, None)
+    return found
+
+
+def need_icarus():
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("iverilog and vvp are needed to run the SystemVerilog model")
+
+
+def square_wave(path, frequency, first_rise, enable=2e-9, stop=200e-9, step=10e-12):
+    """CK0 as a square wave with 20 ps edges, first rising through half supply at first_rise, after EN rises
+    through half supply at enable + 50 ps."""
+    lines = ["time v(vdd) v(en) v(ck0)"]
+    period = 1 / frequency
+    for index in range(int(stop / step) + 1):
+        time = index * step
+        en = min(max((time - enable) / 0.1e-9, 0.0), 1.0) * 1.8
+        phase = (time - first_rise + 10e-12) % period if time >= first_rise - 10e-12 else None
+        if phase is None:
+            level = 0.0
+        elif phase < 20e-12:
+            level = 1.8 * phase / 20e-12
+        elif phase < period / 2:
+            level = 1.8
+        elif phase < period / 2 + 20e-12:
+            level = 1.8 * (1 - (phase - period / 2) / 20e-12)
+        else:
+            level = 0.0
+        lines.append(f"{time:.6e} 1.8 {en} {level:.6f}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+# fit
+
+def test_known_quadratic_is_recovered():
+    a0, a1, a2 = fit.quadratic([(vtune, law(vtune)) for vtune in fit.FIT_POINTS])
+    assert (a0, a1, a2) == pytest.approx((140.0, 310.0, -45.0), rel=1e-9)
+
+
+def test_points_out_of_order_fail():
+    points = [(vtune, law(vtune)) for vtune in fit.FIT_POINTS]
+    with pytest.raises(MeasureError, match="rising VTUNE"):
+        fit.quadratic([points[1], points[0], points[2]])
+
+
+def test_swapped_frequencies_fail():
+    found = runs()
+    found[(3, 0.7, 0.0)], found[(3, 1.1, 0.0)] = found[(3, 1.1, 0.0)], found[(3, 0.7, 0.0)]
+    with pytest.raises(MeasureError, match="does not rise"):
+        fit.fit(found)
+
+
+def test_every_band_and_the_supply_coefficient():
+    table = fit.fit(runs())
+    for band in fit.BANDS:
+        assert table[band] == pytest.approx((140.0 + 25.0 * band, 310.0, -45.0, -80.0), rel=1e-9)
+
+
+def test_supply_coefficient_sign_and_scale():
+    assert fit.supply_coefficient(600.0, 604.0) == pytest.approx(80.0)
+    assert fit.supply_coefficient(600.0, 596.0) == pytest.approx(-80.0)
+    with pytest.raises(MeasureError):
+        fit.supply_coefficient(600.0, 0.0)
+
+
+@pytest.mark.parametrize("missing", [(5, 1.1, 0.0), (2, 0.9, fit.SUPPLY_STEP)])
+def test_missing_run_fails(missing):
+    with pytest.raises(MeasureError, match="no run"):
+        fit.fit(runs(drop=missing))
+
+
+# worst error
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_error_in_both_orders(order):
+    transistor = {(0, 0.8): 500.0, (4, 1.0): 700.0, (7, 0.7): 800.0}
+    model = {(0, 0.8): 505.0, (4, 1.0): 689.5, (7, 0.7): 800.8}
+    keys = list(transistor)[::order]
+    error, where = fit.worst_error(model, {key: transistor[key] for key in keys})
+    assert error == pytest.approx(1.5)
+    assert where == (4, 1.0)
+
+
+def test_worst_error_needs_every_point():
+    with pytest.raises(MeasureError, match="no point"):
+        fit.worst_error({(0, 0.7): 500.0}, {(0, 0.7): 500.0, (0, 0.8): 520.0})
+
+
+# transistor runs
+
+def test_run_frequency_and_start(tmp_path):
+    path = tmp_path / "model_b0_v0.9_s0.txt"
+    square_wave(path, 400e6, first_rise=7.5e-9)
+    frequency, start = bench.measure_run(path)
+    assert frequency == pytest.approx(400.0, rel=1e-4)
+    assert start == pytest.approx(5.45, abs=0.005)
+
+
+def test_stuck_clock_fails():
+    with pytest.raises(MeasureError):
+        bench.measure_run(CASES / "model_stuck_ck0.txt")
+
+
+def test_garbled_run_fails():
+    with pytest.raises(MeasureError, match="not a number"):
+        bench.measure_run(CASES / "model_garbled_run.txt")
+
+
+def test_missing_run_table_fails(tmp_path):
+    for band, vtune, dvdd in bench.expected_runs():
+        tmp_path.joinpath(f"model_b{band}_v{vtune}_s{0 if dvdd == 0 else dvdd}.txt").write_text("")
+    assert len(bench.run_tables(tmp_path)) == 48
+    tmp_path.joinpath("model_b6_v1.0_s0.txt").unlink()
+    with pytest.raises(MeasureError, match="1 runs wrote no table"):
+        bench.run_tables(tmp_path)
+
+
+def test_startup_is_the_latest_start_at_the_corner_supply():
+    starts = {(0, 0.7, 0.0): 3.0, (7, 1.1, 0.0): 4.5, (7, 0.9, 0.05): 9.0, (1, 0.8, 0.0): 2.0}
+    assert bench.startup(starts) == 4.5
+
+
+# table and the SystemVerilog model
+
+def test_table_round_trip(tmp_path):
+    table = fit.fit(runs())
+    path = tmp_path / "round.coef"
+    fit.write_table(path, table, 1.62, 4.25, ["a comment"])
+    vdd0, start, read = fit.read_table(path)
+    assert (vdd0, start) == (1.62, 4.25)
+    for band in fit.BANDS:
+        assert read[band] == pytest.approx(table[band], rel=1e-8)
+
+
+@pytest.mark.parametrize("name", ["model_garbled.coef", "model_no_band.coef"])
+def test_bad_table_fails_in_python(name):
+    with pytest.raises(MeasureError):
+        fit.read_table(CASES / name)
+
+
+@pytest.mark.parametrize("name", ["model_garbled.coef", "model_no_band.coef"])
+def test_bad_table_stops_the_systemverilog_model(tmp_path, name):
+    need_icarus()
+    with pytest.raises(MeasureError, match="model stopped"):
+        icarus.frequencies(tmp_path, CASES / name, 1.8, 0.7, 1.1, 5)
+
+
+@pytest.mark.parametrize("supply", [1.8, 1.9])
+def test_systemverilog_model_follows_the_law(tmp_path, supply):
+    need_icarus()
+    vdd0, _, table = fit.read_table(CASES / "model_known.coef")
+    found = icarus.frequencies(tmp_path, CASES / "model_known.coef", supply, 0.7, 1.1, 5)
+    assert len(found) == 40
+    for (band, vtune), value in found.items():
+        assert value == pytest.approx(fit.frequency(table[band], vtune, supply, vdd0), rel=1e-5)
+    # the supply term moves every band by 12 MHz at 1.9 V
+    assert found[(4, 0.9)] == pytest.approx(500.0 + (12.0 if supply > vdd0 else 0.0), rel=1e-5)
+
+
+def test_model_output_with_a_stray_line_fails():
+    with pytest.raises(MeasureError, match="unexpected"):
+        icarus.parse("point 0 0.7 5.0\nrise 8.0\nwarning: something\ndone\n")
+
+
+def test_model_output_without_its_end_fails():
+    with pytest.raises(MeasureError, match="did not finish"):
+        icarus.parse("point 0 0.7 5.0\nrise 8.0\n")
+
+
+# sweep
+
+def test_sweep_slopes_of_a_known_curve():
+    from model.sweep import slopes
+
+    curve = [(0.7 + 0.1 * index, law(0.7 + 0.1 * index)) for index in range(5)]
+    found = slopes(curve)
+    for (vtune, _), slope in list(zip(curve, found))[1:-1]:
+        assert slope == pytest.approx(310.0 - 90.0 * vtune, rel=1e-9)
+    assert found[0] == pytest.approx(310.0 - 90.0 * 0.75, rel=1e-9)
+    assert found[-1] == pytest.approx(310.0 - 90.0 * 1.05, rel=1e-9)
