@@ -21,9 +21,10 @@ signoff:
 	set -o pipefail; signoff run signoff/ring_core.toml 2>&1 | tee build/signoff_ring_core.log
 	set -o pipefail; signoff run signoff/diaring.toml 2>&1 | tee build/signoff.log
 
+# draws the model's curves of the last make sweep over the transistor points
 tuning:
 	signoff sim $(CONFIG) sweep --corner tt --out build/tuning
-	$(PYTHON) -m measure.plot tuning build/tuning doc/figures/tuning_tt.png
+	$(PYTHON) -m measure.plot tuning build/tuning doc/figures/tuning_tt.png build/sweep/sweep_tt.csv
 
 # Magic's extraction has one device per finger; the benches simulate it with parallel fingers merged
 layout: gds

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work started. Each row below is a case that failed in the plan as first written, with the fix that was adopted and the bench, run or test that now covers it. A second review added the cases marked R2, a review of the first cut the cases marked R3 (R3.7, on the tester's averaging, belongs to the test logic and stands in signoff/pending), and a review of the second bias plan before it was built the cases marked R4. Rows whose cover is still to be built say so, and the part stands in ``signoff/pending``.
+The plan was reviewed against the specification before design work started. Each row below is a case that failed in the plan as first written, with the fix that was adopted and the bench, run or test that now covers it. A second review added the cases marked R2, a review of the first cut the cases marked R3, and a review of the second bias plan before it was built the cases marked R4.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ The plan was reviewed against the specification before design work started. Each
      - Band coverage at the supply crossings. Stage current does not follow VDD, so f falls as 1/VDD and the extremes sit at ff with 1.62 V and ss with 1.98 V, which the CI corners do not reach. The first budget left BAND 0 at 578 MHz and BAND 7 at 736 MHz there.
      - high
      - Bank of 4 um MIM units, a V-to-I fine ratio of 1.33 or more at every corner, and stage switches strong enough that the sources and sinks set the edges, so that the frequency follows the stage current across each band.
-     - The sweep bench at the five CI corners. The crossings (ff with 1.62 V and ss with 1.98 V, both temperatures) are not run yet and stand in signoff/pending.
+     - The sweep bench at the five CI corners, and the crossings (ff with 1.62 V and ss with 1.98 V, both temperatures, and passives against transistors), run once on the final design and recorded in the README.
    * - 2
      - Test mode at the top band on a slow die. No sky130_fd_sc_hd flip-flop toggles above about 0.9 GHz at ss_n40C_1v60, while the VCO reaches about 1 GHz.
      - high
      - A TSPC divide-by-two prescaler of kit devices ahead of the logic, so the logic sees at most 0.8 GHz. The flow times ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95.
-     - The flow rows flow_setup and flow_hold (not built yet), and the prescaler at BAND 7 and VTEST 1.1 V at ss_cold and ff with 1.62 V (prescaler block runs).
+     - The flow rows flow_setup and flow_hold, timed at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 with CKT at half of 1.03 and 1.6 GHz plus 10 %, and the project row prescaler_ratio at BAND 7 and VTEST 1.1 V at every corner.
    * - 3
      - V-to-I headroom at ss_cold, 1.62 V, VTUNE 1.1 V. A standard pfet_01v8 mirror diode leaves the degenerated device's drain at 0.34 V, so it enters triode and KVCO collapses at the top of the band.
      - high
@@ -66,7 +66,7 @@ The plan was reviewed against the specification before design work started. Each
      - Averaging repeated test windows on a synchronous tester gains nothing, because each repeat restarts the dividers at the same phase. A linear BAND 0 then reads a KVCO max/min of 1.5.
      - medium
      - The tester steps the delay from REFCLK to TEST_EN evenly across one 40 ns REFCLK period between repeats, then averages.
-     - The logic bench around the model, not built yet (listed in signoff/pending).
+     - The logic bench around the model: averages of 16 stepped repeats at 12 frequencies and the KVCO max/min of a band of constant KVCO. Two of the 12 frequencies read 0.125 and 0.1125 count off and stand as listed misses and in signoff/pending.
    * - R3.1
      - Frequency spread from mismatch. The first cut's 30 quad samples at tt (BAND 5, VTUNE 0.93 V) ran from 556 to 726 MHz, a sigma of 5.7 %. vtoi_dc with 30 samples put 6.9 % on a sink finger's current and 5.3 % on a source finger's, from the chain of small mirrors between IBIAS and the stages. At 3 sigma such a die loses band coverage.
      - high
@@ -97,11 +97,16 @@ The plan was reviewed against the specification before design work started. Each
      - medium
      - A short bench in CI.
      - The prescale bench and the project row prescaler_ratio (1.999 to 2.001 at every corner).
+   * - R3.7
+     - Tester averaging with the first test logic. With CKT starting at the first VCO edge after TEST_EN and the TEST_EN delay stepped evenly across one REFCLK period, 16 repeats averaged 48.0 counts at 606.25 MHz (expected 48.5), because the divide-by-four was released from the REFCLK-synchronised reset and its phase at the window opening spanned one CKT period of its four.
+     - high
+     - The divide-by-four leaves reset through its own two-flop synchroniser on CKT, which TEST_EN clears, so its phase follows the TEST_EN delay. The SDC times that synchronised reset as recovery and removal at the full CKT rate.
+     - The logic bench's averaging checks and the flow rows. Two of 12 frequencies stay 0.125 and 0.1125 count off with 16 repeats, as listed misses (R2.3).
    * - R3.8
      - CI wall time is set by the longest single deck: the sweep at ff_cold ran for more than 21 minutes.
      - medium
      - Every frequency run stops as soon as two eight-period averages agree within 0.1 % (ngspice stop and resume), the slow bands take a 50 ps step, and the benches simulate the extracted core with its parallel fingers merged (about seven times faster than one device per finger, within 0.2 % in frequency).
-     - CI under 30 minutes on 8 cores and under 150 CPU-minutes; the README records each bench's CPU per corner.
+     - CI under 30 minutes on 8 cores and under 200 CPU-minutes with the model bench. The datasheet records each bench's CPU per corner.
    * - R4.1
      - Headroom of the second bias plan (the V-to-I straight into an eight-finger diode of 7/0.5 um fingers). The 0.5 um lvt pfet has about 85 mV more threshold than the 0.35 um one, so the V-to-I drain fell to 0.728 V at ss_cold and VTUNE 1.1 V (limit 0.75 V, first cut 0.842 V).
      - high

@@ -151,7 +151,7 @@ def rst_table(title, header, lines):
 
 def write(run, out):
     lines = []
-    cpu = {}
+    cpu = defaultdict(dict)
     for name in CONFIGURATIONS:
         spec = run / name / "spec"
         values = read_values(spec / "values.csv")
@@ -176,11 +176,15 @@ def write(run, out):
             table.append([label, limit_text(row) + unit, ORIGIN.get(bench, WHOLE_VCO), bench] + cells)
         lines += rst_table(f"Rows of signoff/{name}.toml", ["Row", "Limit", "Origin", "Bench"] + list(CORNERS), table)
 
-    table = []
     for name in CONFIGURATIONS:
+        for fault in sorted((run / name / "faults").glob("*/run/spec")):
+            for bench, corners in sorted(cpu_table(fault).items()):
+                cpu[f"{name} fault"][f"{bench}, fault {fault.parent.parent.name}"] = corners
+    table = []
+    for name in cpu:
         for bench, corners in sorted(cpu[name].items()):
             table.append([bench] + [f"{corners[corner]:.0f}" if corner in corners else "" for corner in CORNERS])
-    total = sum(sum(corners.values()) for name in CONFIGURATIONS for corners in cpu[name].values())
+    total = sum(sum(corners.values()) for name in cpu for corners in cpu[name].values())
     lines += rst_table("CPU time per bench and corner, in seconds", ["Bench"] + list(CORNERS), table)
     lines += [f"The benches took {total / 60:.1f} CPU-minutes in all.", ""]
 

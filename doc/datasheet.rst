@@ -1,0 +1,257 @@
+diaring datasheet
+=================
+
+Design
+------
+
+diaring is an eight-band quadrature ring VCO for the half-rate clock-and-data recovery of a 1.25 Gb/s serial link on SKY130, delivered as hard IP. Its main property is the linearity of its fine tuning. Within every band the gain KVCO varies by no more than a factor of two at every corner, and the eight bands together cover 500 to 750 MHz without trim.
+
+VTUNE passes a transmission-gate mux (tune_mux) and drives a source-degenerated nfet_01v8_lvt V-to-I converter with res_high_po degeneration (vtoi). Its drain current is summed with a mirrored copy of the 20 uA bench bias and fed into a cascoded pfet_01v8_lvt mirror, so the stage current is a fixed part plus a part linear in VTUNE and never starves. The same current is copied into an NMOS mirror for the stage sinks. The ring (ring_core) has four pseudo-differential current-starved stages with cross-coupled latches on their starved rails and a crossed wrap, and alternate stages give the four phases. A bank of binary-weighted cap_mim_m3_1 units (weights 1, 2 and 4, switched by nfet_01v8) on each of the eight ring nodes sets the band. Each node's capacitance is C(b) = C7 (1 + (7 - b) ΔC/7) for band code b, and to first order f = Is / (4 C(b) VDD). Since the stage current Is = M (k IBIAS + (VCTRL - VGS) / R) does not depend on the band, the fine ratio f(1.1 V) / f(0.7 V) is the same in every band and sets both KVCO and the band overlap.
+
+Four three-inverter buffers (clk_buffer) deliver CK0, CK90, CK180 and CK270 from P1, P3, N1 and N3, and identical dummy buffer inputs load P2, P4, N2 and N4. In test mode the NAND tap of the CK0 buffer clocks a TSPC divide-by-two (test_prescaler), and the test logic (diaring_test, sky130_fd_sc_hd) divides its output CKT by four and counts it over 16 REFCLK cycles.
+
+::
+
+   VTUNE --+                                    BAND[2:0]
+           |tune_mux|--VCTRL--|vtoi|--VBP,VBPC,VBN--|ring_core: 4 x ring_stage, 8 x band_bank|
+   VTEST --+    ^                ^                     |  P1  P3  N1  N3   (P2 P4 N2 N4 dummies)
+             TEST_EN   IBIAS, EN                       |clk_buffer x 4|--CK0 CK90 CK180 CK270
+                                                             | tap of CK0, gated by TEST_EN
+                                                       |test_prescaler: TSPC /2|--CKT
+                                         REFCLK --|diaring_test: /4, 16-cycle window|--COUNT[7:0], DONE
+
+ring_core is drawn (layout/ring_core.py) and every whole-VCO figure below comes from its extraction (capacitance only, parallel fingers merged) with the other blocks as schematics with junction areas and estimated wire loads. Each figure says whether it comes from the extracted core, a schematic or the behavioural model, and names the run that made it.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+     - one supply for every block
+   * - VTUNE
+     - analog in
+     - 0.7 to 1.1 V
+     - fine tuning from the loop filter, a gate
+   * - VTEST
+     - analog in
+     - 0.7 to 1.1 V
+     - fine tuning forced by the tester while TEST_EN is high
+   * - IBIAS
+     - current in
+     - 20 uA
+     - bench bias into an NMOS diode
+   * - EN
+     - in
+     - CMOS
+     - 1 runs the VCO. 0 stops it with no stage current, P1 and P3 low and the other ring nodes high
+   * - TEST_EN
+     - in
+     - CMOS
+     - 1 selects VTEST, starts the prescaler and releases the test logic from reset
+   * - BAND[2:0]
+     - in
+     - CMOS
+     - band code, 0 the lowest band and 7 the highest
+   * - REFCLK
+     - in
+     - CMOS, 25 MHz
+     - reference of the test window
+   * - CK0, CK90, CK180, CK270
+     - out
+     - CMOS
+     - quadrature clocks
+   * - CKT
+     - internal
+     - CMOS
+     - CK0 divided by two while TEST_EN is high, low otherwise
+   * - COUNT[7:0]
+     - out
+     - CMOS
+     - edges of the VCO clock divided by eight in the last window, saturating at 255
+   * - DONE
+     - out
+     - CMOS
+     - 1 once COUNT is final, until TEST_EN falls
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - Supply VDD
+     - 1.62 to 1.98 V
+   * - Junction temperature
+     - -40 to 85 C
+   * - VTUNE source
+     - loop filter of 10 kohm and 10 pF, as in every testbench
+   * - IBIAS source
+     - 20 uA with 1 Mohm or more in parallel
+   * - Clock loads
+     - one sky130_fd_sc_hd__dfxtp_1 clock pin and 20 fF of route on each of CK0, CK90, CK180 and CK270
+   * - Logic inputs
+     - 50 ohm source, 100 ps edges
+
+The sign-off corners are tt (1.8 V, 27 C), ss at 1.62 V with high resistors and capacitors at 85 C (ss_hot) and -40 C (ss_cold), and ff at 1.98 V with low resistors and capacitors at 85 C (ff_hot) and -40 C (ff_cold). Mismatch is run as 30 fixed-seed samples at tt.
+
+Normal operation
+----------------
+
+EN is raised with VTUNE inside its range and a band selected. The ring starts from the differential state that EN low forces on stage 1, and the clocks are steady within the start-up time of the results table (EN step and supply ramp). A loop sets BAND once, to the band whose VTUNE for the wanted frequency is nearer 0.9 V, and then tunes with VTUNE alone.
+
+Tuning
+------
+
+.. figure:: figures/tuning_tt.png
+
+   Tuning curves at tt (1.8 V, 27 C). Points: the extracted core with every other block as transistors, from the sweep bench (``make tuning``, that is ``signoff sim signoff/diaring.toml sweep --corner tt``). Lines: the behavioural model fitted at tt, 101 points per band (``make sweep``).
+
+The band edges, the overlap of adjacent bands and the KVCO ratio at every corner are rows band_low, band_high, band_overlap and kvco_ratio of the results table. KVCO rises with the band, because the same stage current swing charges a smaller capacitance, and within a band it falls towards VTUNE 1.1 V as the V-to-I leaves its linear range. The band that a loop should use for a given frequency is the one whose VTUNE is nearer 0.9 V.
+
+.. figure:: figures/model_sweep_tt.png
+
+   The model fitted at tt, 101 VTUNE points per band, and its KVCO (``make sweep``).
+
+``make sweep`` fits the model at tt (``signoff sim signoff/diaring.toml model --corner tt``, extracted core), runs 101 VTUNE points from 0.7 to 1.1 V in every band through it in Icarus and writes build/sweep/sweep_tt.csv and the plot above. Its last run fitted the model to within 0.36 % of the transistors at the 40 points of the model bench and wrote all 808 points. Because each band is a parabola, the model's KVCO falls linearly with VTUNE, and at the ends of the top band its derivative spans a ratio of about 2.1, while the specification's KVCO ratio, taken over the four 0.1 V intervals of the five transistor points, is 1.65 at tt.
+
+Results
+-------
+
+Every row of the specification and every row of the project is listed below at every corner, with its limit, the worst value at the corner and its margin (the share of the limit by which it is met, negative when missed). Whole-VCO rows come from the extracted core, vtoi_dc and mux_settle from the schematics of those blocks alone, the logic rows from the behavioural model and the flow rows from the routed test logic. The figures come from ``signoff run signoff/diaring.toml`` and ``signoff run signoff/ring_core.toml``, as run by ``make test`` in ``.ci/run`` on a clean clone, and the table is generated from that run's folders by ``python3 -m measure.datasheet``.
+
+.. include:: results.rst
+
+
+Supply current
+--------------
+
+The supply current at 625 MHz, with the four clock buffers and their loads, is row supply_current of the results table (push bench at tt, extracted core). The push bench first tunes the VCO to 625 MHz, choosing the band as a loop would, and averages the current over the same eight periods as the frequency. The stage current does not follow VDD, so the current changes little with supply while the frequency falls as 1/VDD. That sets the pushing, row pushing.
+
+Quadrature and mismatch
+-----------------------
+
+The quadrature error is the largest deviation from 90 degrees of the four adjacent pairs of CK0, CK90, CK180 and CK270, measured over eight periods at 625 MHz. Each of 30 fixed-seed mismatch samples at tt (extracted core, every device with its mismatch) first tunes itself to 625 MHz by a search in the quad bench, then runs at 10 ps steps. The same bench reports the error at the ring nodes P1, P3, N1 and N3 (ring_error_deg), so the ring's and the buffers' shares are seen apart. The statistics of the samples are in the table *Mismatch samples at tt* above. The row quadrature holds the mean plus three sigma of error_deg to 4 degrees, and the systematic error of the extracted core alone is row ring_quadrature of signoff/ring_core.toml.
+
+The frequency spread of the same kind of samples, at BAND 4 and VTUNE 0.9 V in the run bench, is the project's row freq_spread. It reads above its 1.5 % target, and the rows band_low_3sigma and band_high_3sigma show what it costs in coverage on a die three sigma away from typical. The three attempts to reduce it are recorded in *freq_spread, attempt 1* to *attempt 3*.
+
+Phase noise
+-----------
+
+The phase noise at 1 MHz offset is an estimate, not a simulation of noise in a clocked circuit, since ngspice has no periodic noise analysis. The noise bench takes the stage current noise density from ``.noise`` on a replica of one stage's source and sink, biased from the same V-to-I, and the edge time and current from a transient of the whole VCO at BAND 4 and VTUNE 0.9 V. The estimate is row phase_noise (a stretch goal of -90 dBc/Hz, which gates nothing). A per-device summary of the replica at tt puts most of the current noise in the VBN diode (XMNVBN), the IBIAS diode (XMBD) and the VBP diode (XMPIN), and less than 1 % in the degeneration resistors.
+
+Behavioural model
+-----------------
+
+model/diaring_vco.sv is a real-number timed SystemVerilog model of the analog top, with the pins of the transistor top (VTUNE, VTEST, VDD, VSS and IBIAS as reals). In each band its frequency in MHz is
+
+   f = a0 + a1 v + a2 v\ :sup:`2` + a3 (VDD - VDD0)
+
+where v is VTEST while TEST_EN is high and VTUNE otherwise. CK0, CK90, CK180 and CK270 follow each other by a quarter period, with the period taken afresh every quarter. CKT is CK0 divided by two from the first CK0 rise after TEST_EN rises, and low while TEST_EN is low. There is no edge while EN is low or before the start-up time of the table. The model reads its coefficients from a table (a plusarg +diaring_coefficients=FILE or the parameter Coefficients), and model/diaring_vco_tt.coef is the typical table written by ``make sweep``. IBIAS is not used, because every fit holds it at 20 uA.
+
+At each corner the model bench (``python3 -m model bench``, a command bench of signoff/diaring.toml) runs the whole VCO in one ngspice process, with ring_core extracted and every other block as transistors: VTUNE 0.7, 0.8, 0.9, 1.0 and 1.1 V in every band at the corner's VDD, and VTUNE 0.9 V with every supply 50 mV higher. Each frequency is taken by the project's averaging rule, from the EN reset state, and each run ends as soon as that rule is met. a0, a1 and a2 are the parabola through 0.7, 0.9 and 1.1 V, a3 comes from the supply step, and the start-up time is the latest first CK0 edge after EN of the 40 runs at the corner's supply. The bench then runs the model in Icarus at the 40 points and prints error_pct, the largest |f_model / f_transistor - 1| x 100. The points at 0.8 and 1.0 V are not used in the fit, so they test it. The row model_agreement holds error_pct to 2 % at every corner.
+
+Test mode
+---------
+
+In test mode the tester forces the tuning voltage on VTEST and reads the frequency as a count. While TEST_EN is low the test logic is held in reset, COUNT and DONE are 0 and CKT is low. When TEST_EN rises, tune_mux hands VCTRL from VTUNE to VTEST, the prescaler starts with the first CK0 rise, and the logic releases its reset into the REFCLK domain through two flip-flops. The divide-by-four of CKT is released from its own two-flop synchroniser in the CKT domain, so the phase of the divided clock follows the moment at which TEST_EN rose.
+
+.. list-table:: Test sequence, in REFCLK cycles of 40 ns from the first REFCLK rise after TEST_EN rises
+   :header-rows: 1
+
+   * - Event
+     - Cycle
+   * - reset released in the REFCLK domain
+     - 1
+   * - window opens (VTEST has settled, within 160 ns by the mux_settle row)
+     - 5
+   * - window closes
+     - 21
+   * - DONE rises, COUNT is final
+     - 24
+
+COUNT holds the rising edges of the divided clock (the VCO clock divided by eight) inside the 16-cycle window, so COUNT = f x 80 ns within one count and one count is 12.5 MHz (50 counts at 625 MHz). COUNT saturates at 255, far above the highest VCO frequency. DONE and COUNT hold until TEST_EN falls. If REFCLK stops, DONE never rises.
+
+Tester procedure
+~~~~~~~~~~~~~~~~
+
+EN is held high and IBIAS applied throughout. For each band code b from 0 to 7 and each VTEST point v from 0.7 to 1.1 V in steps of 0.1 V, the tester repeats the following R times, for k = 0 to R - 1:
+
+1. TEST_EN is driven low for at least three REFCLK cycles.
+2. TEST_EN is raised (k + 0.5) x 40 ns / R after a REFCLK rising edge, so that the delays step evenly across one REFCLK period.
+3. The tester waits for DONE (at most 25 REFCLK cycles, 1.0 us) and reads COUNT.
+
+The frequency is f(b, v) = N / 80 ns, where N is the mean of the R counts. A single count has an error of up to one count, which the stepped delays average out. The logic bench (``signoff run signoff/diaring.toml``, bench logic, with the behavioural model fitted at tt) reads the averages of 16 repeats at 12 frequencies whose fractional counts are spread over 0 to 1. Ten are within 0.1 count of f x 80 ns, and two (631.25 and 644.375 MHz) are 0.125 and 0.1125 count off and stand as listed misses. The divided clock starts on a CKT edge, so each delay step moves its phase by whole VCO periods, and 40 ns is not a whole number of divided periods. Copies of the same testbench with 32 and 64 repeats, run outside sign-off, read at most 0.1125 and 0.053 count off.
+
+.. list-table:: Averaging error against stepped repeats (logic testbench, typical model table)
+   :header-rows: 1
+
+   * - Repeats R
+     - Largest error of the average
+     - KVCO max/min read on a band of constant KVCO
+   * - 16
+     - 0.125 count
+     - 1.013
+   * - 32
+     - 0.1125 count
+     - 1.040
+   * - 64
+     - 0.053 count
+     - 1.026
+
+KVCO between adjacent points is (f(b, v + 0.1 V) - f(b, v)) / 0.1 V, and its max/min over the four intervals of a band is the figure that the specification limits to 2.0. An error e on each averaged count gives a KVCO error of up to 2 e x 12.5 MHz / ΔV. With ΔV = 0.1 V that is 31 MHz/V for R = 16 and 13 MHz/V for R = 64, or about 5 % and 2 % of the 600 MHz/V of the centre band. A tester that needs the KVCO ratio to 5 % should therefore average 64 repeats. The overlap of bands b and b + 1 is (f(b, 1.1 V) - f(b + 1, 0.7 V)) divided by the larger of the two bands' spans f(b, 1.1 V) - f(b, 0.7 V), and the coverage is f(0, 0.7 V) at most 500 MHz and f(7, 1.1 V) at least 750 MHz.
+
+Area
+----
+
+.. figure:: figures/ring_core.png
+
+   ring_core as drawn by layout/ring_core.py (``make layout-figure``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - Source
+   * - ring_core (four stages, eight banks, BAND inverters, reset switches, dummy buffer inputs)
+     - @CORE_AREA@ um2
+     - drawn layout, ``signoff run signoff/ring_core.toml`` (ring_core.area_um2)
+   * - diaring_test
+     - @LOGIC_AREA@ um2 of core, @LOGIC_CELLS@ cells
+     - the stock OpenROAD flow on sky130_fd_sc_hd (flow bench)
+   * - tune_mux, vtoi, clk_buffer, test_prescaler
+     - not drawn
+     - schematics with estimated wire loads
+
+The layout of ring_core passes DRC (KLayout and Magic) and LVS in ``signoff run signoff/ring_core.toml``. Magic's extraction (capacitance only) puts 48 to 50 fF of wire on each ring node.
+
+Verification runs
+-----------------
+
+Every figure of this datasheet comes from the runs named beside it. The results tables come from one sign-off run of the clean repository (``.ci/run``, which runs ``make test``: the pytest tests, ``make layout`` and both ``signoff run`` commands). Whole-VCO benches simulate the extracted ring_core with the other blocks as schematics, and the block benches vtoi_dc and mux_settle simulate the vtoi and tune_mux schematics alone. The logic bench simulates the test logic around the behavioural model, and the flow bench routes the test logic with the stock OpenROAD flow and times it with OpenSTA at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate.
+
+Each bench runs once per corner in one single-threaded process, so the time from a run folder's first input to its last log is its CPU time. The CPU table above sums those times per bench and corner, with the 30 mismatch samples of quad and run in the tt column. Planted faults rerun their rows in copies of the project, and their runs are the lines marked fault. The four planted faults, each a patch whose first lines say that it is a deliberate test bug, and the rows that catch them are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Caught by
+   * - the fixed-part copy of the V-to-I left at its first-cut two fingers
+     - function_typical (the centre band falls below 500 MHz)
+   * - the tune mux's select inverter wired to VTUNE in place of TEST_EN, which bends the tuning curve
+     - model_agreement
+   * - two bank switches of ring_core drawn onto each other's plates
+     - LVS of signoff/ring_core.toml
+   * - a count window one REFCLK cycle long
+     - logic_bench

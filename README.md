@@ -12,7 +12,7 @@ VTEST --+    ^                ^                     |  P1  P3  N1  N3   (P2 P4 N
                                       REFCLK --|diaring_test: /4, 16-cycle window|--COUNT[7:0], DONE
 ```
 
-ring_core is drawn, and every bench simulates its extraction (capacitance only). The other blocks are schematics with junction areas and estimated wire loads. Each figure below says which it comes from.
+ring_core is drawn, and every bench simulates its extraction (capacitance only). The other blocks are schematics with junction areas and estimated wire loads. Each figure below says which it comes from. The datasheet, doc/datasheet.rst, gives the pins, operating conditions, every row at every corner, the tester's procedure and the area.
 
 ## Pins
 
@@ -44,7 +44,11 @@ ring_core is drawn, and every bench simulates its extraction (capacitance only).
 | circuits/diaring_vco.spice | analog top, hierarchy only |
 | layout/ring_core.py | draws ring_core (four stages in the order 1, 4, 2, 3, eight banks and their periphery) from the kit's layers into build/layout/ring_core.gds, and doc/figures/ring_core.png with `make layout-figure` |
 | layout/merge_fingers.py | merges the parallel fingers of Magic's extraction of ring_core into multi-finger devices, keeping every capacitor |
-| rtl/diaring_test.sv | divide-by-four, reset synchronisers, 4-cycle settle, 16-cycle window, 8-bit saturating count, DONE |
+| rtl/diaring_test.sv | divide-by-four released by its own CKT-domain synchroniser, reset synchronisers, 4-cycle settle, 16-cycle window, 8-bit saturating count, DONE |
+| model/diaring_vco.sv | real-number timed SystemVerilog model of the analog top, read from a per-band coefficient table |
+| model/ (Python, runs.sp) | the model bench: whole-VCO runs, the fit, the model in Icarus against the runs, and `make sweep` |
+| benches/logic/ | self-checking testbench and reset test of diaring_test around the model, in Icarus |
+| flow/ | the stock OpenROAD flow of diaring_test on sky130_fd_sc_hd, its SDC, and STA at three Liberty corners |
 
 ## Results
 
@@ -64,8 +68,12 @@ The figures come from `signoff run signoff/diaring.toml`, the sign-off run of `m
 | function_typical (BAND 4, VTUNE 0.9 V) | 500 to 750 MHz, tt | 583.6 MHz | | extracted core | run |
 | function (least clock swing) | 90 % of VDD or more | 103.2 % | 102.0 % (ff_hot) | extracted core | run |
 | startup (EN step and supply ramp) | 100 ns or less | 40.8 ns | 73.8 ns (ff_hot) | extracted core | start |
-| model_agreement | 2 % or less | not built | | | model |
-| logic_bench, logic_reset, flow_routing, flow_setup, flow_hold | | not built | | | logic, flow |
+| model_agreement (largest model error over 40 points) | 2 % or less | @M_TT@ % | @M_WORST@ | extracted core and model | model |
+| logic_bench (failed checks) | 0 | @L_FAIL@ (2 listed misses) | | model | logic |
+| logic_reset (unknown outputs) | 0 | @L_UNK@ | | model | logic |
+| flow_routing (violations after detailed routing) | 0 | @F_ROUTE@ | | routed test logic | flow |
+| flow_setup (worst of ss_100C_1v60, ss_n40C_1v60, ff_n40C_1v95, 5 % derate) | 0 ns or more | @F_SETUP@ ns | | routed test logic | flow |
+| flow_hold (worst of the same corners) | 0 ns or more | @F_HOLD@ ns | | routed test logic | flow |
 | freq_spread (project row, 30 samples) | sigma/mean 0.015 or less, tt | 0.0181, not met | | extracted core | run |
 | band_low_3sigma (project row) | 478 MHz or less | 301.8 MHz | 462.6 MHz (ff_hot) | extracted core | sweep |
 | band_high_3sigma (project row) | 785 MHz or more | 1019.8 MHz | 753.6 MHz (ss_cold), not met | extracted core | sweep |
@@ -83,7 +91,7 @@ The run's values.csv labels every row of signoff/diaring.toml "schematic", while
 
 Rows that are not met stand in signoff/pending with their best figures, and `make signoff` prints that list before the run. The spread of freq_spread is the root of the two 3 sigma rows: the analysis of its limit and the three attempts to reach 1.5 % are in the three freq_spread attempt records (*freq_spread, attempt 1* to *attempt 3*, the last with the section *Why 1.5 % is out of reach here*). At 625 MHz the push bench settles in BAND 5 at VTUNE 0.86 V at tt and reads 625.0 MHz, and the test count in BAND 4 at 0.9 V is within 0.08 count of the frequency measured in the same run.
 
-The tuning curves at tt, from `make tuning` (the sweep bench at tt, extracted core, 1.8 V, 27 C):
+The tuning curves at tt, from `make tuning` after `make sweep`: the points are the sweep bench at tt (extracted core, 1.8 V, 27 C) and the lines the model fitted at tt, 101 points per band:
 
 ![tuning curves](doc/figures/tuning_tt.png)
 
@@ -122,6 +130,14 @@ Two rows miss at the crossings and stand in signoff/pending: kvco_ratio reads 2.
 
 The phase-noise figure is an estimate: the noise bench takes the stage current noise density from `.noise` on a replica of one stage's source and sink, and the edge time and current from the transient, as the specification describes. It is not a periodic noise analysis. At tt it reads -83.1 dBc/Hz on the extracted core (-81.2 dBc/Hz for the first cut's schematic), and -80.8 dBc/Hz at ff_hot. A `.noise` device summary of the same replica at 1 MHz (the noise deck at tt with ngspice's per-device summary) puts the three largest parts of the stage current noise, averaged over sink and source, in the VBN diode XMNVBN (57 %), the IBIAS diode XMBD (11 %) and the VBP diode XMPIN (11 %). The degeneration resistors give less than 1 %.
 
+## Model
+
+model/diaring_vco.sv gives, in each band, a frequency in MHz of a0 + a1 v + a2 v^2 + a3 (VDD - VDD0), where v is VTEST in test mode and VTUNE otherwise, and its four clocks a quarter period apart. At each corner the model bench runs the whole VCO in ngspice, with ring_core extracted, at VTUNE 0.7 to 1.1 V in 0.1 V steps and at 0.9 V with every supply 50 mV higher, in every band. It fits the parabola through 0.7, 0.9 and 1.1 V, takes a3 from the supply step, runs the model in Icarus at the same 40 points and prints error_pct, the largest model error. The points at 0.8 and 1.0 V are not used in the fit. The worst error is @M_WORST_TEXT@ (the sign-off run). `make sweep` last fitted the model at tt to within 0.36 % and wrote its 808 points, and model/diaring_vco_tt.coef is the typical table that it writes.
+
+## Test logic
+
+diaring_test holds its dividers and window in reset while TEST_EN is low. When TEST_EN rises, its REFCLK domain leaves reset through two flip-flops, waits 4 cycles for VTEST to settle, opens the window for 16 cycles and raises DONE 3 cycles after it closes. The divide-by-four of CKT leaves reset through its own two-flop synchroniser on CKT, so its phase at the window opening follows the delay from REFCLK to TEST_EN, and repeated windows with that delay stepped across one REFCLK period can be averaged. The logic bench runs the self-checking testbench around the model in Icarus, with the typical table and a band of constant KVCO of its own: the count against the model in every band, window and DONE timing, TEST_EN falling mid-window, REFCLK stopping, the averaged tester procedure, and a reset test that counts unknown outputs. Two averaging cases, which read 0.125 and 0.1125 count off with 16 repeats, stay in as listed misses (tests/cases/logic_listed_misses.txt), and the datasheet gives the number of repeats for a given KVCO accuracy. flow/run.sh runs the stock OpenROAD flow for sky130hd and OpenSTA at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate. Its SDC clocks CKT at half the highest VCO frequency of the corner plus 10 % (1.03 GHz at ss and 1.6 GHz at ff, the design budget's figures, above every frequency measured here) and REFCLK at 25 MHz, and times the divider's synchronised reset as recovery and removal.
+
 ## CPU time
 
 The table gives each bench's time per corner in seconds, summed over its runs (quad and run include their 30 mismatch samples at tt), from the file times of each run folder of the sign-off run of `.ci/run` on a clean clone. Every run is one single-threaded ngspice process and the run kept at most eight of them on eight cores, so these times are CPU times. The last `.ci/run` took 20 min 13 s of wall time and 151 CPU-minutes in all (/usr/bin/time: 9043 s user, 45 s system), of which the benches took 150.0 minutes, at the budget of 150. The run before it, on the same design, took 19 min 2 s and 139.5 bench minutes. The quad bench's search (about 90 s a sample) and the sweep at ff_cold, the longest single deck, are the levers, and the budget stands in signoff/pending.
@@ -147,7 +163,14 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 The project's own rows in signoff/diaring.toml hold the review's runs: vtoi_dc (headroom and linearity of the V-to-I), mux_settle (VCTRL within 1 mV after TEST_EN moves, and the mux on resistance), startup_static (oscillation from the static state of the crossed ring with EN high), freq_spread with the 3 sigma band edges, quad_frequency and push_frequency (the 625 MHz searches), and prescaler_ratio (the prescale bench at BAND 7 and VTEST 1.1 V).
 
-Two planted faults are [[fault]] entries, each a patch in tests/faults whose first lines say that it is a deliberate test bug. In signoff/diaring.toml the fixed-part copy of the V-to-I keeps its two first-cut fingers, which the function_typical row catches at tt. In signoff/ring_core.toml two bank switches land on each other's switched plates, which LVS catches.
+Four planted faults are [[fault]] entries, each a patch in tests/faults whose first lines say that it is a deliberate test bug.
+
+| Fault | Configuration | Caught by |
+|---|---|---|
+| the fixed-part copy of the V-to-I keeps its two first-cut fingers | signoff/diaring.toml | function_typical at tt |
+| the tune mux's select inverter takes VTUNE in place of TEST_EN, which bends the tuning curve inside the VTUNE range | signoff/diaring.toml | model_agreement |
+| the count window is one REFCLK cycle long | signoff/diaring.toml | logic_bench |
+| two bank switches land on each other's switched plates | signoff/ring_core.toml | LVS |
 
 ## Use
 
@@ -155,12 +178,14 @@ Two planted faults are [[fault]] entries, each a patch in tests/faults whose fir
 |---|---|
 | `make layout` | draws ring_core into build/layout/ring_core.gds, extracts it with `signoff extract` and merges its parallel fingers into build/layout/ring_core_merged.spice |
 | `make layout-figure` | doc/figures/ring_core.png from the same script |
-| `make tuning` | the tuning sweep at tt, a band-by-VTUNE table, and doc/figures/tuning_tt.png (the plot needs matplotlib, which the venv of `.ci/run` holds: `make tuning PYTHON=build/venv/bin/python`) |
+| `make tuning` | the tuning sweep at tt, a band-by-VTUNE table, and doc/figures/tuning_tt.png with the curves of the last `make sweep` over it (the plot needs matplotlib, which the venv of `.ci/run` holds: `make tuning PYTHON=build/venv/bin/python`) |
+| `make sweep` | fits the model at tt with the model bench, runs 101 VTUNE points per band through it into build/sweep/sweep_tt.csv and sweep_tt.png, and rewrites model/diaring_vco_tt.coef (needs matplotlib: `make sweep PYTHON=build/venv/bin/python`) |
+| `make flow` | the stock OpenROAD flow and STA of the test logic into build/flow |
 | `make test` | the pytest tests of the measurement scripts, the ring_quad measurement on ideal clocks, the finger merge and the test logic, then `make layout` and both sign-off runs |
 | `make sim BENCH=quad CORNER=ss_cold` | one bench at one corner into build/ |
 
 `.ci/run` installs what the tests use and then runs `make test`. On a clean clone with 8 cores it takes about 20 minutes.
 
-The decks are in benches/, and each bench's post step (`python3 -m measure BENCH`) reads the waveform tables that its deck writes and prints the combined figures (kvco_ratio, overlap_pct, error_deg, pushing_mhz_per_v, start_ns, count_error, pn_1mhz_dbc_hz). Every frequency is an average of eight periods, taken no earlier than 30 ns after EN rises and only once two successive eight-period averages agree within 0.1 %. The sweep, push and quad decks stop each run as soon as their own check finds two averages within 0.08 %, so the post step's rule holds when it reads them.
+The decks are in benches/, and each bench's post step (`python3 -m measure BENCH`) reads the waveform tables that its deck writes and prints the combined figures (kvco_ratio, overlap_pct, error_deg, pushing_mhz_per_v, start_ns, count_error, pn_1mhz_dbc_hz). Every frequency is an average of eight periods, taken no earlier than 30 ns after EN rises and only once two successive eight-period averages agree within 0.1 %. The sweep, push, quad and run decks and the model bench stop each run as soon as their own check finds two averages within 0.08 %, so the post step's rule holds when it reads them.
 
 The design failures met so far, with their causes and fixes, are kept in *Design failures*, and the findings on the plan with the runs that cover them in *Design review*, both in doc/.
