@@ -116,7 +116,7 @@ Tuning
 
    Tuning curves at tt (1.8 V, 27 C). Points: the extracted core with every other block as transistors, from the sweep bench (``make tuning``, that is ``signoff sim signoff/diaring.toml sweep --corner tt``). Lines: the behavioural model fitted at tt, 101 points per band (``make sweep``).
 
-The band edges, the overlap of adjacent bands and the KVCO ratio at every corner are rows band_low, band_high, band_overlap and kvco_ratio of the results table. KVCO rises with the band, because the same stage current swing charges a smaller capacitance, and within a band it falls towards VTUNE 1.1 V as the V-to-I leaves its linear range. The band that a loop should use for a given frequency is the one whose VTUNE is nearer 0.9 V.
+The band edges, the overlap of adjacent bands and the KVCO ratio at every corner are rows band_low, band_high, band_overlap and kvco_ratio of the results table. KVCO rises with the band, because the same swing of stage current charges a smaller capacitance. Within a band it falls towards VTUNE 1.1 V, while the V-to-I current stays within 10 % of linear (row vtoi_linearity), so the fall comes from the ring, where the stage switches and latches set a larger part of each edge at higher current. The band that a loop should use for a given frequency is the one whose VTUNE is nearer 0.9 V.
 
 .. figure:: figures/model_sweep_tt.png
 
@@ -190,7 +190,7 @@ EN is held high and IBIAS applied throughout. For each band code b from 0 to 7 a
 2. TEST_EN is raised (k + 0.5) x 40 ns / R after a REFCLK rising edge, so that the delays step evenly across one REFCLK period.
 3. The tester waits for DONE (at most 25 REFCLK cycles, 1.0 us) and reads COUNT.
 
-The frequency is f(b, v) = N / 80 ns, where N is the mean of the R counts. A single count has an error of up to one count, which the stepped delays average out. The logic bench (``signoff run signoff/diaring.toml``, bench logic, with the behavioural model fitted at tt) reads the averages of 16 repeats at 12 frequencies whose fractional counts are spread over 0 to 1. Ten are within 0.1 count of f x 80 ns, and two (631.25 and 644.375 MHz) are 0.125 and 0.1125 count off and stand as listed misses. The divided clock starts on a CKT edge, so each delay step moves its phase by whole VCO periods, and 40 ns is not a whole number of divided periods. Copies of the same testbench with 32 and 64 repeats, run outside sign-off, read at most 0.1125 and 0.053 count off.
+The frequency is f(b, v) = N / 80 ns, where N is the mean of the R counts. A single count has an error of up to one count, which the stepped delays average out. The logic bench (``signoff run signoff/diaring.toml``, bench logic, with the behavioural model fitted at tt) reads the averages of 16 repeats at 12 frequencies whose fractional counts are spread over 0 to 1, and every one is within 0.1 count of f x 80 ns. The largest error is exactly 0.1 count. The divided clock starts on a CKT edge, so each delay step moves its phase by whole VCO periods, and 40 ns is not a whole number of divided periods, so the 16 phases cover the divided period unevenly. Copies of the same testbench with 32 and 64 repeats, run outside sign-off, read at most 0.050 and 0.069 count off.
 
 .. list-table:: Averaging error against stepped repeats (logic testbench, typical model table)
    :header-rows: 1
@@ -199,16 +199,16 @@ The frequency is f(b, v) = N / 80 ns, where N is the mean of the R counts. A sin
      - Largest error of the average
      - KVCO max/min read on a band of constant KVCO
    * - 16
-     - 0.125 count
-     - 1.013
-   * - 32
-     - 0.1125 count
+     - 0.100 count
      - 1.040
+   * - 32
+     - 0.050 count
+     - 1.013
    * - 64
-     - 0.053 count
-     - 1.026
+     - 0.069 count
+     - 1.013
 
-KVCO between adjacent points is (f(b, v + 0.1 V) - f(b, v)) / 0.1 V, and its max/min over the four intervals of a band is the figure that the specification limits to 2.0. An error e on each averaged count gives a KVCO error of up to 2 e x 12.5 MHz / ΔV. With ΔV = 0.1 V that is 31 MHz/V for R = 16 and 13 MHz/V for R = 64, or about 5 % and 2 % of the 600 MHz/V of the centre band. A tester that needs the KVCO ratio to 5 % should therefore average 64 repeats. The overlap of bands b and b + 1 is (f(b, 1.1 V) - f(b + 1, 0.7 V)) divided by the larger of the two bands' spans f(b, 1.1 V) - f(b, 0.7 V), and the coverage is f(0, 0.7 V) at most 500 MHz and f(7, 1.1 V) at least 750 MHz.
+KVCO between adjacent points is (f(b, v + 0.1 V) - f(b, v)) / 0.1 V, and its max/min over the four intervals of a band is the figure that the specification limits to 2.0. An error e on each averaged count gives a KVCO error of up to 2 e x 12.5 MHz / ΔV. With ΔV = 0.1 V and the largest errors of the table, that is 25 MHz/V for R = 16, 12.5 MHz/V for R = 32 and 17 MHz/V for R = 64, or about 4 %, 2 % and 3 % of the 600 MHz/V of the centre band. The error does not fall steadily with R, so a repeat count other than those in the table should be checked in the logic testbench before it is used. The overlap of bands b and b + 1 is (f(b, 1.1 V) - f(b + 1, 0.7 V)) divided by the larger of the two bands' spans f(b, 1.1 V) - f(b, 0.7 V), and the coverage is f(0, 0.7 V) at most 500 MHz and f(7, 1.1 V) at least 750 MHz.
 
 Area
 ----

@@ -133,10 +133,10 @@ Divided clock crashed clock tree synthesis
 
 With the divided clock defined as a generated clock on the divider register's own output, the stock flow's clock tree synthesis stopped with signal 11 (``make flow``). The divided clock now passes an AND gate with TEST_EN, which changes nothing since the divider's top bit is low whenever TEST_EN is, and the SDC defines the generated clock at the gate's output.
 
-Sixteen stepped repeats miss 0.1 count at two frequencies
----------------------------------------------------------
+Model stopped in the inverse of the reset state
+-----------------------------------------------
 
-With the typical model table, the averages of 16 repeats at 631.25 and 644.375 MHz read 0.125 and 0.1125 count from f x 80 ns, while the other ten frequencies of the logic bench are within 0.1. The divided clock starts on a CKT edge, so stepping the TEST_EN delay moves its phase in whole VCO periods, and 40 ns of delay is not a whole number of divided periods, so the 16 phases cover the divided period unevenly. Copies of the testbench with more repeats, run in Icarus outside sign-off on the same table, read at most 0.1125 count off with 32 repeats and 0.053 with 64. The two cases stay in the logic bench as listed misses (tests/cases/logic_listed_misses.txt), and the datasheet's tester procedure gives the accuracy of each repeat count.
+The first model held CK0 and CK90 low and CK180 and CK270 high while EN was low, the inverse of the transistors, whose reset leaves P1 and P3 low and so CK0 and CK90 high. Its first CK0 rise therefore came half a period early against the tester's TEST_EN steps. With it, the averages of 16 stepped repeats in the logic bench at 631.25 and 644.375 MHz read 0.125 and 0.1125 count from f x 80 ns, against the 0.1 that the tester procedure needs. The model now rests in the transistors' state and goes on from there, and all 12 frequencies of the logic bench are within 0.1 count (``signoff sim signoff/diaring.toml logic --corner tt``). The largest error is exactly 0.1, because 16 repeats give averages in steps of 1/16 count and the divided clock starts on a CKT edge, so each delay step moves its phase by whole VCO periods and 40 ns is not a whole number of divided periods. Copies of the testbench with 32 and 64 repeats, run in Icarus outside sign-off, read at most 0.050 and 0.069 count off.
 
 Smooth bends escape the model row
 ---------------------------------

@@ -6,6 +6,7 @@ python3 -m measure.datasheet [--run build/signoff] [--out doc/results.rst]
 import argparse
 import csv
 import math
+import re
 import sys
 import tomllib
 from collections import defaultdict
@@ -93,8 +94,17 @@ def worst(row, entries):
     return min(entries, key=lambda entry: margin(row, entry[1]))
 
 
+REPORTED_CPU = re.compile(r"^transistor runs: (\d+) CPU seconds", re.M)
+
+
 def run_seconds(folder):
-    """Time from a run folder's first written input to its last log, which is CPU time for a one-thread run."""
+    """CPU seconds of a run: the time from its first written input to its last log, which is CPU time for a
+    one-thread run, or the CPU that a bench with several processes reports in its command log."""
+    log = folder / "command.log"
+    if log.is_file():
+        reported = REPORTED_CPU.findall(log.read_text(errors="replace"))
+        if len(reported) == 1:
+            return float(reported[0])
     files = [path for path in folder.iterdir() if path.is_file()]
     inputs = [path.stat().st_mtime for path in files if path.suffix in (".sp", ".spice") or path.name.endswith(".cmd")]
     logs = [path.stat().st_mtime for path in files if path.suffix == ".log"]

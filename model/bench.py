@@ -65,7 +65,8 @@ def main():
         corner = spice.environment("SIGNOFF_CORNER")
         vdd = float(spice.environment("SIGNOFF_VDD"))
         spice.prepare(folder, spice.environment("SIGNOFF_HEADER"), spice.environment("SIGNOFF_NETLIST"), vdd)
-        spice.simulate(folder)
+        seconds = spice.simulate(folder)
+        print(f"transistor runs: {seconds:.0f} CPU seconds in {len(spice.BAND_GROUPS)} ngspice processes")
         transistor, starts = transistor_points(folder)
 
         table = fit.fit(transistor)

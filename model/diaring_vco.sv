@@ -84,16 +84,17 @@ module diaring_vco #(
 
   // quadrature ring
   // Each quarter period moves one output pair, with the period taken afresh from the tuning law, so
-  // VTUNE, the band and the supply act within a quarter period. EN low stops the ring at once.
+  // VTUNE, the band and the supply act within a quarter period. EN low stops the ring at once, in the
+  // transistors' reset state (P1 and P3 low, so CK0 and CK90 high), and a start goes on from there.
   int quarter;
   real f_mhz;
 
   always begin : ring
-    CK0 = 1'b0;
-    CK90 = 1'b0;
-    CK180 = 1'b1;
-    CK270 = 1'b1;
-    quarter = 0;
+    CK0 = 1'b1;
+    CK90 = 1'b1;
+    CK180 = 1'b0;
+    CK270 = 1'b0;
+    quarter = 2;
     wait (loaded && EN === 1'b1);
 
     fork

@@ -2,7 +2,7 @@
 
 import os
 import re
-import shutil
+import resource
 import subprocess
 from pathlib import Path
 
@@ -10,6 +10,10 @@ from measure.waveform import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 HERE = Path(__file__).resolve().parent
+
+# The runs go to four ngspice processes of one thread each, with a slow and a fast band in each, so that the
+# bench at one corner is not the long pole of a sign-off run and its fault reruns finish in a few minutes.
+BAND_GROUPS = ((0, 4), (1, 5), (2, 6), (3, 7))
 
 # the settings of signoff's own start-up file, which a command bench does not get
 SPICEINIT = """set num_threads=1
@@ -62,18 +66,43 @@ def prepare(folder, header, netlist, vdd, root=ROOT):
         "* the corner's supply, after the fixture's own default\n"
         f".param vdd={float(vdd)}\n"
     )
-    shutil.copyfile(HERE / "runs.sp", folder / "runs.sp")
+    for index, group in enumerate(BAND_GROUPS):
+        Path(folder, f"runs_{index}.sp").write_text(band_deck(deck_text(), group))
 
 
-def simulate(folder, deck="runs.sp"):
-    """Runs ngspice on the deck in folder, and fails on a non-zero exit or an error in its log."""
-    log = Path(folder, "runs.log")
-    with log.open("w") as output:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+def deck_text():
+    return Path(HERE, "runs.sp").read_text()
+
+
+def band_deck(text, bands):
+    """The deck with its band loop cut down to the given bands."""
+    loop = re.compile(r"^foreach band [0-7 ]+$", re.M)
+    if len(loop.findall(text)) != 1:
+        raise MeasureError("the model deck has no single band loop")
+    return loop.sub("foreach band " + " ".join(str(band) for band in bands), text)
+
+
+def check_log(log, returncode):
     text = log.read_text(errors="replace")
-    if done.returncode != 0:
-        raise MeasureError(f"ngspice exited with {done.returncode}; see {log}")
+    if returncode != 0:
+        raise MeasureError(f"ngspice exited with {returncode}; see {log}")
     errors = [line for line in text.splitlines() if re.search(r"\berror\b|timestep too small|simulation\(s\) aborted", line, re.I)]
     if errors:
-        raise MeasureError(f"ngspice reported {len(errors)} errors, the first: {errors[0].strip()}")
-    return text
+        raise MeasureError(f"ngspice reported {len(errors)} errors in {log.name}, the first: {errors[0].strip()}")
+
+
+def simulate(folder):
+    """Runs the band decks in folder side by side, fails on any non-zero exit or error, and returns their CPU seconds."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    runs = []
+    for index in range(len(BAND_GROUPS)):
+        log = Path(folder, f"runs_{index}.log")
+        output = log.open("w")
+        runs.append((log, output, subprocess.Popen(["ngspice", "-b", f"runs_{index}.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)))
+    for log, output, process in runs:
+        process.wait()
+        output.close()
+    for log, output, process in runs:
+        check_log(log, process.returncode)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)

@@ -65,3 +65,17 @@ def test_sample_without_log_fails(tmp_path):
         sample_figures(tmp_path)
     with pytest.raises(ResultError):
         sample_figures(tmp_path / "absent")
+
+
+def test_reported_cpu_wins_over_file_times(tmp_path):
+    from measure.datasheet import run_seconds
+    (tmp_path / "header.spice").write_text("* corner\n")
+    (tmp_path / "command.log").write_text("transistor runs: 412 CPU seconds in 4 ngspice processes\nerror_pct = 0.3\n")
+    assert run_seconds(tmp_path) == 412.0
+
+
+def test_run_without_log_fails(tmp_path):
+    from measure.datasheet import run_seconds
+    (tmp_path / "run.sp").write_text("title\n")
+    with pytest.raises(ResultError):
+        run_seconds(tmp_path)

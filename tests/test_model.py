@@ -201,3 +201,18 @@ def test_sweep_slopes_of_a_known_curve():
         assert slope == pytest.approx(310.0 - 90.0 * vtune, rel=1e-9)
     assert found[0] == pytest.approx(310.0 - 90.0 * 0.75, rel=1e-9)
     assert found[-1] == pytest.approx(310.0 - 90.0 * 1.05, rel=1e-9)
+
+
+def test_band_decks_split_the_loop():
+    from model import spice
+    text = spice.deck_text()
+    decks = [spice.band_deck(text, group) for group in spice.BAND_GROUPS]
+    loops = [next(line for line in deck.splitlines() if line.startswith("foreach band")) for deck in decks]
+    assert loops == ["foreach band 0 4", "foreach band 1 5", "foreach band 2 6", "foreach band 3 7"]
+    assert sorted(band for group in spice.BAND_GROUPS for band in group) == list(range(8))
+
+
+def test_deck_without_band_loop_fails():
+    from model import spice
+    with pytest.raises(MeasureError):
+        spice.band_deck("title\n.control\nforeach point 0.7 0.9\n.endc\n", (0, 4))

@@ -234,6 +234,22 @@ module diaring_logic_tb;
     average = real'(total) / repeats;
   endtask
 
+  // done stays low for 3 us, and with hold_count the count stays 0
+  task automatic expect_quiet(input bit hold_count, input string what);
+    bit moved;
+    moved = 1'b0;
+    fork
+      begin
+        if (hold_count) @(posedge done or count);
+        else @(posedge done);
+        moved = 1'b1;
+      end
+      #(3000.0);
+    join_any
+    disable fork;
+    check(!moved && done === 1'b0 && (!hold_count || count === 8'd0), what);
+  endtask
+
   task automatic select_model(input bit linear);
     test_en = 1'b0;
     #(RefPeriod);
@@ -262,8 +278,6 @@ module diaring_logic_tb;
     real target;
     int code;
     int cycles;
-    bit moved;
-    bit rose;
     logic [7:0] held;
 
     test_en = 1'b0;
@@ -315,18 +329,7 @@ module diaring_logic_tb;
     refclk_run = 1'b0;
     #(2 * RefPeriod);
     test_en = 1'b1;
-    begin
-      moved = 1'b0;
-      fork
-        begin
-          @(posedge done or count);
-          moved = 1'b1;
-        end
-        #(3000.0);
-      join_any
-      disable fork;
-      check(!moved && done === 1'b0 && count === 8'd0, "refclk absent: done rose or count moved");
-    end
+    expect_quiet(1'b1, "refclk absent: done rose or count moved");
     test_en = 1'b0;
     #0.5;
     check(count === 8'd0 && done === 1'b0, "refclk absent: clear");
@@ -338,18 +341,7 @@ module diaring_logic_tb;
     test_en = 1'b1;
     repeat (12) @(posedge refclk);
     refclk_run = 1'b0;
-    begin
-      rose = 1'b0;
-      fork
-        begin
-          @(posedge done);
-          rose = 1'b1;
-        end
-        #(3000.0);
-      join_any
-      disable fork;
-      check(!rose && done === 1'b0, "refclk stopped mid-window: done rose");
-    end
+    expect_quiet(1'b0, "refclk stopped mid-window: done rose");
     test_en = 1'b0;
     #0.5;
     check(count === 8'd0 && done === 1'b0, "refclk stopped mid-window: clear");

@@ -69,7 +69,7 @@ The figures come from `signoff run signoff/diaring.toml`, the sign-off run of `m
 | function (least clock swing) | 90 % of VDD or more | 103.2 % | 102.0 % (ff_hot) | extracted core | run |
 | startup (EN step and supply ramp) | 100 ns or less | 40.8 ns | 73.8 ns (ff_hot) | extracted core | start |
 | model_agreement (largest model error over 40 points) | 2 % or less | @M_TT@ % | @M_WORST@ | extracted core and model | model |
-| logic_bench (failed checks) | 0 | @L_FAIL@ (2 listed misses) | | model | logic |
+| logic_bench (failed checks) | 0 | @L_FAIL@ | | model | logic |
 | logic_reset (unknown outputs) | 0 | @L_UNK@ | | model | logic |
 | flow_routing (violations after detailed routing) | 0 | @F_ROUTE@ | | routed test logic | flow |
 | flow_setup (worst of ss_100C_1v60, ss_n40C_1v60, ff_n40C_1v95, 5 % derate) | 0 ns or more | @F_SETUP@ ns | | routed test logic | flow |
@@ -136,7 +136,7 @@ model/diaring_vco.sv gives, in each band, a frequency in MHz of a0 + a1 v + a2 v
 
 ## Test logic
 
-diaring_test holds its dividers and window in reset while TEST_EN is low. When TEST_EN rises, its REFCLK domain leaves reset through two flip-flops, waits 4 cycles for VTEST to settle, opens the window for 16 cycles and raises DONE 3 cycles after it closes. The divide-by-four of CKT leaves reset through its own two-flop synchroniser on CKT, so its phase at the window opening follows the delay from REFCLK to TEST_EN, and repeated windows with that delay stepped across one REFCLK period can be averaged. The logic bench runs the self-checking testbench around the model in Icarus, with the typical table and a band of constant KVCO of its own: the count against the model in every band, window and DONE timing, TEST_EN falling mid-window, REFCLK stopping, the averaged tester procedure, and a reset test that counts unknown outputs. Two averaging cases, which read 0.125 and 0.1125 count off with 16 repeats, stay in as listed misses (tests/cases/logic_listed_misses.txt), and the datasheet gives the number of repeats for a given KVCO accuracy. flow/run.sh runs the stock OpenROAD flow for sky130hd and OpenSTA at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate. Its SDC clocks CKT at half the highest VCO frequency of the corner plus 10 % (1.03 GHz at ss and 1.6 GHz at ff, the design budget's figures, above every frequency measured here) and REFCLK at 25 MHz, and times the divider's synchronised reset as recovery and removal.
+diaring_test holds its dividers and window in reset while TEST_EN is low. When TEST_EN rises, its REFCLK domain leaves reset through two flip-flops, waits 4 cycles for VTEST to settle, opens the window for 16 cycles and raises DONE 3 cycles after it closes. The divide-by-four of CKT leaves reset through its own two-flop synchroniser on CKT, so its phase at the window opening follows the delay from REFCLK to TEST_EN, and repeated windows with that delay stepped across one REFCLK period can be averaged. The logic bench runs the self-checking testbench around the model in Icarus, with the typical table and a band of constant KVCO of its own: the count against the model in every band, window and DONE timing, TEST_EN falling mid-window, REFCLK stopping, the averaged tester procedure, and a reset test that counts unknown outputs. With 16 repeats every average is within 0.1 count of f x 80 ns, the largest error being exactly 0.1, and the datasheet gives the error for other repeat counts. A failing case of the testbench would stay in as a listed miss (tests/cases/logic_listed_misses.txt, empty now). flow/run.sh runs the stock OpenROAD flow for sky130hd and OpenSTA at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate. Its SDC clocks CKT at half the highest VCO frequency of the corner plus 10 % (1.03 GHz at ss and 1.6 GHz at ff, the design budget's figures, above every frequency measured here) and REFCLK at 25 MHz, and times the divider's synchronised reset as recovery and removal.
 
 ## CPU time
 
