@@ -9,8 +9,8 @@ XMOFFN VBN enb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=2 ad=0.58 as=0.
 * bias copies
 XMBD IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=2 nf=6 ad=0.87 as=0.87 pd=7.74 ps=7.74 $ six 1 um fingers, long for matching
 XMFIX VBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=9 L=2 nf=9 ad=1.305 as=1.305 pd=11.61 ps=11.61 $ fixed part, 3/2 of the pin current
-XMBC VBPC IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=18 L=2 nf=18 ad=2.61 as=2.61 pd=23.22 ps=23.22 $ cascode bias at 3x the pin current, enough to recover from the start kick
-XMPB VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=22.5 L=2 nf=10 ad=3.262 as=3.262 pd=25.4 ps=25.4 $ long diode puts the mirror vsd near 0.25 V
+XMBC VBPC IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=36 L=2 nf=36 ad=5.22 as=5.22 pd=46.44 ps=46.44 $ cascode bias at 6x the pin current, so VBPC recovers from the start kick within about two eight-period windows
+XMPB VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=45 L=2 nf=20 ad=6.525 as=6.525 pd=50.8 ps=50.8 $ long diode puts the mirror vsd near 0.25 V, twice the width for twice the current
 
 * v to i, straight into the stage mirror diode
 * A gain mirror between the V-to-I and the diode multiplied its own mismatch into every stage, so the V-to-I

@@ -65,15 +65,28 @@ def read_values(path):
 
 
 def margin(row, value):
-    """Share of the limit by which a value clears it, negative when it misses; the nearer limit for a range."""
+    """Share of the limit by which a value clears it, negative when it misses; the nearer limit for a range.
+    Against a limit of zero the margin is the difference itself, in the row's unit."""
+    def share(difference, limit):
+        return difference / abs(limit) if limit else difference
+
     shares = []
     if "max" in row:
-        shares.append((row["max"] - value) / abs(row["max"]))
+        shares.append(share(row["max"] - value, row["max"]))
     if "min" in row:
-        shares.append((value - row["min"]) / abs(row["min"]))
+        shares.append(share(value - row["min"], row["min"]))
     if not shares:
         raise ResultError(f"row {row['name']} has no limit")
     return min(shares)
+
+
+def margin_text(row, value):
+    share = margin(row, value)
+    if math.isnan(share):
+        return "no figure"
+    if any(row.get(key) == 0 for key in ("min", "max")):
+        return f"{number(value)} ({share:+.4g} {row.get('unit', '')})".replace(" )", ")")
+    return f"{number(value)} ({share:+.1%})"
 
 
 def limit_text(row):
@@ -179,8 +192,7 @@ def write(run, out):
                     cells.append("")
                     continue
                 where, value = worst(row, by_corner[corner])
-                share = margin(row, value)
-                cells.append(f"{number(value)} ({share:+.1%})" if not math.isnan(share) else "no figure")
+                cells.append(margin_text(row, value))
             label = row["name"] + (" (stretch)" if row.get("stretch") else "")
             unit = f" {row['unit']}" if row.get("unit") else ""
             table.append([label, limit_text(row) + unit, ORIGIN.get(bench, WHOLE_VCO), bench] + cells)

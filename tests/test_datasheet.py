@@ -79,3 +79,11 @@ def test_run_without_log_fails(tmp_path):
     (tmp_path / "run.sp").write_text("title\n")
     with pytest.raises(ResultError):
         run_seconds(tmp_path)
+
+
+def test_zero_limit_margin_is_absolute():
+    from measure.datasheet import margin_text
+    slack = {"name": "flow_setup", "min": 0, "unit": "ns"}
+    assert margin(slack, 0.16) == pytest.approx(0.16)
+    assert margin(slack, -0.02) == pytest.approx(-0.02)
+    assert margin_text({"name": "logic_bench", "max": 0}, 0) == "0 (+0)"
