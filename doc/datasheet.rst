@@ -114,7 +114,7 @@ Tuning
 
 .. figure:: figures/tuning_tt.png
 
-   Tuning curves at tt (1.8 V, 27 C). Points: the extracted core with every other block as transistors, from the sweep bench (``make tuning``, that is ``signoff sim signoff/diaring.toml sweep --corner tt``). Lines: the behavioural model fitted at tt, 101 points per band (``make sweep``).
+   Tuning curves at tt (1.8 V, 27 C). Points: the extracted core with every other block as transistors, from the sweep bench at tt of the sign-off run. Lines: the behavioural model fitted at tt, 101 points per band (``make sweep``). ``make tuning`` draws the same figure from a sweep of its own.
 
 The band edges, the overlap of adjacent bands and the KVCO ratio at every corner are rows band_low, band_high, band_overlap and kvco_ratio of the results table. KVCO rises with the band, because the same swing of stage current charges a smaller capacitance. Within a band it falls towards VTUNE 1.1 V, while the V-to-I current stays within 10 % of linear (row vtoi_linearity), so the fall comes from the ring, where the stage switches and latches set a larger part of each edge at higher current. The band that a loop should use for a given frequency is the one whose VTUNE is nearer 0.9 V.
 
@@ -122,7 +122,7 @@ The band edges, the overlap of adjacent bands and the KVCO ratio at every corner
 
    The model fitted at tt, 101 VTUNE points per band, and its KVCO (``make sweep``).
 
-``make sweep`` fits the model at tt (``signoff sim signoff/diaring.toml model --corner tt``, extracted core), runs 101 VTUNE points from 0.7 to 1.1 V in every band through it in Icarus and writes build/sweep/sweep_tt.csv and the plot above. Its last run fitted the model to within 0.36 % of the transistors at the 40 points of the model bench and wrote all 808 points. Because each band is a parabola, the model's KVCO falls linearly with VTUNE, and at the ends of the top band its derivative spans a ratio of about 2.1, while the specification's KVCO ratio, taken over the four 0.1 V intervals of the five transistor points, is 1.65 at tt.
+``make sweep`` fits the model at tt (``signoff sim signoff/diaring.toml model --corner tt``, extracted core), runs 101 VTUNE points from 0.7 to 1.1 V in every band through it in Icarus and writes build/sweep/sweep_tt.csv and the plot above. Its last run fitted the model to within 0.43 % of the transistors at the 40 points of the model bench and wrote all 808 points. Because each band is a parabola, the model's KVCO falls linearly with VTUNE, and at the ends of the top band its derivative spans a ratio of about 2.1, while the specification's KVCO ratio, taken over the four 0.1 V intervals of the five transistor points, is 1.66 at tt.
 
 Results
 -------
@@ -158,14 +158,14 @@ model/diaring_vco.sv is a real-number timed SystemVerilog model of the analog to
 
 where v is VTEST while TEST_EN is high and VTUNE otherwise. CK0, CK90, CK180 and CK270 follow each other by a quarter period, with the period taken afresh every quarter. CKT is CK0 divided by two from the first CK0 rise after TEST_EN rises, and low while TEST_EN is low. There is no edge while EN is low or before the start-up time of the table. The model reads its coefficients from a table (a plusarg +diaring_coefficients=FILE or the parameter Coefficients), and model/diaring_vco_tt.coef is the typical table written by ``make sweep``. IBIAS is not used, because every fit holds it at 20 uA.
 
-At each corner the model bench (``python3 -m model bench``, a command bench of signoff/diaring.toml) runs the whole VCO in one ngspice process, with ring_core extracted and every other block as transistors: VTUNE 0.7, 0.8, 0.9, 1.0 and 1.1 V in every band at the corner's VDD, and VTUNE 0.9 V with every supply 50 mV higher. Each frequency is taken by the project's averaging rule, from the EN reset state, and each run ends as soon as that rule is met. a0, a1 and a2 are the parabola through 0.7, 0.9 and 1.1 V, a3 comes from the supply step, and the start-up time is the latest first CK0 edge after EN of the 40 runs at the corner's supply. The bench then runs the model in Icarus at the 40 points and prints error_pct, the largest |f_model / f_transistor - 1| x 100. The points at 0.8 and 1.0 V are not used in the fit, so they test it. The row model_agreement holds error_pct to 2 % at every corner.
+At each corner the model bench (``python3 -m model bench``, a command bench of signoff/diaring.toml) runs the whole VCO in four single-threaded ngspice processes of two bands each, with ring_core extracted and every other block as transistors: VTUNE 0.7, 0.8, 0.9, 1.0 and 1.1 V in every band at the corner's VDD, and VTUNE 0.9 V with every supply 50 mV higher. Each frequency is taken by the project's averaging rule, from the EN reset state, and each run ends as soon as that rule is met. a0, a1 and a2 are the parabola through 0.7, 0.9 and 1.1 V, a3 comes from the supply step, and the start-up time is the latest first CK0 edge after EN of the 40 runs at the corner's supply. The bench then runs the model in Icarus at the 40 points and prints error_pct, the largest magnitude of f_model / f_transistor - 1, in percent. The points at 0.8 and 1.0 V are not used in the fit, so they test it. The row model_agreement holds error_pct to 2 % at every corner.
 
 Test mode
 ---------
 
 In test mode the tester forces the tuning voltage on VTEST and reads the frequency as a count. While TEST_EN is low the test logic is held in reset, COUNT and DONE are 0 and CKT is low. When TEST_EN rises, tune_mux hands VCTRL from VTUNE to VTEST, the prescaler starts with the first CK0 rise, and the logic releases its reset into the REFCLK domain through two flip-flops. The divide-by-four of CKT is released from its own two-flop synchroniser in the CKT domain, so the phase of the divided clock follows the moment at which TEST_EN rose.
 
-.. list-table:: Test sequence, in REFCLK cycles of 40 ns from the first REFCLK rise after TEST_EN rises
+.. list-table:: Test sequence, in REFCLK cycles of 40 ns, cycle 0 being the first REFCLK rise after TEST_EN rises
    :header-rows: 1
 
    * - Event
@@ -190,7 +190,7 @@ EN is held high and IBIAS applied throughout. For each band code b from 0 to 7 a
 2. TEST_EN is raised (k + 0.5) x 40 ns / R after a REFCLK rising edge, so that the delays step evenly across one REFCLK period.
 3. The tester waits for DONE (at most 25 REFCLK cycles, 1.0 us) and reads COUNT.
 
-The frequency is f(b, v) = N / 80 ns, where N is the mean of the R counts. A single count has an error of up to one count, which the stepped delays average out. The logic bench (``signoff run signoff/diaring.toml``, bench logic, with the behavioural model fitted at tt) reads the averages of 16 repeats at 12 frequencies whose fractional counts are spread over 0 to 1, and every one is within 0.1 count of f x 80 ns. The largest error is exactly 0.1 count. The divided clock starts on a CKT edge, so each delay step moves its phase by whole VCO periods, and 40 ns is not a whole number of divided periods, so the 16 phases cover the divided period unevenly. Copies of the same testbench with 32 and 64 repeats, run outside sign-off, read at most 0.050 and 0.069 count off.
+The frequency is f(b, v) = N / 80 ns, where N is the mean of the R counts. A single count has an error of up to one count, which the stepped delays average out. The logic bench (``signoff run signoff/diaring.toml``, bench logic, with the behavioural model fitted at tt) reads the averages of 16 repeats at 12 frequencies whose fractional counts are spread over 0 to 1, and every one is within 0.1 count of f x 80 ns. The largest error is exactly 0.1 count. The divided clock starts on a CKT edge, so each delay step moves its phase by whole VCO periods, and 40 ns is not a whole number of divided periods, so the 16 phases cover the divided period unevenly. Copies of the same testbench with 32 and 64 repeats, run outside sign-off, read at most 0.069 count off in both cases.
 
 .. list-table:: Averaging error against stepped repeats (logic testbench, typical model table)
    :header-rows: 1
@@ -202,13 +202,13 @@ The frequency is f(b, v) = N / 80 ns, where N is the mean of the R counts. A sin
      - 0.100 count
      - 1.040
    * - 32
-     - 0.050 count
+     - 0.069 count
      - 1.013
    * - 64
      - 0.069 count
      - 1.013
 
-KVCO between adjacent points is (f(b, v + 0.1 V) - f(b, v)) / 0.1 V, and its max/min over the four intervals of a band is the figure that the specification limits to 2.0. An error e on each averaged count gives a KVCO error of up to 2 e x 12.5 MHz / ΔV. With ΔV = 0.1 V and the largest errors of the table, that is 25 MHz/V for R = 16, 12.5 MHz/V for R = 32 and 17 MHz/V for R = 64, or about 4 %, 2 % and 3 % of the 600 MHz/V of the centre band. The error does not fall steadily with R, so a repeat count other than those in the table should be checked in the logic testbench before it is used. The overlap of bands b and b + 1 is (f(b, 1.1 V) - f(b + 1, 0.7 V)) divided by the larger of the two bands' spans f(b, 1.1 V) - f(b, 0.7 V), and the coverage is f(0, 0.7 V) at most 500 MHz and f(7, 1.1 V) at least 750 MHz.
+KVCO between adjacent points is (f(b, v + 0.1 V) - f(b, v)) / 0.1 V, and its max/min over the four intervals of a band is the figure that the specification limits to 2.0. An error e on each averaged count gives a KVCO error of up to 2 e x 12.5 MHz / ΔV. With ΔV = 0.1 V and the largest errors of the table, that is 25 MHz/V for R = 16 and 17 MHz/V for R = 32 or 64, or about 4 % and 3 % of the 600 MHz/V of the centre band. The error did not fall below about 0.07 count with 32 or 64 repeats, since the delay steps reach only phases set by whole VCO periods. The overlap of bands b and b + 1 is (f(b, 1.1 V) - f(b + 1, 0.7 V)) divided by the larger of the two bands' spans f(b, 1.1 V) - f(b, 0.7 V), and the coverage is f(0, 0.7 V) at most 500 MHz and f(7, 1.1 V) at least 750 MHz.
 
 Area
 ----
@@ -224,11 +224,11 @@ Area
      - Area
      - Source
    * - ring_core (four stages, eight banks, BAND inverters, reset switches, dummy buffer inputs)
-     - @CORE_AREA@ um2
+     - 24,592 um2
      - drawn layout, ``signoff run signoff/ring_core.toml`` (ring_core.area_um2)
    * - diaring_test
-     - @LOGIC_AREA@ um2 of core, @LOGIC_CELLS@ cells
-     - the stock OpenROAD flow on sky130_fd_sc_hd (flow bench)
+     - 3,337 um2 of core, 136 cells
+     - the stock OpenROAD flow on sky130_fd_sc_hd (flow bench, its log)
    * - tune_mux, vtoi, clk_buffer, test_prescaler
      - not drawn
      - schematics with estimated wire loads
@@ -240,7 +240,7 @@ Verification runs
 
 Every figure of this datasheet comes from the runs named beside it. The results tables come from one sign-off run of the clean repository (``.ci/run``, which runs ``make test``: the pytest tests, ``make layout`` and both ``signoff run`` commands). Whole-VCO benches simulate the extracted ring_core with the other blocks as schematics, and the block benches vtoi_dc and mux_settle simulate the vtoi and tune_mux schematics alone. The logic bench simulates the test logic around the behavioural model, and the flow bench routes the test logic with the stock OpenROAD flow and times it with OpenSTA at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate.
 
-Each bench runs once per corner in one single-threaded process, so the time from a run folder's first input to its last log is its CPU time. The CPU table above sums those times per bench and corner, with the 30 mismatch samples of quad and run in the tt column. Planted faults rerun their rows in copies of the project, and their runs are the lines marked fault. The four planted faults, each a patch whose first lines say that it is a deliberate test bug, and the rows that catch them are:
+The CPU table above sums, per bench and corner, the time from each run folder's first input to its last log, with the 30 mismatch samples of quad and run in the tt column, and for the model bench its own count of the CPU time of its four ngspice processes. Every other run is one single-threaded process, but the model bench's extra processes load the eight cores beyond one process each, so the file times read high. By /usr/bin/time the whole ``.ci/run`` took 218.8 CPU-minutes and 30 min 31 s of wall time on 8 cores, over the budgets of 200 CPU-minutes and 30 minutes, and both stand in signoff/pending. Planted faults rerun their rows in copies of the project, and their runs are the lines marked fault. The four planted faults, each a patch whose first lines say that it is a deliberate test bug, and the rows that catch them are:
 
 .. list-table::
    :header-rows: 1

@@ -105,7 +105,7 @@ The plan was reviewed against the specification before design work started. Each
    * - R3.8
      - CI wall time is set by the longest single deck: the sweep at ff_cold ran for more than 21 minutes.
      - medium
-     - Every frequency run stops as soon as two eight-period averages agree within 0.1 % (ngspice stop and resume), the slow bands take a 50 ps step, and the benches simulate the extracted core with its parallel fingers merged (about seven times faster than one device per finger, within 0.2 % in frequency).
+     - Every frequency run stops as soon as two eight-period averages agree within 0.1 % (ngspice stop and resume), the slow bands take a 50 ps step, and the benches simulate the extracted core with its parallel fingers merged (about seven times faster than one device per finger, within 0.2 % in frequency). The model bench runs its bands in four processes, and the cascode bias recovers from the start kick within about two windows.
      - CI under 30 minutes on 8 cores and under 200 CPU-minutes with the model bench. The datasheet records each bench's CPU per corner.
    * - R4.1
      - Headroom of the second bias plan (the V-to-I straight into an eight-finger diode of 7/0.5 um fingers). The 0.5 um lvt pfet has about 85 mV more threshold than the 0.35 um one, so the V-to-I drain fell to 0.728 V at ss_cold and VTUNE 1.1 V (limit 0.75 V, first cut 0.842 V).
@@ -115,7 +115,7 @@ The plan was reviewed against the specification before design work started. Each
    * - R4.2
      - Cutting the cascode bias copy from 36 to 12 fingers with its diode unchanged left the stage sources at 0.128 V vsd at ss_cold against a Vdsat of 0.16 to 0.22 V, and the linearity fell to 1.099 at ss_hot.
      - high
-     - The copy is 18 fingers (60 uA) and its diode is narrowed in proportion (22.5/2 um), so the vsd stays near 0.23 V at ss_cold and 0.27 V at tt.
+     - The copy was built with 18 fingers (60 uA) and its diode narrowed in proportion (22.5/2 um), so the vsd stays near 0.23 V at ss_cold and 0.27 V at tt. Both were later doubled together (36 fingers, 120 uA, 45/2 um), which keeps the same current density and so the same vsd, for faster settling (R4.5).
      - vtoi_dc at every corner (vsd_source_0p9, vtoi_linearity).
    * - R4.3
      - No V-to-I width works at 8.7 times the current: mux_settle read 348.7 ns with XMVI 1044/0.5 um and 167.8 ns with 120/0.5 um at ff, 1.62 V, 85 C (limit 160 ns), and the narrow one gave a linearity of 1.127 at ff_cold.
@@ -130,7 +130,7 @@ The plan was reviewed against the specification before design work started. Each
    * - R4.5
      - Settling after EN at ss_cold: the eight-cycle frequency error was -0.38 % at EN + 30 ns and -0.09 % at EN + 50 ns, so slow-corner points need an extra eight-period window.
      - medium
-     - The cascode bias keeps 60 uA, and every frequency run stops only when two eight-period averages agree within 0.1 %.
+     - Every frequency run stops only when two eight-period averages agree within 0.1 %. The cascode bias copy was raised from 60 to 120 uA once the model bench made CI time the binding cost, so that VBPC recovers about twice as fast from the start kick.
      - The sweep's stop rule and its CPU time per corner.
    * - R4.6
      - The planned chain gave 1.77 % in a mismatch DC deck that reads 5.44 % on the first cut (5.7 % measured), so the plan's discount of 0.78 does not hold and 1.5 % was not reachable with it.

@@ -136,7 +136,7 @@ With the divided clock defined as a generated clock on the divider register's ow
 Model stopped in the inverse of the reset state
 -----------------------------------------------
 
-The first model held CK0 and CK90 low and CK180 and CK270 high while EN was low, the inverse of the transistors, whose reset leaves P1 and P3 low and so CK0 and CK90 high. Its first CK0 rise therefore came half a period early against the tester's TEST_EN steps. With it, the averages of 16 stepped repeats in the logic bench at 631.25 and 644.375 MHz read 0.125 and 0.1125 count from f x 80 ns, against the 0.1 that the tester procedure needs. The model now rests in the transistors' state and goes on from there, and all 12 frequencies of the logic bench are within 0.1 count (``signoff sim signoff/diaring.toml logic --corner tt``). The largest error is exactly 0.1, because 16 repeats give averages in steps of 1/16 count and the divided clock starts on a CKT edge, so each delay step moves its phase by whole VCO periods and 40 ns is not a whole number of divided periods. Copies of the testbench with 32 and 64 repeats, run in Icarus outside sign-off, read at most 0.050 and 0.069 count off.
+The first model held CK0 and CK90 low and CK180 and CK270 high while EN was low, the inverse of the transistors, whose reset leaves P1 and P3 low and so CK0 and CK90 high. Its first CK0 rise therefore came half a period early against the tester's TEST_EN steps. With it, the averages of 16 stepped repeats in the logic bench at 631.25 and 644.375 MHz read 0.125 and 0.1125 count from f x 80 ns, against the 0.1 that the tester procedure needs. The model now rests in the transistors' state and goes on from there, and all 12 frequencies of the logic bench are within 0.1 count (``signoff sim signoff/diaring.toml logic --corner tt``). The largest error is exactly 0.1, because 16 repeats give averages in steps of 1/16 count and the divided clock starts on a CKT edge, so each delay step moves its phase by whole VCO periods and 40 ns is not a whole number of divided periods. Copies of the testbench with 32 and 64 repeats, run in Icarus outside sign-off with the table fitted after the cascode bias change, read at most 0.069 count off in both cases.
 
 Smooth bends escape the model row
 ---------------------------------
@@ -147,3 +147,8 @@ Model started before its table was read
 ---------------------------------------
 
 The model's ring and its table reader both start at time zero, so with EN high from time zero the ring could take its first period from an empty table. The ring now waits until the table has been read.
+
+CI over its time budget with the model bench
+--------------------------------------------
+
+The first sign-off run with the model bench (``.ci/run`` on a clean clone) took 50.8 minutes of wall time and 221 CPU-minutes, against 30 minutes and 200 CPU-minutes. The model bench ran its 48 runs in one ngspice process, 7 to 14 minutes a corner under full load, and the planted model fault reran it at all five corners after the other benches, with only two corners at a time, so the faults alone took 25 minutes. Most runs needed three to five eight-period windows before two agreed, because the cascode bias VBPC, fed 60 uA and loaded by about 4 pF of cascode gates, took some 50 ns to recover from the dip of about 70 mV that the start kick puts on it. The model bench now runs its bands in four single-threaded ngspice processes, and the cascode bias copy carries 120 uA, which recovers VBPC about twice as fast for 60 uA more supply current. The run bench now stops once settled rather than at 150 ns, and the quadrature search starts where a typical die reaches 625 MHz, with 50 ps probes.

@@ -57,47 +57,47 @@ The figures come from `signoff run signoff/diaring.toml`, the sign-off run of `m
 | Row | Limit | tt | Worst other corner | Origin | Bench |
 |---|---|---|---|---|---|
 | band_low (BAND 0 at VTUNE 0.7 V) | 500 MHz or less | 301.8 MHz | 462.6 MHz (ff_hot) | extracted core | sweep |
-| band_high (BAND 7 at VTUNE 1.1 V) | 750 MHz or more | 1019.8 MHz | 753.6 MHz (ss_cold) | extracted core | sweep |
-| band_overlap | 10 % or more | 56.9 % | 32.3 % (ss_hot) | extracted core | sweep |
-| kvco_ratio (max/min in a band) | 2.0 or less, 1.5 stretch | 1.65 | 1.83 (ss_hot) | extracted core | sweep |
-| pushing at 625 MHz | 500 MHz/V or less | 65.8 MHz/V | 372.8 MHz/V (ss_hot) | extracted core | push |
-| supply_current at 625 MHz | 4 mA or less, tt only | 3.79 mA | | extracted core | push |
-| quadrature (mean + 3 sigma, 30 samples) | 4 degrees or less, tt | 3.10 degrees | | extracted core | quad |
+| band_high (BAND 7 at VTUNE 1.1 V) | 750 MHz or more | 1021.4 MHz | 754.1 MHz (ss_cold) | extracted core | sweep |
+| band_overlap | 10 % or more | 57.4 % | 32.3 % (ss_hot) | extracted core | sweep |
+| kvco_ratio (max/min in a band) | 2.0 or less, 1.5 stretch | 1.66 | 1.79 (ss_cold) | extracted core | sweep |
+| pushing at 625 MHz | 500 MHz/V or less | 88.6 MHz/V | 375.3 MHz/V (ss_hot) | extracted core | push |
+| supply_current at 625 MHz | 4 mA or less, tt only | 3.86 mA | | extracted core | push |
+| quadrature (mean + 3 sigma, 30 samples) | 4 degrees or less, tt | 3.12 degrees | | extracted core | quad |
 | test_count (COUNT less f x 80 ns) | -1 to 1, tt | 0.08 | | extracted core | testmode |
-| phase_noise at 1 MHz, an estimate | -90 dBc/Hz, stretch | -83.1 dBc/Hz | -80.8 dBc/Hz (ff_hot) | extracted core | noise |
-| function_typical (BAND 4, VTUNE 0.9 V) | 500 to 750 MHz, tt | 583.6 MHz | | extracted core | run |
-| function (least clock swing) | 90 % of VDD or more | 103.2 % | 102.0 % (ff_hot) | extracted core | run |
-| startup (EN step and supply ramp) | 100 ns or less | 40.8 ns | 73.8 ns (ff_hot) | extracted core | start |
-| model_agreement (largest model error over 40 points) | 2 % or less | @M_TT@ % | @M_WORST@ | extracted core and model | model |
-| logic_bench (failed checks) | 0 | @L_FAIL@ | | model | logic |
-| logic_reset (unknown outputs) | 0 | @L_UNK@ | | model | logic |
-| flow_routing (violations after detailed routing) | 0 | @F_ROUTE@ | | routed test logic | flow |
-| flow_setup (worst of ss_100C_1v60, ss_n40C_1v60, ff_n40C_1v95, 5 % derate) | 0 ns or more | @F_SETUP@ ns | | routed test logic | flow |
-| flow_hold (worst of the same corners) | 0 ns or more | @F_HOLD@ ns | | routed test logic | flow |
+| phase_noise at 1 MHz, an estimate | -90 dBc/Hz, stretch | -83.0 dBc/Hz | -80.9 dBc/Hz (ff_hot) | extracted core | noise |
+| function_typical (BAND 4, VTUNE 0.9 V) | 500 to 750 MHz, tt | 586.0 MHz | | extracted core | run |
+| function (least clock swing) | 90 % of VDD or more | 103.9 % | 102.1 % (ff_hot) | extracted core | run |
+| startup (EN step and supply ramp) | 100 ns or less | 54.3 ns | 72.8 ns (ff_hot) | extracted core | start |
+| model_agreement (largest model error over 40 points) | 2 % or less | 0.43 % | 0.39 % (ff_cold) | extracted core and model | model |
+| logic_bench (failed checks) | 0 | 0 | | model | logic |
+| logic_reset (unknown outputs) | 0 | 0 | | model | logic |
+| flow_routing (violations after detailed routing) | 0 | 0 | | routed test logic | flow |
+| flow_setup (worst of ss_100C_1v60, ss_n40C_1v60, ff_n40C_1v95, 5 % derate) | 0 ns or more | 0.159 ns | | routed test logic | flow |
+| flow_hold (worst of the same corners) | 0 ns or more | 0.039 ns | | routed test logic | flow |
 | freq_spread (project row, 30 samples) | sigma/mean 0.015 or less, tt | 0.0181, not met | | extracted core | run |
 | band_low_3sigma (project row) | 478 MHz or less | 301.8 MHz | 462.6 MHz (ff_hot) | extracted core | sweep |
-| band_high_3sigma (project row) | 785 MHz or more | 1019.8 MHz | 753.6 MHz (ss_cold), not met | extracted core | sweep |
-| quad_frequency (project row, 30 samples) | 615 to 635 MHz, tt | 620.6 MHz at the farthest sample | | extracted core | quad |
-| push_frequency (project row) | 615 to 635 MHz | 625.0 MHz | 622.9 MHz (ss_hot) | extracted core | push |
-| prescaler_ratio (project row) | 1.999 to 2.001 | 2.00006 | 2.00006 (ss_cold) | extracted core | prescale |
-| startup_static (project row) | 100 ns or less | 22.1 ns | 29.5 ns (ff_cold) | extracted core | start_static |
+| band_high_3sigma (project row) | 785 MHz or more | 1021.4 MHz | 754.1 MHz (ss_cold), not met | extracted core | sweep |
+| quad_frequency (project row, 30 samples) | 615 to 635 MHz, tt | 629.7 MHz at the farthest sample | | extracted core | quad |
+| push_frequency (project row) | 615 to 635 MHz | 626.9 MHz | 623.5 MHz (ss_hot) | extracted core | push |
+| prescaler_ratio (project row) | 1.999 to 2.001 | 2.00006 | 2.00006 (ff_hot) | extracted core | prescale |
+| startup_static (project row) | 100 ns or less | 18.7 ns | 23.5 ns (ss_hot) | extracted core | start_static |
 | vtoi_headroom (project row) | 0.75 V or more | 1.16 V | 0.82 V (ss_cold) | schematic | vtoi_dc |
 | vtoi_linearity (project row) | 1.1 or less | 1.063 | 1.086 (ff_cold) | schematic | vtoi_dc |
 | vtoi_fine_ratio (project row) | 1.33 or more | 1.75 | 1.63 (ff_hot) | schematic | vtoi_dc |
 | mux_on_resistance (project row) | 5 kohm or less | 0.79 kohm | 2.88 kohm (ss_cold) | schematic | mux_settle |
-| mux_settle (project row) | 160 ns or less | 152.4 ns | 155.5 ns (ss_hot) | schematic | mux_settle |
+| mux_settle (project row) | 160 ns or less | 152.3 ns | 155.5 ns (ss_hot) | schematic | mux_settle |
 
-The run's values.csv labels every row of signoff/diaring.toml "schematic", while its notes list the blocks simulated without a layout (tune_mux, vtoi, clk_buffer, test_prescaler and the sampling flip-flop), so ring_core in the whole-VCO benches is the extracted one. The supply current at tt has 5.3 % margin to its limit.
+The run's values.csv labels every row of signoff/diaring.toml "schematic", while its notes list the blocks simulated without a layout (tune_mux, vtoi, clk_buffer, test_prescaler and the sampling flip-flop), so ring_core in the whole-VCO benches is the extracted one. The supply current at tt has 3.6 % margin to its limit.
 
-Rows that are not met stand in signoff/pending with their best figures, and `make signoff` prints that list before the run. The spread of freq_spread is the root of the two 3 sigma rows: the analysis of its limit and the three attempts to reach 1.5 % are in the three freq_spread attempt records (*freq_spread, attempt 1* to *attempt 3*, the last with the section *Why 1.5 % is out of reach here*). At 625 MHz the push bench settles in BAND 5 at VTUNE 0.86 V at tt and reads 625.0 MHz, and the test count in BAND 4 at 0.9 V is within 0.08 count of the frequency measured in the same run.
+Rows that are not met stand in signoff/pending with their best figures, and `make signoff` prints that list before the run. The spread of freq_spread is the root of the two 3 sigma rows: the analysis of its limit and the three attempts to reach 1.5 % are in the three freq_spread attempt records (*freq_spread, attempt 1* to *attempt 3*, the last with the section *Why 1.5 % is out of reach here*). At 625 MHz the push bench settles in BAND 5 at VTUNE 0.86 V at tt and reads 626.9 MHz, and the test count in BAND 4 at 0.9 V is within 0.08 count of the frequency measured in the same run.
 
-The tuning curves at tt, from `make tuning` after `make sweep`: the points are the sweep bench at tt (extracted core, 1.8 V, 27 C) and the lines the model fitted at tt, 101 points per band:
+The tuning curves at tt: the points are the sweep bench at tt of the sign-off run (extracted core, 1.8 V, 27 C) and the lines the model fitted at tt by `make sweep`, 101 points per band. `make tuning` draws the same figure from a sweep of its own:
 
 ![tuning curves](doc/figures/tuning_tt.png)
 
 ## Layout
 
-ring_core is drawn by layout/ring_core.py from the kit's layers: the four stages in the order 1, 4, 2, 3 with the crossed wrap, each stage's source and cascode as one series stack on a shared diffusion, the two sink halves common-centroid across four rows, and one column of MIM units over its switches for each of the eight banks, with the BAND inverters, reset switches and dummy buffer inputs below. Every device has a shorted dummy finger at each end. `signoff run signoff/ring_core.toml` finds zero DRC errors (KLayout and Magic) and an LVS match, and holds the systematic quadrature error of the extracted core alone (BAND 5, VTUNE 0.9 V, vtoi bias, clk_buffer loads on P1, P3, N1 and N3) to 0.5 degree: it reads 0.24 degree at tt, 0.21 at ss_cold and 0.22 at ff_hot (the sign-off run of `make test`).
+ring_core is drawn by layout/ring_core.py from the kit's layers: the four stages in the order 1, 4, 2, 3 with the crossed wrap, each stage's source and cascode as one series stack on a shared diffusion, the two sink halves common-centroid across four rows, and one column of MIM units over its switches for each of the eight banks, with the BAND inverters, reset switches and dummy buffer inputs below. Every device has a shorted dummy finger at each end. `signoff run signoff/ring_core.toml` finds zero DRC errors (KLayout and Magic) and an LVS match, and holds the systematic quadrature error of the extracted core alone (BAND 5, VTUNE 0.9 V, vtoi bias, clk_buffer loads on P1, P3, N1 and N3) to 0.5 degree: it reads 0.26 degree at tt, 0.22 at ss_cold and 0.21 at ff_hot (the sign-off run of `make test`).
 
 ![ring_core layout](doc/figures/ring_core.png)
 
@@ -105,7 +105,7 @@ The figure is drawn by `make layout-figure`. ring_core.area_um2 is 24,592 and ri
 
 ## Crossings
 
-The crossings were run once on the final design with a scratch configuration (not committed) that holds the project's rows at six corners: `signoff run CONFIG --only spec`, rows limited to tt or to mismatch samples left out. The ss corners have high passives and the ff corners low ones, except where the corner says otherwise.
+The crossings were run once with a scratch configuration (not committed) that holds the project's rows at six corners, by `signoff run CONFIG --only spec` with rows limited to tt or to mismatch samples left out. They were run on the design as it stood before the cascode bias copy was doubled (60 to 120 uA at the same current density, so the same bias voltages, for faster settling after EN), and were not rerun after that change. The ss corners have high passives and the ff corners low ones, except where the corner says otherwise.
 
 | Row | Limit | ff, 1.62 V, 85 C | ff, 1.62 V, -40 C | ss, 1.98 V, -40 C | ss, 1.98 V, 85 C | ss, low passives, 1.62 V, -40 C | ff, high passives, 1.98 V, 85 C |
 |---|---|---|---|---|---|---|---|
@@ -128,11 +128,11 @@ Two rows miss at the crossings and stand in signoff/pending: kvco_ratio reads 2.
 
 ## Phase noise
 
-The phase-noise figure is an estimate: the noise bench takes the stage current noise density from `.noise` on a replica of one stage's source and sink, and the edge time and current from the transient, as the specification describes. It is not a periodic noise analysis. At tt it reads -83.1 dBc/Hz on the extracted core (-81.2 dBc/Hz for the first cut's schematic), and -80.8 dBc/Hz at ff_hot. A `.noise` device summary of the same replica at 1 MHz (the noise deck at tt with ngspice's per-device summary) puts the three largest parts of the stage current noise, averaged over sink and source, in the VBN diode XMNVBN (57 %), the IBIAS diode XMBD (11 %) and the VBP diode XMPIN (11 %). The degeneration resistors give less than 1 %.
+The phase-noise figure is an estimate: the noise bench takes the stage current noise density from `.noise` on a replica of one stage's source and sink, and the edge time and current from the transient, as the specification describes. It is not a periodic noise analysis. At tt it reads -83.0 dBc/Hz on the extracted core (-81.2 dBc/Hz for the first cut's schematic), and -80.9 dBc/Hz at ff_hot. A `.noise` device summary of the same replica at 1 MHz (the noise deck at tt with ngspice's per-device summary) puts the three largest parts of the stage current noise, averaged over sink and source, in the VBN diode XMNVBN (57 %), the IBIAS diode XMBD (11 %) and the VBP diode XMPIN (11 %). The degeneration resistors give less than 1 %.
 
 ## Model
 
-model/diaring_vco.sv gives, in each band, a frequency in MHz of a0 + a1 v + a2 v^2 + a3 (VDD - VDD0), where v is VTEST in test mode and VTUNE otherwise, and its four clocks a quarter period apart. At each corner the model bench runs the whole VCO in ngspice, with ring_core extracted, at VTUNE 0.7 to 1.1 V in 0.1 V steps and at 0.9 V with every supply 50 mV higher, in every band. It fits the parabola through 0.7, 0.9 and 1.1 V, takes a3 from the supply step, runs the model in Icarus at the same 40 points and prints error_pct, the largest model error. The points at 0.8 and 1.0 V are not used in the fit. The worst error is @M_WORST_TEXT@ (the sign-off run). `make sweep` last fitted the model at tt to within 0.36 % and wrote its 808 points, and model/diaring_vco_tt.coef is the typical table that it writes.
+model/diaring_vco.sv gives, in each band, a frequency in MHz of a0 + a1 v + a2 v^2 + a3 (VDD - VDD0), where v is VTEST in test mode and VTUNE otherwise, and its four clocks a quarter period apart. At each corner the model bench runs the whole VCO in ngspice, with ring_core extracted, at VTUNE 0.7 to 1.1 V in 0.1 V steps and at 0.9 V with every supply 50 mV higher, in every band. It fits the parabola through 0.7, 0.9 and 1.1 V, takes a3 from the supply step, runs the model in Icarus at the same 40 points and prints error_pct, the largest model error. The points at 0.8 and 1.0 V are not used in the fit. The worst error is 0.43 % at tt, and 0.17 to 0.39 % at the other corners (the sign-off run). `make sweep` last fitted the model at tt to within 0.43 % and wrote its 808 points, and model/diaring_vco_tt.coef is the typical table that it writes.
 
 ## Test logic
 
@@ -140,26 +140,11 @@ diaring_test holds its dividers and window in reset while TEST_EN is low. When T
 
 ## CPU time
 
-The table gives each bench's time per corner in seconds, summed over its runs (quad and run include their 30 mismatch samples at tt), from the file times of each run folder of the sign-off run of `.ci/run` on a clean clone. Every run is one single-threaded ngspice process and the run kept at most eight of them on eight cores, so these times are CPU times. The last `.ci/run` took 20 min 13 s of wall time and 151 CPU-minutes in all (/usr/bin/time: 9043 s user, 45 s system), of which the benches took 150.0 minutes, at the budget of 150. The run before it, on the same design, took 19 min 2 s and 139.5 bench minutes. The quad bench's search (about 90 s a sample) and the sweep at ff_cold, the longest single deck, are the levers, and the budget stands in signoff/pending.
-
-| Bench | tt | ss_hot | ss_cold | ff_hot | ff_cold |
-|---|---|---|---|---|---|
-| sweep | 577 | 465 | 528 | 532 | 811 |
-| quad (30 samples) | 2791 | | | | |
-| run (30 samples at tt) | 879 | 29 | 33 | 39 | 41 |
-| testmode | 365 | | | | |
-| push | 170 | 180 | 183 | 178 | 165 |
-| start_static | 93 | 80 | 78 | 98 | 112 |
-| prescale | 44 | 43 | 37 | 45 | 48 |
-| start | 39 | 35 | 34 | 49 | 53 |
-| noise | 25 | 21 | 18 | 27 | 42 |
-| mux_settle | 2 | 2 | 2 | 2 | 3 |
-| vtoi_dc | 1 | 0 | 0 | 0 | 1 |
-| ring_quad (signoff/ring_core.toml) | 22 | | 21 | 23 | |
+The last `.ci/run` on a clean clone (8 cores, empty HOME) took 30 min 31 s of wall time and 218.8 CPU-minutes (/usr/bin/time: 13030 s user, 100 s system), against the budgets of 30 minutes and 200 CPU-minutes, so both stand in signoff/pending. The run before it, with the model bench in one ngspice process and the cascode bias at 60 uA, took 50 min 48 s and 221 CPU-minutes, because the planted model fault reran the model bench at five corners, two at a time, after every other bench. The datasheet gives each bench's time per corner. The model bench and its fault reruns take about 100 of the CPU-minutes by their own count of ngspice CPU time, the quad bench's 30 samples about 27 and the sweep about 42 by the file times. The model bench's four processes load the eight cores beyond one process each, so the per-bench times read from the run folders' file times run high, and the total from /usr/bin/time is the one to hold to the budget. The levers left are the bias settling after EN, which sets the length of every frequency run, and the model bench's supply-step runs, which could go on from the runs at VTUNE 0.9 V instead of starting again from the EN reset state.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45, Icarus Verilog 13 and the sky130A PDK under `$PDK_ROOT`. `signoff run signoff/diaring.toml` runs every bench at every corner of signoff/diaring.limits.toml (a locked copy of the specification's rows) and judges the rows. `signoff run signoff/ring_core.toml` judges the drawn core on its own: DRC, LVS, its extraction and the ring_quad row at tt, ss_cold and ff_hot. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing row stands in signoff/pending, which also lists the parts of the specification that are not built yet. `make signoff` prints that list before the run.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45, Icarus Verilog 13, OpenROAD and Yosys with the OpenROAD flow scripts under `$FLOW_HOME` (/opt/orfs/flow when it is unset), and the sky130A PDK under `$PDK_ROOT`. `signoff run signoff/diaring.toml` runs every bench at every corner of signoff/diaring.limits.toml (a locked copy of the specification's rows) and judges the rows. `signoff run signoff/ring_core.toml` judges the drawn core on its own: DRC, LVS, its extraction and the ring_quad row at tt, ss_cold and ff_hot. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing row stands in signoff/pending, which also lists the project's own open items: the misses at the crossings, the CI time budgets and the stretch goal. `make signoff` prints that list before the run.
 
 The project's own rows in signoff/diaring.toml hold the review's runs: vtoi_dc (headroom and linearity of the V-to-I), mux_settle (VCTRL within 1 mV after TEST_EN moves, and the mux on resistance), startup_static (oscillation from the static state of the crossed ring with EN high), freq_spread with the 3 sigma band edges, quad_frequency and push_frequency (the 625 MHz searches), and prescaler_ratio (the prescale bench at BAND 7 and VTEST 1.1 V).
 
@@ -184,7 +169,7 @@ Four planted faults are [[fault]] entries, each a patch in tests/faults whose fi
 | `make test` | the pytest tests of the measurement scripts, the ring_quad measurement on ideal clocks, the finger merge and the test logic, then `make layout` and both sign-off runs |
 | `make sim BENCH=quad CORNER=ss_cold` | one bench at one corner into build/ |
 
-`.ci/run` installs what the tests use and then runs `make test`. On a clean clone with 8 cores it takes about 20 minutes.
+`.ci/run` installs what the tests use and then runs `make test`. On a clean clone with 8 cores it takes about 31 minutes.
 
 The decks are in benches/, and each bench's post step (`python3 -m measure BENCH`) reads the waveform tables that its deck writes and prints the combined figures (kvco_ratio, overlap_pct, error_deg, pushing_mhz_per_v, start_ns, count_error, pn_1mhz_dbc_hz). Every frequency is an average of eight periods, taken no earlier than 30 ns after EN rises and only once two successive eight-period averages agree within 0.1 %. The sweep, push, quad and run decks and the model bench stop each run as soon as their own check finds two averages within 0.08 %, so the post step's rule holds when it reads them.
 
