@@ -140,7 +140,7 @@ diaring_test holds its dividers and window in reset while TEST_EN is low. When T
 
 ## CPU time
 
-The last `.ci/run` on a clean clone (8 cores, empty HOME) took 30 min 31 s of wall time and 218.8 CPU-minutes (/usr/bin/time: 13030 s user, 100 s system), against the budgets of 30 minutes and 200 CPU-minutes, so both stand in signoff/pending. The run before it, with the model bench in one ngspice process and the cascode bias at 60 uA, took 50 min 48 s and 221 CPU-minutes, because the planted model fault reran the model bench at five corners, two at a time, after every other bench. The datasheet gives each bench's time per corner. The model bench and its fault reruns take about 100 of the CPU-minutes by their own count of ngspice CPU time, the quad bench's 30 samples about 27 and the sweep about 42 by the file times. The model bench's four processes load the eight cores beyond one process each, so the per-bench times read from the run folders' file times run high, and the total from /usr/bin/time is the one to hold to the budget. The levers left are the bias settling after EN, which sets the length of every frequency run, and the model bench's supply-step runs, which could go on from the runs at VTUNE 0.9 V instead of starting again from the EN reset state.
+The `.ci/run` on a clean clone whose figures this README gives (8 cores, empty HOME) took 30 min 31 s of wall time and 218.8 CPU-minutes (/usr/bin/time: 13030 s user, 100 s system), against the budgets of 30 minutes and 200 CPU-minutes, so both stand in signoff/pending. The run before it, with the model bench in one ngspice process and the cascode bias at 60 uA, took 50 min 48 s and 221 CPU-minutes, because the planted model fault reran the model bench at five corners, two at a time, after every other bench. The datasheet gives each bench's time per corner. The model bench and its fault reruns take about 100 of the CPU-minutes by their own count of ngspice CPU time, the quad bench's 30 samples about 27 and the sweep about 42 by the file times. The model bench's four processes load the eight cores beyond one process each, so the per-bench times read from the run folders' file times run high, and the total from /usr/bin/time is the one to hold to the budget. The levers left are the bias settling after EN, which sets the length of every frequency run, and the model bench's supply-step runs, which could go on from the runs at VTUNE 0.9 V instead of starting again from the EN reset state.
 
 ## Sign-off
 
