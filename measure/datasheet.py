@@ -208,7 +208,7 @@ def write(run, out):
             table.append([bench] + [f"{corners[corner]:.0f}" if corner in corners else "" for corner in CORNERS])
     total = sum(sum(corners.values()) for name in cpu for corners in cpu[name].values())
     lines += rst_table("CPU time per bench and corner, in seconds", ["Bench"] + list(CORNERS), table)
-    lines += [f"The benches took {total / 60:.1f} CPU-minutes in all.", ""]
+    lines += [f"The times in the table add up to {total / 60:.1f} minutes.", ""]
 
     table = []
     spec = run / "diaring" / "spec"
