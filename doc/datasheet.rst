@@ -147,7 +147,7 @@ The frequency spread of the same kind of samples, at BAND 4 and VTUNE 0.9 V in t
 Phase noise
 -----------
 
-The phase noise at 1 MHz offset is an estimate, not a simulation of noise in a clocked circuit, since ngspice has no periodic noise analysis. The noise bench takes the stage current noise density from ``.noise`` on a replica of one stage's source and sink, biased from the same V-to-I, and the edge time and current from a transient of the whole VCO at BAND 4 and VTUNE 0.9 V. The estimate is row phase_noise (a stretch goal of -90 dBc/Hz, which gates nothing). A per-device summary of the replica at tt puts most of the current noise in the VBN diode (XMNVBN), the IBIAS diode (XMBD) and the VBP diode (XMPIN), and less than 1 % in the degeneration resistors.
+The phase noise at 1 MHz offset is an estimate, not a simulation of noise in a clocked circuit, since ngspice has no periodic noise analysis. The noise bench takes the stage current noise density from ``.noise`` on a replica of one stage's source and sink, biased from the same V-to-I, and the edge time and current from a transient of the whole VCO at BAND 4 and VTUNE 0.9 V. The estimate is row phase_noise (a stretch goal of -90 dBc/Hz, which gates nothing). A per-device summary of the replica at tt (the noise deck run in ngspice with its device summary, before the cascode bias copy was doubled) puts most of the current noise in the VBN diode (XMNVBN), the IBIAS diode (XMBD) and the VBP diode (XMPIN), and less than 1 % in the degeneration resistors.
 
 Behavioural model
 -----------------
@@ -190,7 +190,7 @@ EN is held high and IBIAS applied throughout. For each band code b from 0 to 7 a
 2. TEST_EN is raised (k + 0.5) x 40 ns / R after a REFCLK rising edge, so that the delays step evenly across one REFCLK period.
 3. The tester waits for DONE (at most 25 REFCLK cycles, 1.0 us) and reads COUNT.
 
-The frequency is f(b, v) = N / 80 ns, where N is the mean of the R counts. A single count has an error of up to one count, which the stepped delays average out. The logic bench (``signoff run signoff/diaring.toml``, bench logic, with the behavioural model fitted at tt) reads the averages of 16 repeats at 12 frequencies whose fractional counts are spread over 0 to 1, and every one is within 0.1 count of f x 80 ns. The largest error is exactly 0.1 count. The divided clock starts on a CKT edge, so each delay step moves its phase by whole VCO periods, and 40 ns is not a whole number of divided periods, so the 16 phases cover the divided period unevenly. Copies of the same testbench with 32 and 64 repeats, run outside sign-off, read at most 0.069 count off in both cases.
+The frequency is f(b, v) = N / 80 ns, where N is the mean of the R counts. A single count has an error of up to one count, which the stepped delays average out. The logic bench (``signoff run signoff/diaring.toml``, bench logic, with the behavioural model fitted at tt) reads the averages of 16 repeats at 12 frequencies whose fractional counts are spread over 0 to 1, and every one is within 0.1 count of f x 80 ns. The largest error is exactly 0.1 count. The divided clock starts on a CKT edge, so each delay step moves its phase by whole VCO periods, and 40 ns is not a whole number of divided periods, so the 16 phases cover the divided period unevenly. Copies of the same testbench with Repeats set to 32 and 64, compiled with iverilog and run with vvp outside sign-off on the same table, read at most 0.069 count off in both cases.
 
 .. list-table:: Averaging error against stepped repeats (logic testbench, typical model table)
    :header-rows: 1
@@ -233,7 +233,7 @@ Area
      - not drawn
      - schematics with estimated wire loads
 
-The layout of ring_core passes DRC (KLayout and Magic) and LVS in ``signoff run signoff/ring_core.toml``. Magic's extraction (capacitance only) puts 48 to 50 fF of wire on each ring node.
+The layout of ring_core passes DRC (KLayout and Magic) and LVS in ``signoff run signoff/ring_core.toml``. Magic's extraction (capacitance only, ``make layout``) puts 48 to 50 fF of wire on each ring node.
 
 Verification runs
 -----------------

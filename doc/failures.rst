@@ -136,7 +136,7 @@ With the divided clock defined as a generated clock on the divider register's ow
 Model stopped in the inverse of the reset state
 -----------------------------------------------
 
-The first model held CK0 and CK90 low and CK180 and CK270 high while EN was low, the inverse of the transistors, whose reset leaves P1 and P3 low and so CK0 and CK90 high. Its first CK0 rise therefore came half a period early against the tester's TEST_EN steps. With it, the averages of 16 stepped repeats in the logic bench at 631.25 and 644.375 MHz read 0.125 and 0.1125 count from f x 80 ns, against the 0.1 that the tester procedure needs. The model now rests in the transistors' state and goes on from there, and all 12 frequencies of the logic bench are within 0.1 count (``signoff sim signoff/diaring.toml logic --corner tt``). The largest error is exactly 0.1, because 16 repeats give averages in steps of 1/16 count and the divided clock starts on a CKT edge, so each delay step moves its phase by whole VCO periods and 40 ns is not a whole number of divided periods. Copies of the testbench with 32 and 64 repeats, run in Icarus outside sign-off with the table fitted after the cascode bias change, read at most 0.069 count off in both cases.
+The first model held CK0 and CK90 low and CK180 and CK270 high while EN was low, the inverse of the transistors, whose reset leaves P1 and P3 low and so CK0 and CK90 high. Its first CK0 rise therefore came half a period early against the tester's TEST_EN steps. With it, the averages of 16 stepped repeats in the logic bench at 631.25 and 644.375 MHz read 0.125 and 0.1125 count from f x 80 ns, against the 0.1 that the tester procedure needs. The model now rests in the transistors' state and goes on from there, and all 12 frequencies of the logic bench are within 0.1 count (``signoff sim signoff/diaring.toml logic --corner tt``). The largest error is exactly 0.1, because 16 repeats give averages in steps of 1/16 count and the divided clock starts on a CKT edge, so each delay step moves its phase by whole VCO periods and 40 ns is not a whole number of divided periods. Copies of the testbench with Repeats set to 32 and 64, run in Icarus (iverilog and vvp) outside sign-off with the table fitted after the cascode bias change, read at most 0.069 count off in both cases.
 
 Smooth bends escape the model row
 ---------------------------------

@@ -234,8 +234,9 @@ module diaring_logic_tb;
     average = real'(total) / repeats;
   endtask
 
-  // done stays low for 3 us, and with hold_count the count stays 0
-  task automatic expect_quiet(input bit hold_count, input string what);
+  // with refclk stopped, done stays low for 3 us (and with hold_count the count stays 0), then
+  // test_en low clears the outputs and refclk runs again
+  task automatic expect_stalled(input bit hold_count, input string label);
     bit moved;
     moved = 1'b0;
     fork
@@ -247,7 +248,12 @@ module diaring_logic_tb;
       #(3000.0);
     join_any
     disable fork;
-    check(!moved && done === 1'b0 && (!hold_count || count === 8'd0), what);
+    check(!moved && done === 1'b0 && (!hold_count || count === 8'd0),
+          {label, hold_count ? ": done rose or count moved" : ": done rose"});
+    test_en = 1'b0;
+    #0.5;
+    check(count === 8'd0 && done === 1'b0, {label, ": clear"});
+    refclk_run = 1'b1;
   endtask
 
   task automatic select_model(input bit linear);
@@ -329,11 +335,7 @@ module diaring_logic_tb;
     refclk_run = 1'b0;
     #(2 * RefPeriod);
     test_en = 1'b1;
-    expect_quiet(1'b1, "refclk absent: done rose or count moved");
-    test_en = 1'b0;
-    #0.5;
-    check(count === 8'd0 && done === 1'b0, "refclk absent: clear");
-    refclk_run = 1'b1;
+    expect_stalled(1'b1, "refclk absent");
 
     // refclk stopping mid-window
     repeat (3) @(posedge refclk);
@@ -341,11 +343,7 @@ module diaring_logic_tb;
     test_en = 1'b1;
     repeat (12) @(posedge refclk);
     refclk_run = 1'b0;
-    expect_quiet(1'b0, "refclk stopped mid-window: done rose");
-    test_en = 1'b0;
-    #0.5;
-    check(count === 8'd0 && done === 1'b0, "refclk stopped mid-window: clear");
-    refclk_run = 1'b1;
+    expect_stalled(1'b0, "refclk stopped mid-window");
     single_count(1'b0, 23.0, "count after refclk restarts");
 
     // refclk stopping after done

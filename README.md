@@ -144,7 +144,7 @@ The `.ci/run` on a clean clone whose figures this README gives (8 cores, empty H
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45, Icarus Verilog 13, OpenROAD and Yosys with the OpenROAD flow scripts under `$FLOW_HOME` (/opt/orfs/flow when it is unset), and the sky130A PDK under `$PDK_ROOT`. `signoff run signoff/diaring.toml` runs every bench at every corner of signoff/diaring.limits.toml (a locked copy of the specification's rows) and judges the rows. `signoff run signoff/ring_core.toml` judges the drawn core on its own: DRC, LVS, its extraction and the ring_quad row at tt, ss_cold and ff_hot. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing row stands in signoff/pending, which also lists the project's own open items: the misses at the crossings, the CI time budgets and the stretch goal. `make signoff` prints that list before the run.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45, Icarus Verilog 13, OpenROAD and Yosys with the OpenROAD flow scripts under `$FLOW_HOME`, which must be set, and the sky130A PDK under `$PDK_ROOT`. `signoff run signoff/diaring.toml` runs every bench at every corner of signoff/diaring.limits.toml (a locked copy of the specification's rows) and judges the rows. `signoff run signoff/ring_core.toml` judges the drawn core on its own: DRC, LVS, its extraction and the ring_quad row at tt, ss_cold and ff_hot. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing row stands in signoff/pending, which also lists the project's own open items: the misses at the crossings, the CI time budgets and the stretch goal. `make signoff` prints that list before the run.
 
 The project's own rows in signoff/diaring.toml hold the review's runs: vtoi_dc (headroom and linearity of the V-to-I), mux_settle (VCTRL within 1 mV after TEST_EN moves, and the mux on resistance), startup_static (oscillation from the static state of the crossed ring with EN high), freq_spread with the 3 sigma band edges, quad_frequency and push_frequency (the 625 MHz searches), and prescaler_ratio (the prescale bench at BAND 7 and VTEST 1.1 V).
 
