@@ -151,4 +151,4 @@ The model's ring and its table reader both start at time zero, so with EN high f
 CI over its time budget with the model bench
 --------------------------------------------
 
-The first sign-off run with the model bench (``.ci/run`` on a clean clone) took 50.8 minutes of wall time and 221 CPU-minutes, against 30 minutes and 200 CPU-minutes. The model bench ran its 48 runs in one ngspice process, 7 to 14 minutes a corner under full load, and the planted model fault reran it at all five corners after the other benches, with only two corners at a time, so the faults alone took 25 minutes. Most runs needed three to five eight-period windows before two agreed, because the cascode bias VBPC, fed 60 uA and loaded by about 4 pF of cascode gates, took some 50 ns to recover from the dip of about 70 mV that the start kick puts on it. The model bench now runs its bands in four single-threaded ngspice processes, and the cascode bias copy carries 120 uA, which recovers VBPC about twice as fast for 60 uA more supply current. The run bench now stops once settled rather than at 150 ns, and the quadrature search starts where a typical die reaches 625 MHz, with 50 ps probes. With these changes the clean-clone run took 29 min 50 s and 217.5 CPU-minutes, so the wall time is met and the CPU time is still over its budget (signoff/pending).
+The first sign-off run with the model bench (``.ci/run`` on a clean clone) took 50.8 minutes of wall time and 221 CPU-minutes, against 30 minutes and 200 CPU-minutes. The model bench ran its 48 runs in one ngspice process, 7 to 14 minutes a corner under full load, and the planted model fault reran it at all five corners after the other benches, with only two corners at a time, so the faults alone took 25 minutes. Most runs needed three to five eight-period windows before two agreed, because the cascode bias VBPC, fed 60 uA and loaded by about 4 pF of cascode gates, took some 50 ns to recover from the dip of about 70 mV that the start kick puts on it. The model bench now runs its bands in four single-threaded ngspice processes, and the cascode bias copy carries 120 uA, which recovers VBPC about twice as fast for 60 uA more supply current. The run bench now stops once settled rather than at 150 ns, and the quadrature search starts where a typical die reaches 625 MHz, with 50 ps probes. With these changes three clean-clone runs of the same design took 29 min 50 s to 32 min 34 s and 217.5 to 230.3 CPU-minutes, so both budgets are still missed or at their edge (signoff/pending).

@@ -140,7 +140,7 @@ diaring_test holds its dividers and window in reset while TEST_EN is low. When T
 
 ## CPU time
 
-The `.ci/run` on a clean clone whose figures this README gives (8 cores, empty HOME) took 29 min 50 s of wall time and 217.5 CPU-minutes (/usr/bin/time: 12957 s user, 91 s system). The wall time is inside the 30-minute budget by 10 s, and the CPU time is over the budget of 200 CPU-minutes, which stands in signoff/pending. A run of the commit before, on the same design, took 30 min 31 s and 218.8 CPU-minutes. The run before it, with the model bench in one ngspice process and the cascode bias at 60 uA, took 50 min 48 s and 221 CPU-minutes, because the planted model fault reran the model bench at five corners, two at a time, after every other bench. The datasheet gives each bench's time per corner. The model bench and its fault reruns take about 100 of the CPU-minutes by their own count of ngspice CPU time, the quad bench's 30 samples about 27 and the sweep about 42 by the file times. The model bench's four processes load the eight cores beyond one process each, so the per-bench times read from the run folders' file times run high, and the total from /usr/bin/time is the one to hold to the budget. The levers left are the bias settling after EN, which sets the length of every frequency run, and the model bench's supply-step runs, which could go on from the runs at VTUNE 0.9 V instead of starting again from the EN reset state.
+The `.ci/run` on a clean clone whose figures this README gives (8 cores, empty HOME) took 29 min 50 s of wall time and 217.5 CPU-minutes (/usr/bin/time: 12957 s user, 91 s system). Two more runs on the same design took 30 min 31 s with 218.8 CPU-minutes and 32 min 34 s with 230.3 CPU-minutes, so the wall time sits at the 30-minute budget and the CPU time is over the budget of 200 CPU-minutes. Both stand in signoff/pending. The run before it, with the model bench in one ngspice process and the cascode bias at 60 uA, took 50 min 48 s and 221 CPU-minutes, because the planted model fault reran the model bench at five corners, two at a time, after every other bench. The datasheet gives each bench's time per corner. The model bench and its fault reruns take about 100 of the CPU-minutes by their own count of ngspice CPU time, the quad bench's 30 samples about 27 and the sweep about 42 by the file times. The model bench's four processes load the eight cores beyond one process each, so the per-bench times read from the run folders' file times run high, and the total from /usr/bin/time is the one to hold to the budget. The levers left are the bias settling after EN, which sets the length of every frequency run, and the model bench's supply-step runs, which could go on from the runs at VTUNE 0.9 V instead of starting again from the EN reset state.
 
 ## Sign-off
 
@@ -169,7 +169,7 @@ Four planted faults are [[fault]] entries, each a patch in tests/faults whose fi
 | `make test` | the pytest tests of the measurement scripts, the ring_quad measurement on ideal clocks, the finger merge and the test logic, then `make layout` and both sign-off runs |
 | `make sim BENCH=quad CORNER=ss_cold` | one bench at one corner into build/ |
 
-`.ci/run` installs what the tests use and then runs `make test`. On a clean clone with 8 cores it takes about 30 minutes.
+`.ci/run` installs what the tests use and then runs `make test`. On a clean clone with 8 cores it takes 30 to 33 minutes.
 
 The decks are in benches/, and each bench's post step (`python3 -m measure BENCH`) reads the waveform tables that its deck writes and prints the combined figures (kvco_ratio, overlap_pct, error_deg, pushing_mhz_per_v, start_ns, count_error, pn_1mhz_dbc_hz). Every frequency is an average of eight periods, taken no earlier than 30 ns after EN rises and only once two successive eight-period averages agree within 0.1 %. The sweep, push, quad and run decks and the model bench stop each run as soon as their own check finds two averages within 0.08 %, so the post step's rule holds when it reads them.
 
