@@ -65,8 +65,8 @@ def main():
         corner = spice.environment("SIGNOFF_CORNER")
         vdd = float(spice.environment("SIGNOFF_VDD"))
         spice.prepare(folder, spice.environment("SIGNOFF_HEADER"), spice.environment("SIGNOFF_NETLIST"), vdd)
-        seconds = spice.simulate(folder)
-        print(f"transistor runs: {seconds:.0f} CPU seconds in {len(spice.BAND_GROUPS)} ngspice processes")
+        seconds, most = spice.simulate(folder)
+        print(f"transistor runs: {seconds:.0f} CPU seconds in {len(spice.BANDS)} ngspice processes, at most {most} at once")
         transistor, starts = transistor_points(folder)
 
         table = fit.fit(transistor)

@@ -4,6 +4,7 @@ import os
 import re
 import resource
 import subprocess
+import time
 from pathlib import Path
 
 from measure.waveform import MeasureError
@@ -11,9 +12,14 @@ from measure.waveform import MeasureError
 ROOT = Path(__file__).resolve().parent.parent
 HERE = Path(__file__).resolve().parent
 
-# The runs go to four ngspice processes of one thread each, with a slow and a fast band in each, so that the
-# bench at one corner is not the long pole of a sign-off run and its fault reruns finish in a few minutes.
-BAND_GROUPS = ((0, 4), (1, 5), (2, 6), (3, 7))
+# Each band's six runs are one ngspice process of one thread, started slowest band first. A band starts at
+# once when no other band of the bench is running, and otherwise only while a core is idle, so the bench
+# fills the cores that a sign-off run leaves free (its fault reruns run two corners at a time) and does not
+# crowd a machine that is already busy, where every process would take more CPU time for the same runs.
+BANDS = (0, 1, 2, 3, 4, 5, 6, 7)
+# a started process shows in the kernel's count of runnable processes once it runs
+SPAWN_PAUSE_S = 0.5
+POLL_S = 0.5
 
 # the settings of signoff's own start-up file, which a command bench does not get
 SPICEINIT = """set num_threads=1
@@ -66,8 +72,8 @@ def prepare(folder, header, netlist, vdd, root=ROOT):
         "* the corner's supply, after the fixture's own default\n"
         f".param vdd={float(vdd)}\n"
     )
-    for index, group in enumerate(BAND_GROUPS):
-        Path(folder, f"runs_{index}.sp").write_text(band_deck(deck_text(), group))
+    for band in BANDS:
+        Path(folder, f"runs_{band}.sp").write_text(band_deck(deck_text(), (band,)))
 
 
 def deck_text():
@@ -91,18 +97,38 @@ def check_log(log, returncode):
         raise MeasureError(f"ngspice reported {len(errors)} errors in {log.name}, the first: {errors[0].strip()}")
 
 
-def simulate(folder):
-    """Runs the band decks in folder side by side, fails on any non-zero exit or error, and returns their CPU seconds."""
+def idle_cores(stat="/proc/stat", cores=None):
+    """Cores that no runnable process holds at this instant, from the kernel's procs_running count, in which
+    the calling process is one."""
+    cores = len(os.sched_getaffinity(0)) if cores is None else cores
+    for line in Path(stat).read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0] == "procs_running" and words[1].isdigit():
+            return cores - (int(words[1]) - 1)
+    raise MeasureError(f"{stat} gives no procs_running count")
+
+
+def simulate(folder, idle=idle_cores):
+    """Runs the band decks in folder, one process per band, as the cores allow; fails on any non-zero exit or
+    error, and returns their CPU seconds and the most processes that ran at once."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    runs = []
-    for index in range(len(BAND_GROUPS)):
-        log = Path(folder, f"runs_{index}.log")
-        output = log.open("w")
-        runs.append((log, output, subprocess.Popen(["ngspice", "-b", f"runs_{index}.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)))
-    for log, output, process in runs:
-        process.wait()
-        output.close()
-    for log, output, process in runs:
+    waiting, running, finished, most = list(BANDS), [], [], 0
+    while waiting or running:
+        for entry in [entry for entry in running if entry[2].poll() is not None]:
+            running.remove(entry)
+            entry[1].close()
+            finished.append(entry)
+        if waiting and (not running or idle() > 0):
+            band = waiting.pop(0)
+            log = Path(folder, f"runs_{band}.log")
+            output = log.open("w")
+            process = subprocess.Popen(["ngspice", "-b", f"runs_{band}.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+            running.append((log, output, process))
+            most = max(most, len(running))
+            time.sleep(SPAWN_PAUSE_S)
+        elif running:
+            time.sleep(POLL_S)
+    for log, _, process in finished:
         check_log(log, process.returncode)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime), most

@@ -1,4 +1,5 @@
 import math
+import os
 import shutil
 from pathlib import Path
 
@@ -206,10 +207,63 @@ def test_sweep_slopes_of_a_known_curve():
 def test_band_decks_split_the_loop():
     from model import spice
     text = spice.deck_text()
-    decks = [spice.band_deck(text, group) for group in spice.BAND_GROUPS]
+    decks = [spice.band_deck(text, (band,)) for band in spice.BANDS]
     loops = [next(line for line in deck.splitlines() if line.startswith("foreach band")) for deck in decks]
-    assert loops == ["foreach band 0 4", "foreach band 1 5", "foreach band 2 6", "foreach band 3 7"]
-    assert sorted(band for group in spice.BAND_GROUPS for band in group) == list(range(8))
+    assert loops == [f"foreach band {band}" for band in range(8)]
+    assert list(spice.BANDS) == list(range(8))
+
+
+def test_idle_cores_from_the_running_count(tmp_path):
+    from model import spice
+    stat = tmp_path / "stat"
+    stat.write_text("cpu  1 2 3\nprocs_running 3\nprocs_blocked 0\n")
+    # the caller is one of the three runnable processes
+    assert spice.idle_cores(stat, cores=8) == 6
+    stat.write_text("procs_running 11\n")
+    assert spice.idle_cores(stat, cores=8) == -2
+
+
+@pytest.mark.parametrize("text", ["cpu  1 2 3\n", "procs_running many\n", ""])
+def test_idle_cores_without_a_count_fails(tmp_path, text):
+    from model import spice
+    stat = tmp_path / "stat"
+    stat.write_text(text)
+    with pytest.raises(MeasureError):
+        spice.idle_cores(stat, cores=8)
+
+
+def fake_ngspice(tmp_path, monkeypatch, body):
+    from model import spice
+    tool = tmp_path / "bin"
+    tool.mkdir()
+    script = tool / "ngspice"
+    script.write_text("#!/bin/sh\n" + body + "\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tool}:{os.environ['PATH']}")
+    monkeypatch.setattr(spice, "SPAWN_PAUSE_S", 0.01)
+    monkeypatch.setattr(spice, "POLL_S", 0.01)
+    folder = tmp_path / "run"
+    folder.mkdir()
+    return spice, folder
+
+
+def test_bands_run_one_at_a_time_on_a_busy_machine(tmp_path, monkeypatch):
+    spice, folder = fake_ngspice(tmp_path, monkeypatch, 'sleep 0.05; echo "ran $2"')
+    _, most = spice.simulate(folder, idle=lambda: 0)
+    assert most == 1
+    assert [Path(folder, f"runs_{band}.log").read_text() for band in range(8)] == [f"ran runs_{band}.sp\n" for band in range(8)]
+
+
+def test_bands_fill_idle_cores(tmp_path, monkeypatch):
+    spice, folder = fake_ngspice(tmp_path, monkeypatch, "sleep 0.5")
+    _, most = spice.simulate(folder, idle=lambda: 8)
+    assert most == 8
+
+
+def test_a_failed_band_fails_the_bench(tmp_path, monkeypatch):
+    spice, folder = fake_ngspice(tmp_path, monkeypatch, 'if [ "$2" = runs_5.sp ]; then exit 1; fi')
+    with pytest.raises(MeasureError, match="exited with 1"):
+        spice.simulate(folder, idle=lambda: 8)
 
 
 def test_deck_without_band_loop_fails():
