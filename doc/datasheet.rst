@@ -158,7 +158,7 @@ model/diaring_vco.sv is a real-number timed SystemVerilog model of the analog to
 
 where v is VTEST while TEST_EN is high and VTUNE otherwise. CK0, CK90, CK180 and CK270 follow each other by a quarter period, with the period taken afresh every quarter. CKT is CK0 divided by two from the first CK0 rise after TEST_EN rises, and low while TEST_EN is low. There is no edge while EN is low or before the start-up time of the table. The model reads its coefficients from a table (a plusarg +diaring_coefficients=FILE or the parameter Coefficients), and model/diaring_vco_tt.coef is the typical table written by ``make sweep``. IBIAS is not used, because every fit holds it at 20 uA.
 
-At each corner the model bench (``python3 -m model bench``, a command bench of signoff/diaring.toml) runs the whole VCO in four single-threaded ngspice processes of two bands each, with ring_core extracted and every other block as transistors: VTUNE 0.7, 0.8, 0.9, 1.0 and 1.1 V in every band at the corner's VDD, and VTUNE 0.9 V with every supply 50 mV higher. Each frequency is taken by the project's averaging rule, from the EN reset state, and each run ends as soon as that rule is met. a0, a1 and a2 are the parabola through 0.7, 0.9 and 1.1 V, a3 comes from the supply step, and the start-up time is the latest first CK0 edge after EN of the 40 runs at the corner's supply. The bench then runs the model in Icarus at the 40 points and prints error_pct, the largest magnitude of f_model / f_transistor - 1, in percent. The points at 0.8 and 1.0 V are not used in the fit, so they test it. The row model_agreement holds error_pct to 2 % at every corner.
+At each corner the model bench (``python3 -m model bench``, a command bench of signoff/diaring.toml) runs the whole VCO in one single-threaded ngspice process per band, started while the machine has an idle core, with ring_core extracted and every other block as transistors: VTUNE 0.7, 0.8, 0.9, 1.0 and 1.1 V in every band at the corner's VDD, and VTUNE 0.9 V with every supply 50 mV higher. Each frequency is taken by the project's averaging rule, from the EN reset state, and each run ends as soon as that rule is met. a0, a1 and a2 are the parabola through 0.7, 0.9 and 1.1 V, a3 comes from the supply step, and the start-up time is the latest first CK0 edge after EN of the 40 runs at the corner's supply. The bench then runs the model in Icarus at the 40 points and prints error_pct, the largest magnitude of f_model / f_transistor - 1, in percent. The points at 0.8 and 1.0 V are not used in the fit, so they test it. The row model_agreement holds error_pct to 2 % at every corner.
 
 Test mode
 ---------

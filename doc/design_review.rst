@@ -105,7 +105,7 @@ The plan was reviewed against the specification before design work started. Each
    * - R3.8
      - CI wall time is set by the longest single deck: the sweep at ff_cold ran for more than 21 minutes.
      - medium
-     - Every frequency run stops as soon as two eight-period averages agree within 0.1 % (ngspice stop and resume), the slow bands take a 50 ps step, and the benches simulate the extracted core with its parallel fingers merged (about seven times faster than one device per finger, within 0.2 % in frequency). The model bench runs its bands in four processes, and the cascode bias recovers from the start kick within about two windows.
+     - Every frequency run stops as soon as two eight-period averages agree within 0.1 % (ngspice stop and resume), the slow bands take a 50 ps step, and the benches simulate the extracted core with its parallel fingers merged (about seven times faster than one device per finger, within 0.2 % in frequency). The model bench runs each band in its own process, started only while a core is idle, and the cascode bias recovers from the start kick within about two windows.
      - CI under 30 minutes on 8 cores and under 200 CPU-minutes with the model bench. The datasheet records each bench's CPU per corner.
    * - R4.1
      - Headroom of the second bias plan (the V-to-I straight into an eight-finger diode of 7/0.5 um fingers). The 0.5 um lvt pfet has about 85 mV more threshold than the 0.35 um one, so the V-to-I drain fell to 0.728 V at ss_cold and VTUNE 1.1 V (limit 0.75 V, first cut 0.842 V).

@@ -105,26 +105,26 @@ The figure is drawn by `make layout-figure`. ring_core.area_um2 is 24,592 and ri
 
 ## Crossings
 
-The crossings were run once with a scratch configuration (not committed) that holds the project's rows at six corners, by `signoff run CONFIG --only spec` with rows limited to tt or to mismatch samples left out. They were run on the design as it stood before the cascode bias copy was doubled (60 to 120 uA at the same current density, so the same bias voltages, for faster settling after EN), and were not rerun after that change. The ss corners have high passives and the ff corners low ones, except where the corner says otherwise.
+The crossings were rerun on the current design with a scratch configuration (not committed) that holds the project's rows at six corners outside the CI corners, by `signoff run CONFIG --only spec`, with no mismatch samples and without the model, quad, testmode and noise benches (10 min of wall time on 8 cores). The ss corners have high passives and the ff corners low ones, except where the corner says otherwise. Every figure is from the extracted core, except vtoi_dc and mux_settle, which simulate the vtoi and tune_mux schematics.
 
 | Row | Limit | ff, 1.62 V, 85 C | ff, 1.62 V, -40 C | ss, 1.98 V, -40 C | ss, 1.98 V, 85 C | ss, low passives, 1.62 V, -40 C | ff, high passives, 1.98 V, 85 C |
 |---|---|---|---|---|---|---|---|
-| band_low | 500 MHz or less | 454.4 MHz | 355.0 MHz | 196.8 MHz | 259.0 MHz | 266.7 MHz | 344.9 MHz |
-| band_high | 750 MHz or more | 1098.3 MHz | 1127.2 MHz | 869.9 MHz | 947.4 MHz | 819.5 MHz | 1167.0 MHz |
-| band_overlap | 10 % or more | 36.1 % | 63.7 % | 62.9 % | 48.2 % | 62.9 % | 41.8 % |
-| kvco_ratio | 2.0 or less | 1.84 | 1.75 | 1.36 | 1.51 | 2.04 | 1.43 |
-| pushing | 500 MHz/V or less | 303.1 MHz/V | 158.1 MHz/V | 95.7 MHz/V | 25.4 MHz/V | 459.8 MHz/V | 45.4 MHz/V |
-| function | 90 % or more | 104.1 % | 104.2 % | 104.6 % | 103.7 % | 106.4 % | 101.8 % |
-| startup | 100 ns or less | 34.7 ns | 44.4 ns | 43.2 ns | 74.4 ns | 43.0 ns | 73.0 ns |
-| startup_static | 100 ns or less | 23.1 ns | 15.5 ns | 34.3 ns | 27.7 ns | 16.8 ns | 27.3 ns |
+| band_low | 500 MHz or less | 454.6 MHz | 355.0 MHz | 196.8 MHz | 259.0 MHz | 266.7 MHz | 344.8 MHz |
+| band_high | 750 MHz or more | 1098.5 MHz | 1129.2 MHz | 869.9 MHz | 944.5 MHz | 819.8 MHz | 1167.2 MHz |
+| band_overlap | 10 % or more | 36.1 % | 63.9 % | 62.9 % | 49.6 % | 62.9 % | 41.1 % |
+| kvco_ratio | 2.0 or less | 1.83 | 1.83 | 1.37 | 1.51 | 2.07 | 1.50 |
+| pushing | 500 MHz/V or less | 309.6 MHz/V | 156.7 MHz/V | 96.0 MHz/V | 18.9 MHz/V | 468.8 MHz/V | 75.5 MHz/V |
+| function | 90 % or more | 104.1 % | 104.5 % | 104.6 % | 103.7 % | 106.5 % | 101.8 % |
+| startup | 100 ns or less | 63.2 ns | 27.4 ns | 28.7 ns | 74.7 ns | 24.0 ns | 72.4 ns |
+| startup_static | 100 ns or less | 18.6 ns | 12.9 ns | 23.3 ns | 23.5 ns | 16.7 ns | 21.3 ns |
 | vtoi_headroom | 0.75 V or more | 1.10 V | 0.98 V | 1.18 V | 1.34 V | 0.79 V | 1.51 V |
 | vtoi_linearity | 1.1 or less | 1.068 | 1.050 | 1.101 | 1.075 | 1.063 | 1.043 |
 | vtoi_fine_ratio | 1.33 or more | 1.61 | 1.88 | 1.85 | 1.66 | 2.00 | 1.55 |
-| mux_settle | 160 ns or less | 159.9 ns | 154.8 ns | 142.6 ns | 151.0 ns | 149.6 ns | 150.5 ns |
-| push_frequency | 615 to 635 MHz | 626.5 MHz | 626.1 MHz | 625.8 MHz | 625.4 MHz | 625.1 MHz | 625.4 MHz |
-| prescaler_ratio | 1.999 to 2.001 | 2.00001 | 2.00004 | 2.00002 | 1.99999 | 2.00004 | 1.99990 |
+| mux_settle | 160 ns or less | 159.9 ns | 154.8 ns | 142.6 ns | 151.0 ns | 149.6 ns | 150.6 ns |
+| push_frequency | 615 to 635 MHz | 626.8 MHz | 623.1 MHz | 625.8 MHz | 625.3 MHz | 625.1 MHz | 626.7 MHz |
+| prescaler_ratio | 1.999 to 2.001 | 2.00004 | 2.00005 | 2.00003 | 2.00006 | 2.00002 | 2.00006 |
 
-Two rows miss at the crossings and stand in signoff/pending: kvco_ratio reads 2.04 at ss with low passives, 1.62 V and -40 C, where the top band compresses, and vtoi_linearity reads 1.101 at ss with 1.98 V and -40 C, where the V-to-I is in weak inversion at VTUNE 0.7 V. The band edges are worst at the CI corners (BAND 7 at 1.1 V is lowest at ss_cold, which has high passives). The phase-noise estimate gave no figure at two slow crossings, because its 110 ns run ended before two eight-period averages agreed; the row is a stretch row.
+Two rows miss at the crossings and stand in signoff/pending: kvco_ratio reads 2.07 at ss with low passives, 1.62 V and -40 C (2.04 before the cascode bias copy was doubled), where the top band compresses, and vtoi_linearity reads 1.101 at ss with 1.98 V and -40 C, where the V-to-I is in weak inversion at VTUNE 0.7 V. The band edges are worst at the CI corners (BAND 7 at 1.1 V is lowest at ss_cold, which has high passives). Three attempts on each miss are in the crossing_kvco_ratio and crossing_vtoi_linearity attempt records: the two rows pull against each other, since the V-to-I's weak inversion at the bottom of the range offsets part of the stage's compression at the top.
 
 ## Phase noise
 
