@@ -151,12 +151,12 @@ The model's ring and its table reader both start at time zero, so with EN high f
 CI over its time budget with the model bench
 --------------------------------------------
 
-The first sign-off run with the model bench (``.ci/run`` on a clean clone) took 50.8 minutes of wall time and 221 CPU-minutes, against 30 minutes and 200 CPU-minutes. The model bench ran its 48 runs in one ngspice process, 7 to 14 minutes a corner under full load, and the planted model fault reran it at all five corners after the other benches, with only two corners at a time, so the faults alone took 25 minutes. Most runs needed three to five eight-period windows before two agreed, because the cascode bias VBPC, fed 60 uA and loaded by about 4 pF of cascode gates, took some 50 ns to recover from the dip of about 70 mV that the start kick puts on it. The model bench now runs its bands in four single-threaded ngspice processes, and the cascode bias copy carries 120 uA, which recovers VBPC about twice as fast for 60 uA more supply current. The run bench now stops once settled rather than at 150 ns, and the quadrature search starts where a typical die reaches 625 MHz, with 50 ps probes. With these changes three clean-clone runs of the same design took 29 min 50 s to 32 min 34 s and 217.5 to 230.3 CPU-minutes, so both budgets are still missed or at their edge (signoff/pending).
+The first sign-off run with the model bench (``.ci/run`` on a clean clone) took 50.8 minutes of wall time and 221 CPU-minutes, against 30 minutes and 200 CPU-minutes. The model bench ran its 48 runs in one ngspice process, 7 to 14 minutes a corner under full load, and the planted model fault reran it at all five corners after the other benches, with only two corners at a time, so the faults alone took 25 minutes. Most runs needed three to five eight-period windows before two agreed, because the cascode bias VBPC, fed 60 uA and loaded by about 4 pF of cascode gates, took some 50 ns to recover from the dip of about 70 mV that the start kick puts on it. The model bench then ran its bands in four single-threaded ngspice processes (later one per band, see below), and the cascode bias copy carries 120 uA, which recovers VBPC about twice as fast for 60 uA more supply current. The run bench now stops once settled rather than at 150 ns, and the quadrature search starts where a typical die reaches 625 MHz, with 50 ps probes. With these changes three clean-clone runs of the same design took 29 min 50 s to 32 min 34 s and 217.5 to 230.3 CPU-minutes, so both budgets are still missed or at their edge (signoff/pending).
 
 Model bench crowding a busy machine
 -----------------------------------
 
-The model bench's four processes ran beside the eight runs that signoff keeps going, up to 23 runnable processes on 8 cores, and every process took more CPU time for the same work: the model bench at tt counted 719 CPU seconds in the sign-off run against 363 s on an idle machine. The bench now runs one process per band and starts a band only while the kernel's count of runnable processes shows an idle core (or when none of its own is running), so it takes one or two cores while the other benches run and fills the machine during the fault reruns. The clean-clone run with it took 29 min 0 s and 215.0 CPU-minutes; the ci_cpu_time attempt records give the figures.
+The model bench's four processes ran beside the eight runs that signoff keeps going, up to 23 runnable processes on 8 cores, and every process took more CPU time for the same work: the model bench at tt counted 719 CPU seconds in the sign-off run against 363 s on an idle machine. The bench now runs one process per band and starts a band only while the kernel's count of runnable processes shows an idle core (or when none of its own is running), so it takes one or two cores while the other benches run and fills the machine during the fault reruns. Two clean-clone runs with it took 29 min 0 s with 215.0 CPU-minutes and 27 min 10 s with 204.7 CPU-minutes, so the wall time is inside its budget and the CPU time still over; the ci_cpu_time attempt records give the figures.
 
 Top band held down at ss_cold
 -----------------------------

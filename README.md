@@ -140,11 +140,11 @@ diaring_test holds its dividers and window in reset while TEST_EN is low. When T
 
 ## CPU time
 
-The `.ci/run` on a clean clone whose figures this README gives (8 cores, empty HOME) took 29 min 50 s of wall time and 217.5 CPU-minutes (/usr/bin/time: 12957 s user, 91 s system). Two more runs on the same design took 30 min 31 s with 218.8 CPU-minutes and 32 min 34 s with 230.3 CPU-minutes, so the wall time sits at the 30-minute budget and the CPU time is over the budget of 200 CPU-minutes. Both stand in signoff/pending. The run before it, with the model bench in one ngspice process and the cascode bias at 60 uA, took 50 min 48 s and 221 CPU-minutes, because the planted model fault reran the model bench at five corners, two at a time, after every other bench. The datasheet gives each bench's time per corner. The model bench and its fault reruns take about 100 of the CPU-minutes by their own count of ngspice CPU time, the quad bench's 30 samples about 27 and the sweep about 42 by the file times. The model bench's four processes load the eight cores beyond one process each, so the per-bench times read from the run folders' file times run high, and the total from /usr/bin/time is the one to hold to the budget. The levers left are the bias settling after EN, which sets the length of every frequency run, and the model bench's supply-step runs, which could go on from the runs at VTUNE 0.9 V instead of starting again from the EN reset state.
+The `.ci/run` on a clean clone whose figures this README gives (commit 6b43336, 8 cores, empty HOME) took 27 min 10 s of wall time and 204.7 CPU-minutes (/usr/bin/time: 12182 s user, 99 s system). The run before it, on the same design, took 29 min 0 s and 215.0 CPU-minutes. The wall time is inside the 30-minute budget in both. The CPU time is over the budget of 200 CPU-minutes and stands in signoff/pending with three attempt records. Earlier runs of the same circuits, with the model bench in four processes, took 29 min 50 s to 32 min 34 s and 217.5 to 230.3 CPU-minutes: those processes ran beside the eight runs that signoff keeps going, and every process then took more CPU time for the same work. The model bench now runs one process per band and starts a band only while a core is idle. The datasheet gives each bench's time per corner. In the last run the model bench took 41.4 CPU-minutes and its planted fault's rerun 42.7, the sweep 42.8 and the quad bench's 30 samples 26.8. The length of every frequency run is set by the cascode bias's recovery from the start of the stage current, as the ci_cpu_time attempt records show, and the model bench's 40 frequencies at tt came out identical with its bands in four processes and in eight.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45, Icarus Verilog 13, OpenROAD and Yosys with the OpenROAD flow scripts under `$FLOW_HOME`, which must be set, and the sky130A PDK under `$PDK_ROOT`. `signoff run signoff/diaring.toml` runs every bench at every corner of signoff/diaring.limits.toml (a locked copy of the specification's rows) and judges the rows. `signoff run signoff/ring_core.toml` judges the drawn core on its own: DRC, LVS, its extraction and the ring_quad row at tt, ss_cold and ff_hot. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing row stands in signoff/pending, which also lists the project's own open items: the misses at the crossings, the CI time budgets and the stretch goal. `make signoff` prints that list before the run.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45, Icarus Verilog 13, OpenROAD and Yosys with the OpenROAD flow scripts under `$FLOW_HOME`, which must be set, and the sky130A PDK under `$PDK_ROOT`. `signoff run signoff/diaring.toml` runs every bench at every corner of signoff/diaring.limits.toml (a locked copy of the specification's rows) and judges the rows. `signoff run signoff/ring_core.toml` judges the drawn core on its own: DRC, LVS, its extraction and the ring_quad row at tt, ss_cold and ff_hot. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing row stands in signoff/pending, which also lists the project's own open items: the misses at the crossings, the CI CPU-time budget and the stretch goal. `make signoff` prints that list before the run.
 
 The project's own rows in signoff/diaring.toml hold the review's runs: vtoi_dc (headroom and linearity of the V-to-I), mux_settle (VCTRL within 1 mV after TEST_EN moves, and the mux on resistance), startup_static (oscillation from the static state of the crossed ring with EN high), freq_spread with the 3 sigma band edges, quad_frequency and push_frequency (the 625 MHz searches), and prescaler_ratio (the prescale bench at BAND 7 and VTEST 1.1 V).
 
