@@ -161,4 +161,4 @@ The model bench's four processes ran beside the eight runs that signoff keeps go
 Top band held down at ss_cold
 -----------------------------
 
-BAND 7 at VTUNE 1.1 V reads 754.1 MHz at ss_cold against the 785 MHz of band_high_3sigma. High passives lower the V-to-I current by about 11 %, and the stage source runs at the edge of triode there, so 6 % more current raised that point by only 1.7 % while it raised BAND 0 at ff_hot by 2.1 %. Halving the bank switches, which carry most of the capacitance that BAND 7 keeps, widened the range more than any current change (what-if on the extraction). The three attempts are in the band_high_3sigma attempt records, and the row is open.
+BAND 7 at VTUNE 1.1 V reads 754.1 MHz at ss_cold against the 785 MHz of band_high_3sigma. The high resistor corner alone takes about 11 % from the V-to-I's tuning current, and the stage source runs at the edge of triode there, so 6 % more current raised that point by only 1.7 % while it raised BAND 0 at ff_hot by 2.1 %. Halving the bank switches, which carry most of the capacitance that BAND 7 keeps, widened the range more than any current change (what-if on the extraction). The three attempts are in the band_high_3sigma attempt records, and the row is open.

@@ -6,7 +6,7 @@ Row: band_high_3sigma, sweep.f_high_mhz (BAND 7 at VTUNE 1.1 V) at least 785 MHz
 Why ss_cold is low
 ------------------
 
-ss_cold has high passives: res_high_po sits 12.5 % above typical there (sky130_fd_pr__res_high_po__var = 0.125 in the kit's res_high corner files), so the V-to-I, whose current is set by its 6.6 kohm degeneration, gives about 11 % less current than at typical. ff_hot has low passives and the opposite shift. A probe of stage 1 at ss_cold, BAND 7, over VTUNE (a scratch deck saving the stage's source node, 110 ns at 50 ps, extracted core) put the mean source-to-drain voltage of the stage source XMSRC at 0.091, 0.075 and 0.064 V at VTUNE 0.7, 0.9 and 1.1 V, and its largest at 0.151, 0.125 and 0.108 V during the edges, with VDD 1.62 V. The source is at the edge of triode at the top of BAND 7, which compresses the top of the curve there (kvco_ratio 1.79 at ss_cold).
+ss_cold has high passives: res_high_po sits 12.5 % above typical there (sky130_fd_pr__res_high_po__var = 0.125 in the kit's res_high corner files), so the V-to-I, whose tuning current is set by its 6.6 kohm degeneration, loses about 11 % of that current to the resistor alone (vtoi_dc reads 19 % less sink current at VTUNE 1.1 V at ss_cold than at tt, threshold and temperature included). ff_hot has low passives and the opposite shift. A probe of stage 1 at ss_cold, BAND 7, over VTUNE (a scratch deck saving the stage's source node, 110 ns at 50 ps, extracted core) put the mean source-to-drain voltage of the stage source XMSRC at 0.091, 0.075 and 0.064 V at VTUNE 0.7, 0.9 and 1.1 V, and its largest at 0.151, 0.125 and 0.108 V during the edges, with VDD 1.62 V. The source is at the edge of triode at the top of BAND 7, which compresses the top of the curve there (kvco_ratio 1.79 at ss_cold).
 
 Design tried
 ------------

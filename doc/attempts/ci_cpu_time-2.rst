@@ -34,4 +34,4 @@ One clean-clone run, ``git clone . /tmp/clean && cp -r ../shared /tmp/ && cd /tm
 Result
 ------
 
-Wall time inside the budget, CPU time over it by 15 minutes. Crowding is gone, so what is left is the work itself, and the model bench with its fault rerun is 90 of the 215 minutes.
+Wall time inside the budget, CPU time over it by 15 minutes. Two later clean-clone runs of the same design took 27 min 10 s with 204.7 CPU-minutes and 27 min 58 s with 210.0. Crowding is gone, so what is left is the work itself, and the model bench with its fault rerun is 90 of the 215 minutes.
