@@ -156,9 +156,24 @@ The first sign-off run with the model bench (``.ci/run`` on a clean clone) took 
 Model bench crowding a busy machine
 -----------------------------------
 
-The model bench's four processes ran beside the eight runs that signoff keeps going, up to 23 runnable processes on 8 cores, and every process took more CPU time for the same work: the model bench at tt counted 719 CPU seconds in the sign-off run against 363 s on an idle machine. The bench now runs one process per band and starts a band only while the kernel's count of runnable processes shows an idle core (or when none of its own is running), so it takes one or two cores while the other benches run and fills the machine during the fault reruns. Two clean-clone runs with it took 29 min 0 s with 215.0 CPU-minutes and 27 min 10 s with 204.7 CPU-minutes, so the wall time is inside its budget and the CPU time still over; the ci_cpu_time attempt records give the figures.
+In the clean-clone run of cc5d1a8 the model bench's four processes ran beside the eight runs that signoff keeps going, up to 23 runnable processes on 8 cores by the run folders' file times, and every process took more CPU time for the same work: the model bench at tt counted 719 CPU seconds there, against 363 s for its 48 runs in ``signoff sim signoff/diaring.toml model --corner tt`` on an idle machine. The bench now runs one process per band and starts a band only while the kernel's count of runnable processes shows an idle core (or when none of its own is running), so it takes one or two cores while the other benches run and fills the machine during the fault reruns. Two clean-clone runs with it took 29 min 0 s with 215.0 CPU-minutes and 27 min 10 s with 204.7 CPU-minutes, so the wall time is inside its budget and the CPU time still over; the ci_cpu_time attempt records give the figures.
 
 Top band held down at ss_cold
 -----------------------------
 
-BAND 7 at VTUNE 1.1 V reads 754.1 MHz at ss_cold against the 785 MHz of band_high_3sigma. The high resistor corner alone takes about 11 % from the V-to-I's tuning current, and the stage source runs at the edge of triode there, so 6 % more current raised that point by only 1.7 % while it raised BAND 0 at ff_hot by 2.1 %. Halving the bank switches, which carry most of the capacitance that BAND 7 keeps, widened the range more than any current change (what-if on the extraction). The three attempts are in the band_high_3sigma attempt records, and the row is open.
+BAND 7 at VTUNE 1.1 V reads 754.1 MHz at ss_cold (sweep bench, clean-clone run of 6b43336, extracted core) against the 785 MHz of band_high_3sigma. The high resistor corner alone takes about 11 % from the V-to-I's tuning current, and the stage source runs at the edge of triode there, so 6 % more current raised that point by only 1.7 % while it raised BAND 0 at ff_hot by 2.1 % (BAND 0 and 7 cut of the sweep deck on a scratch copy, extracted core). Halving the bank switches, which carry most of the capacitance that BAND 7 keeps, widened the range more than any current change (what-if on the extraction). The three attempts are in the band_high_3sigma attempt records, and the row is open.
+
+Straighter V-to-I, more bent tuning curve
+-----------------------------------------
+
+A pedestal sink of 1/3 of the pin current from the V-to-I's source, with one finger less in the fixed-part copy, brought vtoi_linearity under 1.1 at every CI corner and crossing (worst 1.086, vtoi_dc on a scratch copy). BAND 7's KVCO ratio then rose from 1.79 to 1.88 at ss_cold and from 2.07 to 2.16 at ss with low passives, 1.62 V and -40 C (BAND 0 and 7 cut of the sweep deck, extracted core). The V-to-I's low slope at VTUNE 0.7 V when cold had been offsetting part of the stage's compression at the top of the band. The pedestal was not built, since kvco_ratio is the specification's first need; the crossing_kvco_ratio and crossing_vtoi_linearity attempt records give the figures.
+
+Boost capacitor on VBN did not shorten the runs
+-----------------------------------------------
+
+A MIM capacitor from EN to VBN (0.4 and 0.8 pF, scratch copies at tt, BAND 0, VTUNE 0.9 V) started the ring 2 to 4 ns earlier, but the eight-period window from about 31 ns still read 0.25 % off the settled period, as without it. The dip that the start of the stage current puts on the cascode bias VBPC moves with the start and sets the settling; the capacitor was not built.
+
+Test mode deck at a 50 ps step
+------------------------------
+
+The testmode deck with a 50 ps step in place of 25 ps stopped with Icarus reporting time reversal in the d_cosim shim near 1010 ns, and took as much CPU (299 against 288 s, ``signoff sim`` at tt on a scratch copy). The deck keeps its 25 ps step.

@@ -1,7 +1,7 @@
 ci_cpu_time, attempt 1: the model bench in four processes, a stronger cascode bias and shorter searches
 =========================================================================================================
 
-Budget: the whole ``.ci/run`` under 200 CPU-minutes (user and system time by /usr/bin/time), so that a 2-core machine finishes within two hours, and under 30 minutes of wall time on 8 cores.
+Budget: the whole ``.ci/run`` under 200 CPU-minutes (user and system time by GNU time), so that a 2-core machine finishes within two hours, and under 30 minutes of wall time on 8 cores.
 
 Starting point
 --------------
@@ -18,7 +18,7 @@ Changes tried
 Runs
 ----
 
-Three clean-clone runs of the same design, each ``git clone . /tmp/clean && cp -r ../shared /tmp/ && cd /tmp/clean && HOME=$(mktemp -d) bash .ci/run`` under /usr/bin/time on 8 cores.
+Three clean-clone runs of the same design on 8 cores: each a fresh ``git clone`` of the project into a scratch folder with a copy of the shared documents beside it, then ``bash .ci/run`` there with an empty HOME, timed by GNU time.
 
 .. list-table::
    :header-rows: 1
@@ -26,20 +26,20 @@ Three clean-clone runs of the same design, each ``git clone . /tmp/clean && cp -
    * - Run
      - Wall time
      - CPU-minutes
-   * - first run with the model bench
+   * - first run with the model bench, an earlier commit
      - 50 min 48 s
      - 221
-   * - attempt 1, first run
+   * - attempt 1, commit 8caf52b
      - 29 min 50 s
      - 217.5
-   * - attempt 1, second run
+   * - attempt 1, commit 3a73aa6
      - 30 min 31 s
      - 218.8
-   * - attempt 1, third run
+   * - attempt 1, commit cc5d1a8
      - 32 min 34 s
      - 230.3
 
 Result
 ------
 
-Wall time at the budget, CPU time over it. The model bench's four processes ran beside the eight that signoff runs, up to 23 runnable processes on 8 cores from minute 10 to 17, and the model bench alone counted 719 CPU seconds at tt, against 363 s for its 48 runs on an idle machine (in a probe that timed them on the ring node P1, with run lengths within 2 % of these).
+Wall time at the budget, CPU time over it. In the cc5d1a8 run the model bench's four processes ran beside the eight that signoff runs, up to 23 runnable processes on 8 cores from minute 10 to 17 by the run folders' file times, and the model bench alone counted 719 CPU seconds at tt, against 363 s for its 48 runs on an idle machine (in a probe that timed them on the ring node P1, with run lengths within 2 % of these).

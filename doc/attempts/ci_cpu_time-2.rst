@@ -11,7 +11,7 @@ The model bench runs each band's six runs as one single-threaded ngspice process
 Runs
 ----
 
-One clean-clone run, ``git clone . /tmp/clean && cp -r ../shared /tmp/ && cd /tmp/clean && HOME=$(mktemp -d) /usr/bin/time bash .ci/run`` on 8 cores. Bench times are the wall time of each run folder, which is its CPU time for a one-thread run with its own core, and the model bench's own count.
+One clean-clone run of commit 2de6d50 on 8 cores: a fresh ``git clone`` of the project into a scratch folder with a copy of the shared documents beside it, then ``bash .ci/run`` there with an empty HOME, timed by GNU time. Bench times are the wall time of each run folder, which is its CPU time for a one-thread run with its own core, and the model bench's own count.
 
 .. list-table::
    :header-rows: 1
@@ -34,4 +34,4 @@ One clean-clone run, ``git clone . /tmp/clean && cp -r ../shared /tmp/ && cd /tm
 Result
 ------
 
-Wall time inside the budget, CPU time over it by 15 minutes. Two later clean-clone runs of the same design took 27 min 10 s with 204.7 CPU-minutes and 27 min 58 s with 210.0. Crowding is gone, so what is left is the work itself, and the model bench with its fault rerun is 90 of the 215 minutes.
+Wall time inside the budget, CPU time over it by 15 minutes. Two later clean-clone runs of the same design, of commits 6b43336 and e60c3af, took 27 min 10 s with 204.7 CPU-minutes and 27 min 58 s with 210.0. Crowding is gone, so what is left is the work itself, and the model bench with its fault rerun is 90 of the 215 minutes.

@@ -14,7 +14,7 @@ All on scratch decks at tt, extracted core, with ``signoff sim`` on scratch conf
    * - Probe
      - Finding
    * - CK0's edges are placed to a few ps by the 50 ps step: timing the windows on the ring node P1 (BAND 3 at VTUNE 1.0 V: period spread 3.5 ps on CK0, 0.39 ps on P1)
-     - the model bench at tt needed the same windows (48 runs, 3998 ns in all on CK0 against 4070 ns on P1), so the runs are not limited by the measurement
+     - the model bench at tt needed the same windows (48 runs, 3998 ns in all on CK0 in the cc5d1a8 clean-clone run, against 4070 ns on P1 in ``signoff sim`` on a scratch copy), so the runs are not limited by the measurement
    * - period of BAND 7 at VTUNE 0.7 V over 250 ns, with the bias nodes
      - VBP, VBPC and VBN settle to 0.1 mV by 80 ns; the period drifts 0.06 % more after that
    * - BAND 0 at VTUNE 0.9 V with VBN, VBPC or VBP held by an ideal source at its settled value

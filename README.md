@@ -140,7 +140,7 @@ diaring_test holds its dividers and window in reset while TEST_EN is low. When T
 
 ## CPU time
 
-The `.ci/run` on a clean clone whose figures this README gives (commit 6b43336, 8 cores, empty HOME) took 27 min 10 s of wall time and 204.7 CPU-minutes (/usr/bin/time: 12182 s user, 99 s system). The run before it, on the same design, took 29 min 0 s and 215.0 CPU-minutes, and the run of the next commit (e60c3af, which changed only documents) 27 min 58 s and 210.0 CPU-minutes. The wall time is inside the 30-minute budget in all three. The CPU time is over the budget of 200 CPU-minutes and stands in signoff/pending with three attempt records. Earlier runs of the same circuits, with the model bench in four processes, took 29 min 50 s to 32 min 34 s and 217.5 to 230.3 CPU-minutes: those processes ran beside the eight runs that signoff keeps going, and every process then took more CPU time for the same work. The model bench now runs one process per band and starts a band only while a core is idle. The datasheet gives each bench's time per corner. In the last run the model bench took 41.4 CPU-minutes and its planted fault's rerun 42.7, the sweep 42.8 and the quad bench's 30 samples 26.8. The length of every frequency run is set by the cascode bias's recovery from the start of the stage current, as the ci_cpu_time attempt records show, and the model bench's 40 frequencies at tt came out identical with its bands in four processes and in eight.
+The `.ci/run` on a clean clone whose figures this README gives (commit 6b43336, 8 cores, empty HOME) took 27 min 10 s of wall time and 204.7 CPU-minutes (GNU time: 12182 s user, 99 s system). The run before it, on the same design, took 29 min 0 s and 215.0 CPU-minutes, and the run of the next commit (e60c3af, which changed only documents) 27 min 58 s and 210.0 CPU-minutes. The wall time is inside the 30-minute budget in all three. The CPU time is over the budget of 200 CPU-minutes and stands in signoff/pending with three attempt records. Earlier runs of the same circuits, with the model bench in four processes, took 29 min 50 s to 32 min 34 s and 217.5 to 230.3 CPU-minutes: those processes ran beside the eight runs that signoff keeps going, and every process then took more CPU time for the same work. The model bench now runs one process per band and starts a band only while a core is idle. The datasheet gives each bench's time per corner. In the 6b43336 run the model bench took 41.4 CPU-minutes and its planted fault's rerun 42.7, the sweep 42.8 and the quad bench's 30 samples 26.8. The length of every frequency run is set by the cascode bias's recovery from the start of the stage current, as the ci_cpu_time attempt records show, and the model bench's 40 frequencies at tt came out identical with its bands in four processes and in eight.
 
 ## Sign-off
 
