@@ -109,8 +109,9 @@ def idle_cores(stat="/proc/stat", cores=None):
 
 
 def simulate(folder, idle=idle_cores):
-    """Runs the band decks in folder, one process per band, as the cores allow; fails on any non-zero exit or
-    error, and returns their CPU seconds and the most processes that ran at once."""
+    """Runs the band decks in folder, one process per band, as the cores allow; starts no further band once one
+    has exited non-zero, fails on any non-zero exit or error, and returns their CPU seconds and the most
+    processes that ran at once."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     waiting, running, finished, most = list(BANDS), [], [], 0
     while waiting or running:
@@ -118,6 +119,8 @@ def simulate(folder, idle=idle_cores):
             running.remove(entry)
             entry[1].close()
             finished.append(entry)
+            if entry[2].returncode != 0:
+                waiting = []
         if waiting and (not running or idle() > 0):
             band = waiting.pop(0)
             log = Path(folder, f"runs_{band}.log")

@@ -260,6 +260,13 @@ def test_bands_fill_idle_cores(tmp_path, monkeypatch):
     assert most == 8
 
 
+def test_no_band_starts_after_one_has_failed(tmp_path, monkeypatch):
+    spice, folder = fake_ngspice(tmp_path, monkeypatch, 'if [ "$2" = runs_1.sp ]; then exit 2; fi')
+    with pytest.raises(MeasureError, match="exited with 2"):
+        spice.simulate(folder, idle=lambda: 0)
+    assert sorted(path.name for path in folder.glob("runs_*.log")) == ["runs_0.log", "runs_1.log"]
+
+
 def test_a_failed_band_fails_the_bench(tmp_path, monkeypatch):
     spice, folder = fake_ngspice(tmp_path, monkeypatch, 'if [ "$2" = runs_5.sp ]; then exit 1; fi')
     with pytest.raises(MeasureError, match="exited with 1"):
