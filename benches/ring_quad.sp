@@ -18,8 +18,8 @@ Vband0 band0 0 {vdd}
 Vband1 band1 0 0
 Vband2 band2 0 {vdd}
 
-xbias vtune ibias en vbp vbpc vbn vdd 0 vtoi
-xcore p1 p2 p3 p4 n1 n2 n3 n4 vbp vbpc vbn en band0 band1 band2 vdd 0 ring_core
+xbias vtune ibias en vbp vbn vdd 0 vtoi
+xcore p1 p2 p3 p4 n1 n2 n3 n4 vbp vbn en band0 band1 band2 vdd 0 ring_core
 
 * the four clock buffers with their taps off, each driving its route
 xbuf0 p1 ck0 0 tap0 vdd 0 clk_buffer

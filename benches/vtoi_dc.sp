@@ -12,44 +12,36 @@ Rbias ibias 0 1meg
 Ven en_drive 0 {vdd}
 Ren en_drive en 50
 
-xdut vctrl ibias en vbp vbpc vbn vdd_vtoi 0 vtoi
+xdut vctrl ibias en vbp vbn vdd_vtoi 0 vtoi
 
 * stage mirror copies at the stage finger sizes, for current per um
 Vsinkd sinkd 0 0.5
-Vsourced sourced 0 {vdd-0.5}
+Vsourced sourced 0 {vdd-0.3}
 Vprobe_n probe_n sinkd 0
 Vprobe_p sourced probe_p 0
 XMN0 probe_n vbn 0 0 sky130_fd_pr__nfet_01v8 W=5.25 L=0.7 nf=3 ad=0.7612 as=0.7612 pd=6.12 ps=6.12
-XMP0 pc0 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
-XMC0 probe_p vbpc pc0 vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XMP0 probe_p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
 XMN1 sinkd vbn 0 0 sky130_fd_pr__nfet_01v8 W=5.25 L=0.7 nf=3 ad=0.7612 as=0.7612 pd=6.12 ps=6.12
-XMP1 pc1 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
-XMC1 sourced vbpc pc1 vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XMP1 sourced vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
 XMN2 sinkd vbn 0 0 sky130_fd_pr__nfet_01v8 W=5.25 L=0.7 nf=3 ad=0.7612 as=0.7612 pd=6.12 ps=6.12
-XMP2 pc2 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
-XMC2 sourced vbpc pc2 vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XMP2 sourced vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
 XMN3 sinkd vbn 0 0 sky130_fd_pr__nfet_01v8 W=5.25 L=0.7 nf=3 ad=0.7612 as=0.7612 pd=6.12 ps=6.12
-XMP3 pc3 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
-XMC3 sourced vbpc pc3 vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XMP3 sourced vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
 XMN4 sinkd vbn 0 0 sky130_fd_pr__nfet_01v8 W=5.25 L=0.7 nf=3 ad=0.7612 as=0.7612 pd=6.12 ps=6.12
-XMP4 pc4 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
-XMC4 sourced vbpc pc4 vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XMP4 sourced vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
 XMN5 sinkd vbn 0 0 sky130_fd_pr__nfet_01v8 W=5.25 L=0.7 nf=3 ad=0.7612 as=0.7612 pd=6.12 ps=6.12
-XMP5 pc5 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
-XMC5 sourced vbpc pc5 vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XMP5 sourced vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
 XMN6 sinkd vbn 0 0 sky130_fd_pr__nfet_01v8 W=5.25 L=0.7 nf=3 ad=0.7612 as=0.7612 pd=6.12 ps=6.12
-XMP6 pc6 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
-XMC6 sourced vbpc pc6 vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XMP6 sourced vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
 XMN7 sinkd vbn 0 0 sky130_fd_pr__nfet_01v8 W=5.25 L=0.7 nf=3 ad=0.7612 as=0.7612 pd=6.12 ps=6.12
-XMP7 pc7 vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
-XMC7 sourced vbpc pc7 vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XMP7 sourced vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
 
 .control
 * running
 dc vctrl 0.6 1.2 0.005
 let is = -i(vprobe_n)
 let is_source = -i(vprobe_p)
-let vsd_source = v(vdd) - v(pc0)
+let vsd_source = v(vdd) - v(probe_p)
 let vds_lvt = v(vbp) - v(xdut.vs)
 let follow = deriv(v(xdut.vs))
 let slope = deriv(is)

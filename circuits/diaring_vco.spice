@@ -9,10 +9,10 @@
 
 * tuning path
 xmux VTUNE VTEST TEST_EN VCTRL VDD VSS tune_mux
-xvtoi VCTRL IBIAS EN VBP VBPC VBN VDD VSS vtoi
+xvtoi VCTRL IBIAS EN VBP VBN VDD VSS vtoi
 
 * ring and bank
-xcore P1 P2 P3 P4 N1 N2 N3 N4 VBP VBPC VBN EN BAND0 BAND1 BAND2 VDD VSS ring_core
+xcore P1 P2 P3 P4 N1 N2 N3 N4 VBP VBN EN BAND0 BAND1 BAND2 VDD VSS ring_core
 
 * output buffers, only CK0's tap enabled
 xbuf0 P1 CK0 TEST_EN TAP0 VDD VSS clk_buffer
@@ -26,7 +26,6 @@ xpre TAP0 TEST_EN CKT VDD VSS test_prescaler
 * estimated wire loads
 Cwire_vctrl VCTRL VSS 5f
 Cwire_vbp VBP VSS 10f
-Cwire_vbpc VBPC VSS 10f
 Cwire_vbn VBN VSS 10f
 Cwire_tap0 TAP0 VSS 5f
 .ends

@@ -2,13 +2,13 @@
 .include ring_stage.spice
 .include band_bank.spice
 
-.subckt ring_core P1 P2 P3 P4 N1 N2 N3 N4 VBP VBPC VBN EN BAND0 BAND1 BAND2 VDD VSS
+.subckt ring_core P1 P2 P3 P4 N1 N2 N3 N4 VBP VBN EN BAND0 BAND1 BAND2 VDD VSS
 
 * stages, crossed at the wrap
-xstage1 N4 P4 P1 N1 VBP VBPC VBN VDD VSS ring_stage
-xstage2 P1 N1 P2 N2 VBP VBPC VBN VDD VSS ring_stage
-xstage3 P2 N2 P3 N3 VBP VBPC VBN VDD VSS ring_stage
-xstage4 P3 N3 P4 N4 VBP VBPC VBN VDD VSS ring_stage
+xstage1 N4 P4 P1 N1 VBP VBN VDD VSS ring_stage
+xstage2 P1 N1 P2 N2 VBP VBN VDD VSS ring_stage
+xstage3 P2 N2 P3 N3 VBP VBN VDD VSS ring_stage
+xstage4 P3 N3 P4 N4 VBP VBN VDD VSS ring_stage
 
 * band select, code 0 switches every bit in
 XMB0P s0 BAND0 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ static, drives eight switch gates

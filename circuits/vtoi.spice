@@ -1,4 +1,4 @@
-.subckt vtoi VCTRL IBIAS EN VBP VBPC VBN VDD VSS
+.subckt vtoi VCTRL IBIAS EN VBP VBN VDD VSS
 
 * enable
 * EN gates the sinks only. The pmos bias stays settled, so a start waits for VBN alone.
@@ -9,8 +9,8 @@ XMOFFN VBN enb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=2 ad=0.58 as=0.
 * bias copies
 XMBD IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=2 nf=6 ad=0.87 as=0.87 pd=7.74 ps=7.74 $ six 1 um fingers, long for matching
 XMFIX VBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=9 L=2 nf=9 ad=1.305 as=1.305 pd=11.61 ps=11.61 $ fixed part, 3/2 of the pin current
-XMBC VBPC IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=36 L=2 nf=36 ad=5.22 as=5.22 pd=46.44 ps=46.44 $ cascode bias at 6x the pin current, so VBPC recovers from the start kick within about two eight-period windows
-XMPB VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=45 L=2 nf=20 ad=6.525 as=6.525 pd=50.8 ps=50.8 $ long diode puts the mirror vsd near 0.25 V, twice the width for twice the current
+XMBC VBPC IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=2 nf=12 ad=1.74 as=1.74 pd=15.48 ps=15.48 $ cascode bias at twice the pin current, now that VBPC drives only the input and sink-copy cascodes
+XMPB VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=15.75 L=2 nf=7 ad=2.284 as=2.284 pd=17.78 ps=17.78 $ long diode puts the mirror vsd near 0.25 V at the current density it always had
 
 * v to i, straight into the stage mirror diode
 * A gain mirror between the V-to-I and the diode multiplied its own mismatch into every stage, so the V-to-I
@@ -24,7 +24,7 @@ XR4 r3 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=29
 
 * cascoded mirror input
 XMPIN pin VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ four stage fingers
-XMPINC VBP VBPC pin VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ cascode of the input
+XMPINC VBP VBPC pin VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ holds the diode near the vsd that the stage sources see at the middle of an edge
 
 * sink mirror
 * The sink chain sets half of every period, so its copy and diode are twice the mirror input.

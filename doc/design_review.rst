@@ -142,3 +142,152 @@ The plan was reviewed against the specification before design work started. Each
      - low
      - Both benches changed with the circuit: standard-threshold 1.75/0.7 um sink probes and the V-to-I drain read at VBP.
      - vtoi_dc and mux_settle at tt.
+
+Margin of the drawn core
+------------------------
+
+The drawn core met every row at the five corners, but with thin margins: BAND 7 at VTUNE 1.1 V read 754.1 MHz at ss_cold, the supply current at 625 MHz 3.86 mA at tt, and kvco_ratio 2.07 at ss with low passives, 1.62 V and -40 C. The budgets below were taken before the stage was changed, and the plan that follows from them was read by a reviewer who had no part in it.
+
+Node capacitance
+~~~~~~~~~~~~~~~~
+
+One ring node (P1) at BAND 7, from Magic's extraction of the drawn core (every capacitor on the net, ``make layout``) and from the device capacitances of a ``.op`` of the whole VCO at tt with the schematic core (``signoff sim`` of a scratch deck, every ring node at the static state of 0.84 V). The bank in its off state is each bit's MIM capacitor in series with its bottom plate, whose wiring and switch junction are taken from the same extraction and operating point.
+
+.. list-table:: Capacitance of one ring node at BAND 7, tt, in fF
+   :header-rows: 1
+
+   * - Part
+     - Before
+     - After the stage change
+   * - wiring (extraction)
+     - 49.3
+     - 48.0, before the wiring is cut
+   * - next stage's switch gates, pmos and nmos
+     - 37.6
+     - 32.9
+   * - latch gates of the other half
+     - 16.8
+     - 14.7
+   * - own switch and latch drains, junction and gate-drain
+     - 18.4
+     - 16.1
+   * - bank in its off state, three bits
+     - 18.6
+     - 18.6
+   * - clock buffer input (or its dummy)
+     - 5.0
+     - 5.0
+   * - reset switches
+     - 0.5
+     - 0.5
+   * - total, C7
+     - 146
+     - 136
+   * - bank switched in (BAND 0), seven 3.6 um units
+     - 197
+     - 197
+
+Wiring is a third of C7 and the switch gates a quarter. At 625 MHz each femtofarad on the eight nodes costs about 9 uA of supply.
+
+Stage operating point
+~~~~~~~~~~~~~~~~~~~~~
+
+Whole VCO at BAND 7 and VTUNE 1.1 V with the extracted core, stage 2 over its last period (``signoff sim`` of a scratch deck that saves the stage nodes and reads the saturation voltage of a replica finger on VBP and on VBN). The source is read at the middle of the rising edge of P2, which it sets, and the sink of the P half at the middle of the falling edge.
+
+.. list-table:: Stage headroom over one period, in mV
+   :header-rows: 1
+
+   * - Corner
+     - Design
+     - Source vsd (at mid edge)
+     - Cascode vsd (at mid edge)
+     - Source Vdsat
+     - Sink vds (at mid edge)
+     - Sink Vdsat
+   * - tt
+     - before
+     - 56 to 155 (126)
+     - 14 to 109 (107)
+     - 280
+     - -4 to 328 (290)
+     - 251
+   * - ss_cold
+     - before
+     - 19 to 108 (86)
+     - 3 to 59 (57)
+     - 199
+     - -10 to 252 (220)
+     - 186
+   * - ff_hot
+     - before
+     - 95 to 192 (160)
+     - 38 to 184 (181)
+     - 378
+     - 0 to 359 (324)
+     - 320
+   * - tt
+     - after
+     - 8 to 301 (295)
+     - no cascode
+     - 282
+     - -3 to 291 (245)
+     - 253
+   * - ss_cold
+     - after
+     - -6 to 187 (185)
+     - no cascode
+     - 201
+     - -10 to 228 (186)
+     - 186
+   * - ff_hot
+     - after
+     - 35 to 385 (379)
+     - no cascode
+     - 381
+     - 0 to 325 (292)
+     - 321
+
+Before the change the source sat at 0.42 to 0.45 of its saturation voltage at the middle of its edge at every corner, and its cascode, on a bias that does not follow VTUNE, acted as a fixed resistor in series. As the stage current rose with VTUNE that resistor took a growing share of the edge, so the top of every band compressed, and the frequency followed VDD through the rail.
+
+Plan
+~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Finding
+     - Severity
+     - Change
+     - Covered by
+   * - S1
+     - The stage cascode sits in triode at every corner (above) and does not follow VTUNE, which compresses the top band (kvco_ratio 1.79 at ss_cold, 2.07 at the 1.62 V crossing).
+     - high
+     - The stage source loses its cascode, so the rail is fed by one device on VBP, which does follow VTUNE. The mirror input and the sink copy keep theirs, so the diode's vsd stays near the stage source's. A what-if on the extracted core read kvco_ratio 1.35 at ss_cold and 1.52 at the crossing.
+     - kvco_ratio at every corner and at the crossings, and the project row stage_headroom.
+   * - S2
+     - The falling edge set the top band at ss_cold (VBN at VDD lifted BAND 7 at 1.1 V from 755 to 996 MHz).
+     - high
+     - 48 source fingers against 56 sink fingers per half (7/6), so that both devices reach their saturation voltage at the middle of their edges.
+     - stage_headroom (the smaller of the two ratios, 0.8 or more at every corner).
+   * - S3
+     - With VBPC on the stages gone, a 120 uA cascode bias is no longer needed to recover VBPC after the start kick.
+     - medium
+     - The cascode bias copy and its diode are cut to a third together (40 uA), which keeps VBPC's level and saves 80 uA.
+     - supply_margin (push.idd_ma at most 3.6 mA at tt), vtoi_dc at every corner.
+   * - S4
+     - The switch gates are a quarter of C7.
+     - medium
+     - Switches and latches at 0.875 of their size, the latch keeping 0.45 of the switch.
+     - startup_static (latch strength), the sweep.
+   * - S5
+     - The wiring is a third of C7 (48 to 50 fF a node).
+     - medium
+     - The ring channel of the layout is redrawn for less wire on every node, with the eight nodes kept equal.
+     - ring_core.wiring_fF, ring_quadrature, the sweep.
+   * - S6
+     - With a lighter node the bands move up and the bank ratio grows.
+     - medium
+     - The bank unit is set last, from the sweep of the redrawn core, for BAND 0 at 0.7 V at most 478 MHz at ff_hot and BAND 7 at 1.1 V at least 785 MHz at ss_cold.
+     - band_low_3sigma and band_high_3sigma at every corner.

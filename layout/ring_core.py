@@ -8,22 +8,21 @@ import klayout.db as db
 import klayout.lay as lay
 
 # stage bias devices, as sized in circuits/ring_stage.spice (total W, L in um, lvt or standard threshold)
-SOURCE_FINGERS, SOURCE_W, SOURCE_L, SOURCE_LVT = 56, 280.0, 0.35, True
-CASCODE_FINGERS, CASCODE_W, CASCODE_L, CASCODE_LVT = 56, 280.0, 0.35, True
+SOURCE_FINGERS, SOURCE_W, SOURCE_L, SOURCE_LVT = 48, 240.0, 0.35, True
 SINK_FINGERS, SINK_W, SINK_L, SINK_LVT = 56, 98.0, 0.7, False
 
 # stage switches and latches, as sized in circuits/ring_stage.spice (total W, fingers, L in um), same for both halves
-SWITCH_P_W, SWITCH_P_FINGERS = 32.0, 8
-SWITCH_N_W, SWITCH_N_FINGERS = 11.2, 2
-LATCH_P_W, LATCH_P_FINGERS = 14.4, 4
-LATCH_N_W, LATCH_N_FINGERS = 5.04, 2
+SWITCH_P_W, SWITCH_P_FINGERS = 28.0, 8
+SWITCH_N_W, SWITCH_N_FINGERS = 9.8, 2
+LATCH_P_W, LATCH_P_FINGERS = 12.6, 4
+LATCH_N_W, LATCH_N_FINGERS = 4.41, 2
 SWITCH_L = 0.15
 
 # side of one square MIM unit of the band banks, as in circuits/band_bank.spice
 MIM_UNIT = 3.6
 
-# rows of the source and cascode stack and of the sinks, which set the stage width
-STACK_ROWS = 4
+# rows of the source and of the sinks, which set the stage width
+SOURCE_ROWS = 4
 SINK_ROWS = 4
 
 LAYERS = {
@@ -444,13 +443,10 @@ def stage_block(layout):
         Island("ipn", switch_p, SWITCH_L, fingers("rail", "OUTN", SWITCH_P_FINGERS), "INN"),
     ], centre_gap=3.2, slots={"rail": 0, "OUTP": -1, "OUTN": -1}))
 
-    # source and cascode as one series stack, src only in the diffusion between their gates
-    assert (SOURCE_FINGERS, SOURCE_W, SOURCE_L, SOURCE_LVT) == (CASCODE_FINGERS, CASCODE_W, CASCODE_L, CASCODE_LVT)
-    periods = split(SOURCE_FINGERS, STACK_ROWS) // 2
-    for _ in range(STACK_ROWS):
-        nets, roles = stack("VDD", "src", "rail", periods)
-        gates = ["VBP" if role == "outer" else "VBPC" for role in roles]
-        rows.append(Row("p", [Island("stack", src_w, SOURCE_L, nets, gates, lvt=SOURCE_LVT, quiet="src")],
+    # source rows
+    for _ in range(SOURCE_ROWS):
+        nets = fingers("VDD", "rail", split(SOURCE_FINGERS, SOURCE_ROWS))
+        rows.append(Row("p", [Island("source", src_w, SOURCE_L, nets, "VBP", lvt=SOURCE_LVT)],
                         lvt=SOURCE_LVT, slots={"VDD": 0, "rail": -1}))
 
     # sinks, one half per row in ABBA order so both halves share one centroid
@@ -460,7 +456,7 @@ def stage_block(layout):
                         slots={"VSS": 0, net: -1}))
 
     ports = {"INP": "down", "OUTP": "down", "OUTN": "down", "INN": "down",
-             "VDD": "up", "VSS": "up", "VBP": "up", "VBPC": "up", "VBN": "up"}
+             "VDD": "up", "VSS": "up", "VBP": "up", "VBN": "up"}
     width = snap(max(row.span() for row in rows))
     centre = width / 2
     strap_at = {"INP": centre - 1.35, "OUTP": centre - 0.45, "OUTN": centre + 0.45, "INN": centre + 1.35}
@@ -468,8 +464,7 @@ def stage_block(layout):
     # sinkn is strapped on its own side, so the sink buses of both halves share one height
     strap_at["sinkn"] = width - 0.8
 
-    # rail and src straps away from the bias straps
-    strap_at["src"] = centre
+    # rail strap away from the bias straps
     strap_at["rail"] = centre + 2.5
     return Block(layout, "ring_stage", rows, ports, width=width, strap_at=strap_at)
 
@@ -674,7 +669,7 @@ def core_cell(layout):
     # stages in the order 1, 4, 2, 3
     stage_y = snap(channel_a.top + RING_GUARD)
     channel_t_y = stage_y + stage.height + 1.0
-    channel_t = Channel(canvas, ["VDD", "VSS", "VBP", "VBPC", "VBN"], channel_t_y)
+    channel_t = Channel(canvas, ["VDD", "VSS", "VBP", "VBN"], channel_t_y)
     for slot, index in enumerate(STAGE_ORDER):
         sx = slot * pitch
         canvas.place(stage.canvas, sx, stage_y)
@@ -700,7 +695,7 @@ def core_cell(layout):
     # ports
     for net in NODES:
         canvas.label("met4", net, channel_a.left(net), channel_a.track[net])
-    for net in ["VDD", "VSS", "VBP", "VBPC", "VBN"]:
+    for net in ["VDD", "VSS", "VBP", "VBN"]:
         canvas.label("met4", net, channel_t.left(net), channel_t.track[net])
     for net in ["BAND0", "BAND1", "BAND2", "EN"]:
         canvas.label("met4", net, channel_b.left(net), channel_b.track[net])

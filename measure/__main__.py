@@ -202,6 +202,29 @@ def noise(folder):
     say("pn_1mhz_dbc_hz", figures.phase_noise(1 / period, density, transition, current))
 
 
+def headroom(folder):
+    table = read_table(Path(folder, "headroom.txt"))
+    time, level, period, end = settled_clock(table)
+    supply, output = column(table, "v(vdd)"), column(table, "v(xdut.p2)")
+
+    # the source sets P2's rising edge and the P half's sink its falling edge
+    rising = [edge for edge in crossings(time, output, level, "rise", end - period) if edge <= end]
+    falling = [edge for edge in crossings(time, output, level, "fall", end - period) if edge <= end]
+    if not rising or not falling:
+        raise MeasureError("P2 has no rising or no falling edge in the last settled period")
+    rail = column(table, "v(xdut.xcore.xstage2_rail)")
+    source_vsd = figures.value_at(time, [vdd - value for vdd, value in zip(supply, rail)], rising[0])
+    sink_vds = figures.value_at(time, column(table, "v(xdut.xcore.xstage2_sinkp)"), falling[0])
+    source_vdsat = column(table, "@m.xmrepp.msky130_fd_pr__pfet_01v8_lvt[vdsat]")[-1]
+    sink_vdsat = column(table, "@m.xmrepn.msky130_fd_pr__nfet_01v8[vdsat]")[-1]
+    source, sink, least = figures.saturation_ratios(source_vsd, source_vdsat, sink_vds, sink_vdsat)
+    say("source_vsd_mv", source_vsd * 1e3)
+    say("sink_vds_mv", sink_vds * 1e3)
+    say("source_ratio", source)
+    say("sink_ratio", sink)
+    say("vds_ratio", least)
+
+
 def count_value(table, at, level):
     """The 8-bit test count read from the count pins at time at."""
     time = column(table, "time")
@@ -231,7 +254,7 @@ def testmode(folder):
     say("count_error", figures.count_error(count, rate))
 
 
-BENCHES = {"testmode": testmode, "sweep": sweep, "noise": noise, "run": run, "push": push, "quad": quad, "prescale": prescale, "start": start, "start_static": start_static}
+BENCHES = {"testmode": testmode, "sweep": sweep, "noise": noise, "run": run, "push": push, "quad": quad, "prescale": prescale, "start": start, "start_static": start_static, "headroom": headroom}
 
 
 def main(argv=None):

@@ -117,3 +117,26 @@ def count_error(count, frequency, window=80e-9):
         raise MeasureError(f"count {count} is not an 8-bit value")
     return count - frequency * window
 
+
+
+def value_at(time, values, at):
+    """Linear interpolation of a waveform at one time inside the run."""
+    if not time or not time[0] <= at <= time[-1]:
+        raise MeasureError(f"time {at:.4g} s lies outside the run")
+    for index in range(1, len(time)):
+        if time[index] >= at:
+            earlier, later = time[index - 1], time[index]
+            if later == earlier:
+                return values[index]
+            share = (at - earlier) / (later - earlier)
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    return values[-1]
+
+
+def saturation_ratios(source_vsd, source_vdsat, sink_vds, sink_vdsat):
+    """(source, sink, least) of each starving device's drain voltage over its saturation voltage."""
+    if min(abs(source_vdsat), abs(sink_vdsat)) <= 0:
+        raise MeasureError("a saturation voltage is zero")
+    source = source_vsd / abs(source_vdsat)
+    sink = sink_vds / abs(sink_vdsat)
+    return source, sink, min(source, sink)

@@ -401,3 +401,60 @@ def test_prescale_without_ckt_fails(tmp_path):
 def test_prescale_with_a_stopped_ckt_fails(tmp_path):
     vco_table(tmp_path / "prescale.txt", 1000e6, extra=lambda time: {"v(ckt)": [0.0] * len(time)})
     assert cli.main(["prescale", str(tmp_path)]) == 1
+
+
+# stage headroom
+
+def headroom_table(path, source_dip, sink_peak, source_vdsat=-0.25, sink_vdsat=0.2, drop=None):
+    def outputs(time):
+        _, p2 = clock(625e6, 120e-9, delay=3.4e-9, step=10e-12)
+        period = 1 / 625e6
+        near_rise = [abs(((at - 3.4e-9 + period / 2) % period) - period / 2) < 100e-12 for at in time]
+        near_fall = [abs(((at - 3.4e-9) % period) - period / 2) < 100e-12 for at in time]
+        columns = {
+            "v(xdut.p2)": p2,
+            "v(xdut.xcore.xstage2_rail)": [1.8 - (source_dip if rise else 0.05) for rise in near_rise],
+            "v(xdut.xcore.xstage2_sinkp)": [sink_peak if fall else 0.02 for fall in near_fall],
+            "@m.xmrepn.msky130_fd_pr__nfet_01v8[vdsat]": [sink_vdsat] * len(time),
+            "@m.xmrepp.msky130_fd_pr__pfet_01v8_lvt[vdsat]": [source_vdsat] * len(time),
+        }
+        columns.pop(drop, None)
+        return columns
+
+    vco_table(path, 625e6, extra=outputs)
+
+
+def printed_figures(capsys):
+    return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def test_headroom_reads_each_device_on_its_own_edge(tmp_path, capsys):
+    headroom_table(tmp_path / "headroom.txt", 0.2, 0.15)
+    assert cli.main(["headroom", str(tmp_path)]) == 0
+    found = printed_figures(capsys)
+    assert found["source_vsd_mv"] == pytest.approx(200, abs=1)
+    assert found["sink_vds_mv"] == pytest.approx(150, abs=1)
+    assert found["source_ratio"] == pytest.approx(0.8, abs=0.01)
+    assert found["sink_ratio"] == pytest.approx(0.75, abs=0.01)
+    assert found["vds_ratio"] == pytest.approx(0.75, abs=0.01)
+
+
+def test_headroom_takes_the_least_in_both_orders(tmp_path, capsys):
+    headroom_table(tmp_path / "headroom.txt", 0.2, 0.3)
+    assert cli.main(["headroom", str(tmp_path)]) == 0
+    assert printed_figures(capsys)["vds_ratio"] == pytest.approx(0.8, abs=0.01)
+    assert figures.saturation_ratios(0.1, 0.2, 0.3, 0.2)[2] == pytest.approx(0.5)
+    assert figures.saturation_ratios(0.3, 0.2, 0.1, 0.2)[2] == pytest.approx(0.5)
+
+
+def test_headroom_without_the_sink_node_fails(tmp_path):
+    headroom_table(tmp_path / "headroom.txt", 0.2, 0.15, drop="v(xdut.xcore.xstage2_sinkp)")
+    assert cli.main(["headroom", str(tmp_path)]) == 1
+
+
+def test_headroom_with_no_saturation_voltage_fails():
+    with pytest.raises(MeasureError):
+        figures.saturation_ratios(0.2, 0.0, 0.2, 0.2)
+    with pytest.raises(MeasureError):
+        figures.value_at([0.0, 1.0], [0.0, 1.0], 2.0)
+    assert figures.value_at([0.0, 1.0, 2.0], [0.0, 1.0, 4.0], 1.5) == pytest.approx(2.5)
