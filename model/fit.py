@@ -53,14 +53,16 @@ def point(runs, band, vtune, dvdd=0.0):
     raise MeasureError(f"no run at band {band}, VTUNE {vtune} V, supply step {dvdd} V")
 
 
+def fit_band(runs, band):
+    """(a0, a1, a2, a3) of one band from {(band, vtune, dvdd): MHz}."""
+    a0, a1, a2 = quadratic([(vtune, point(runs, band, vtune)) for vtune in FIT_POINTS])
+    a3 = supply_coefficient(point(runs, band, SUPPLY_POINT), point(runs, band, SUPPLY_POINT, SUPPLY_STEP))
+    return a0, a1, a2, a3
+
+
 def fit(runs):
     """{band: (a0, a1, a2, a3)} from {(band, vtune, dvdd): MHz}."""
-    table = {}
-    for band in BANDS:
-        a0, a1, a2 = quadratic([(vtune, point(runs, band, vtune)) for vtune in FIT_POINTS])
-        a3 = supply_coefficient(point(runs, band, SUPPLY_POINT), point(runs, band, SUPPLY_POINT, SUPPLY_STEP))
-        table[band] = (a0, a1, a2, a3)
-    return table
+    return {band: fit_band(runs, band) for band in BANDS}
 
 
 def worst_error(model, transistor):

@@ -52,12 +52,12 @@ def parse(text):
     return found
 
 
-def frequencies(folder, table, vdd, first, last, points):
-    """{(band, vtune): MHz} of the model with the given coefficient table."""
-    binary = compile_model(folder)
+def frequencies(folder, table, vdd, first, last, points, binary=None, log="model_points.log"):
+    """{(band, vtune): MHz} of the model with the given coefficient table, compiled afresh unless binary is given."""
+    binary = compile_model(folder) if binary is None else binary
     arguments = [f"+diaring_coefficients={table}", f"+vdd={vdd}", f"+first={first}", f"+last={last}", f"+points={points}"]
     done = subprocess.run(["vvp", "-n", str(binary), *arguments], cwd=folder, capture_output=True, text=True)
-    Path(folder, "model_points.log").write_text(done.stdout + done.stderr)
+    Path(folder, log).write_text(done.stdout + done.stderr)
     if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
         raise MeasureError(f"the model stopped (exit {done.returncode}): {(done.stdout + done.stderr).strip().splitlines()[:2]}")
     found = parse(done.stdout)

@@ -1,5 +1,6 @@
 """Run folder of the model bench: the netlist, the whole-VCO fixture and the transistor runs."""
 
+import collections
 import os
 import re
 import resource
@@ -20,6 +21,8 @@ BANDS = (0, 1, 2, 3, 4, 5, 6, 7)
 # a started process shows in the kernel's count of runnable processes once it runs
 SPAWN_PAUSE_S = 0.5
 POLL_S = 0.5
+
+Simulation = collections.namedtuple("Simulation", "seconds most started ended")
 
 # the settings of signoff's own start-up file, which a command bench does not get
 SPICEINIT = """set num_threads=1
@@ -108,30 +111,61 @@ def idle_cores(stat="/proc/stat", cores=None):
     raise MeasureError(f"{stat} gives no procs_running count")
 
 
-def simulate(folder, idle=idle_cores):
-    """Runs the band decks in folder, one process per band, as the cores allow; starts no further band once one
-    has exited non-zero, fails on any non-zero exit or error, and returns their CPU seconds and the most
-    processes that ran at once."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    waiting, running, finished, most = list(BANDS), [], [], 0
-    while waiting or running:
-        for entry in [entry for entry in running if entry[2].poll() is not None]:
-            running.remove(entry)
-            entry[1].close()
-            finished.append(entry)
-            if entry[2].returncode != 0:
-                waiting = []
-        if waiting and (not running or idle() > 0):
-            band = waiting.pop(0)
-            log = Path(folder, f"runs_{band}.log")
-            output = log.open("w")
-            process = subprocess.Popen(["ngspice", "-b", f"runs_{band}.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-            running.append((log, output, process))
-            most = max(most, len(running))
-            time.sleep(SPAWN_PAUSE_S)
-        elif running:
-            time.sleep(POLL_S)
-    for log, _, process in finished:
-        check_log(log, process.returncode)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime), most
+def end(running):
+    """Kills the bench's own band processes that are still running, each by its process id, and returns their bands."""
+    ended = []
+    for band, (_, output, process) in list(running.items()):
+        if process.poll() is None:
+            process.kill()
+            ended.append(band)
+        process.wait()
+        output.close()
+    running.clear()
+    return ended
+
+
+def children_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def simulate(folder, idle=None, finished=None):
+    """Runs the band decks in folder, one process per band, as the cores allow, and calls finished(band) as each
+    band exits cleanly. A false answer starts no further band and ends the bench's own bands still running. A
+    non-zero exit or an error in a log fails at once, after the running bands are ended. Returns the CPU seconds
+    of the ngspice processes, the most that ran at once, and the bands started and ended."""
+    idle = idle_cores if idle is None else idle
+    before, checking = children_seconds(), 0.0
+    waiting, running, started, ended, most = list(BANDS), {}, [], [], 0
+    try:
+        while waiting or running:
+            for band in [band for band, (_, _, process) in running.items() if process.poll() is not None]:
+                log, output, process = running.pop(band)
+                output.close()
+                check_log(log, process.returncode)
+                if finished is None:
+                    continue
+
+                # the check runs Icarus, whose CPU time is not the transistors'
+                mark = children_seconds()
+                go_on = finished(band)
+                checking += children_seconds() - mark
+                if not go_on:
+                    waiting = []
+                    ended = end(running)
+                    break
+
+            if waiting and (not running or idle() > 0):
+                band = waiting.pop(0)
+                log = Path(folder, f"runs_{band}.log")
+                output = log.open("w")
+                process = subprocess.Popen(["ngspice", "-b", f"runs_{band}.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+                running[band] = (log, output, process)
+                started.append(band)
+                most = max(most, len(running))
+                time.sleep(SPAWN_PAUSE_S)
+            elif running:
+                time.sleep(POLL_S)
+    finally:
+        end(running)
+    return Simulation(children_seconds() - before - checking, most, started, ended)

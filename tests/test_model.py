@@ -1,6 +1,11 @@
 import math
 import os
 import shutil
+import signal
+import subprocess
+import sys
+import time
+import types
 from pathlib import Path
 
 import pytest
@@ -249,15 +254,16 @@ def fake_ngspice(tmp_path, monkeypatch, body):
 
 def test_bands_run_one_at_a_time_on_a_busy_machine(tmp_path, monkeypatch):
     spice, folder = fake_ngspice(tmp_path, monkeypatch, 'sleep 0.05; echo "ran $2"')
-    _, most = spice.simulate(folder, idle=lambda: 0)
-    assert most == 1
+    simulation = spice.simulate(folder, idle=lambda: 0)
+    assert simulation.most == 1
     assert [Path(folder, f"runs_{band}.log").read_text() for band in range(8)] == [f"ran runs_{band}.sp\n" for band in range(8)]
 
 
 def test_bands_fill_idle_cores(tmp_path, monkeypatch):
     spice, folder = fake_ngspice(tmp_path, monkeypatch, "sleep 0.5")
-    _, most = spice.simulate(folder, idle=lambda: 8)
-    assert most == 8
+    simulation = spice.simulate(folder, idle=lambda: 8)
+    assert simulation.most == 8
+    assert simulation.started == list(range(8)) and simulation.ended == []
 
 
 def test_no_band_starts_after_one_has_failed(tmp_path, monkeypatch):
@@ -277,3 +283,181 @@ def test_deck_without_band_loop_fails():
     from model import spice
     with pytest.raises(MeasureError):
         spice.band_deck("title\n.control\nforeach point 0.7 0.9\n.endc\n", (0, 4))
+
+
+def test_a_failed_check_ends_the_running_bands(tmp_path, monkeypatch):
+    spice, folder = fake_ngspice(tmp_path, monkeypatch, 'if [ "$2" != runs_0.sp ]; then exec sleep 30; fi')
+    processes = recorded_processes(monkeypatch, spice)
+
+    def finished(band):
+        raise MeasureError(f"band {band} garbled")
+
+    with pytest.raises(MeasureError, match="band 0 garbled"):
+        spice.simulate(folder, idle=lambda: 8, finished=finished)
+    assert processes[0].returncode == 0
+    assert [process.returncode for process in processes[1:]] == [-signal.SIGKILL] * (len(processes) - 1)
+
+
+# limit of the model error
+
+def test_limit_is_read_from_its_own_row():
+    assert bench.agreement_limit(CASES / "model_limits_known.toml") == 1.5
+    assert bench.agreement_limit() > 0
+
+
+@pytest.mark.parametrize("name", ["model_limits_no_row.toml", "model_limits_garbled.toml", "model_limits_text_max.toml", "model_limits_no_max.toml", "no_such_limits.toml"])
+def test_missing_or_garbled_limit_fails(name):
+    with pytest.raises(MeasureError):
+        bench.agreement_limit(CASES / name)
+
+
+def test_a_limit_row_given_twice_fails(tmp_path):
+    text = (CASES / "model_limits_known.toml").read_text()
+    path = tmp_path / "twice.toml"
+    path.write_text(text + text[text.index("[[spec]]\nname = \"model_agreement\""):])
+    with pytest.raises(MeasureError, match="2 rows"):
+        bench.agreement_limit(path)
+
+
+def test_error_is_judged_as_printed():
+    assert not bench.over(2.00004, 2.0)
+    assert bench.over(2.0005, 2.0)
+    assert not bench.over(1.9, 2.0)
+
+
+# the bench on stand-in processes and stand-in Icarus answers
+
+STAND_IN = """import os, sys, time
+from pathlib import Path
+band = int(sys.argv[2][len("runs_"):-len(".sp")])
+time.sleep({delays}.get(band, 0.0))
+for vtune in ("0.7", "0.8", "0.9", "1.0", "1.1"):
+    Path(f"model_b{{band}}_v{{vtune}}_s0.txt").touch()
+Path(f"model_b{{band}}_v0.9_s0.05.txt").touch()
+print("ran", sys.argv[2])
+"""
+
+
+def recorded_processes(monkeypatch, spice):
+    processes, popen = [], subprocess.Popen
+
+    def recording(*arguments, **options):
+        processes.append(popen(*arguments, **options))
+        return processes[-1]
+
+    monkeypatch.setattr(spice.subprocess, "Popen", recording)
+    return processes
+
+
+def stand_in_bench(tmp_path, monkeypatch, capsys, errors, delays=None, idle=8):
+    """Runs the bench on stand-in ngspice processes whose runs follow law, and on a stand-in model that is off by
+    errors {(band, vtune): percent}."""
+    from model import spice
+
+    tool = tmp_path / "bin"
+    tool.mkdir()
+    script = tool / "ngspice"
+    script.write_text(f"#!{sys.executable}\n" + STAND_IN.format(delays=dict(delays or {})))
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tool}:{os.environ['PATH']}")
+    monkeypatch.setattr(spice, "SPAWN_PAUSE_S", 0.01)
+    monkeypatch.setattr(spice, "POLL_S", 0.01)
+
+    folder = tmp_path / "run"
+    folder.mkdir()
+    for name in ("header.spice", "netlist.spice"):
+        (tmp_path / name).write_text("* stand-in\n")
+    settings = {"SIGNOFF_DIR": folder, "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27",
+                "SIGNOFF_HEADER": tmp_path / "header.spice", "SIGNOFF_NETLIST": tmp_path / "netlist.spice"}
+    for name, value in settings.items():
+        monkeypatch.setenv(name, str(value))
+
+    def measure_run(path):
+        band, vtune, dvdd = bench.RUN_NAME.fullmatch(path.name).groups()
+        return law(float(vtune), int(band), float(dvdd)), 4.0 + int(band) / 10
+
+    def frequencies(folder, table, vdd, first, last, points, binary=None, log=None):
+        vdd0, _, rows = fit.read_table(Path(table))
+        found = {}
+        for band in fit.BANDS:
+            for index in range(points):
+                vtune = round(first + (last - first) * index / (points - 1), 6)
+                found[(band, vtune)] = fit.frequency(rows[band], vtune, vdd, vdd0) * (1 + errors.get((band, vtune), 0.0) / 100)
+        return found
+
+    monkeypatch.setattr(bench, "measure_run", measure_run)
+    monkeypatch.setattr(icarus, "compile_model", lambda folder: Path(folder, "stand_in.vvp"))
+    monkeypatch.setattr(icarus, "frequencies", frequencies)
+
+    code = bench.main(idle=lambda: idle)
+    printed = capsys.readouterr()
+    lines = printed.out.splitlines()
+    figures = dict(line.split(" = ") for line in lines if " = " in line)
+    return types.SimpleNamespace(code=code, lines=lines, figures=figures, folder=folder, errors=printed.err)
+
+
+def test_bench_known_answer(tmp_path, monkeypatch, capsys):
+    result = stand_in_bench(tmp_path, monkeypatch, capsys, {(3, 0.8): 1.5})
+    assert result.code == 0
+    assert float(result.figures["error_pct"]) == pytest.approx(1.5)
+    assert (result.figures["error_band"], result.figures["error_vtune_v"]) == ("3", "0.80")
+    assert float(result.figures["startup_ns"]) == pytest.approx(4.7)
+    assert "checked all 8 bands" in result.lines
+    assert sum(line.startswith("point band") for line in result.lines) == 40
+    vdd0, _, table = fit.read_table(result.folder / "model_tt.coef")
+    assert vdd0 == 1.8
+    for band in fit.BANDS:
+        assert table[band] == pytest.approx((140.0 + 25.0 * band, 310.0, -45.0, -80.0), rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bench_worst_band_in_both_orders(tmp_path, monkeypatch, capsys, order):
+    # band 6 finishes first, and the larger error is in band 2, then in band 6
+    errors = dict(zip([(2, 1.0), (6, 0.7)], [-1.7, 1.2][::order]))
+    delays = {2: 0.3, 6: 0.0}
+    result = stand_in_bench(tmp_path, monkeypatch, capsys, errors, delays)
+    assert result.code == 0
+    assert float(result.figures["error_pct"]) == pytest.approx(1.7)
+    assert (result.figures["error_band"], result.figures["error_vtune_v"]) == (("2", "1.00") if order == 1 else ("6", "0.70"))
+
+
+def test_band_over_the_limit_stops_further_starts(tmp_path, monkeypatch, capsys):
+    result = stand_in_bench(tmp_path, monkeypatch, capsys, {(2, 0.9): 2.5, (5, 0.8): 9.0}, idle=0)
+    assert result.code == 0
+    assert float(result.figures["error_pct"]) == pytest.approx(2.5)
+    assert result.figures["error_band"] == "2"
+    assert "startup_ns" not in result.figures
+    assert any(line.startswith("checked 3 of 8 bands and stopped early") for line in result.lines)
+    assert sorted(path.name for path in result.folder.glob("runs_*.log")) == ["runs_0.log", "runs_1.log", "runs_2.log"]
+    assert not (result.folder / "model_tt.coef").exists()
+
+
+def test_error_printed_as_the_limit_does_not_stop(tmp_path, monkeypatch, capsys):
+    result = stand_in_bench(tmp_path, monkeypatch, capsys, {(0, 0.8): 2.00004}, idle=0)
+    assert result.code == 0
+    assert result.figures["error_pct"] == "2"
+    assert "checked all 8 bands" in result.lines
+
+
+def test_band_over_the_limit_ends_the_running_bands(tmp_path, monkeypatch, capsys):
+    from model import spice
+
+    processes = recorded_processes(monkeypatch, spice)
+    began = time.monotonic()
+    result = stand_in_bench(tmp_path, monkeypatch, capsys, {(0, 1.1): 4.0}, {band: 30.0 for band in range(1, 8)} | {0: 0.5})
+    assert result.code == 0
+    assert time.monotonic() - began < 20
+    assert float(result.figures["error_pct"]) == pytest.approx(4.0)
+    assert len(processes) == 8
+    assert [process.returncode for process in processes] == [0] + [-signal.SIGKILL] * 7
+    assert any("(7 ended while running, 0 never started)" in line for line in result.lines)
+
+
+@pytest.mark.parametrize("name", ["model_limits_no_row.toml", "model_limits_garbled.toml", "no_such_limits.toml"])
+def test_bench_without_a_limit_fails_before_any_run(tmp_path, monkeypatch, capsys, name):
+    monkeypatch.setattr(bench, "LIMITS", CASES / name)
+    result = stand_in_bench(tmp_path, monkeypatch, capsys, {})
+    assert result.code == 1
+    assert "error_pct" not in result.figures
+    assert "model_agreement" in result.errors or "cannot be read" in result.errors
+    assert list(result.folder.glob("runs_*.log")) == []
