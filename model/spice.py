@@ -139,6 +139,7 @@ def simulate(folder, idle=None, finished=None):
     waiting, running, started, ended, most = list(BANDS), {}, [], [], 0
     try:
         while waiting or running:
+            stop = False
             for band in [band for band, (_, _, process) in running.items() if process.poll() is not None]:
                 log, output, process = running.pop(band)
                 output.close()
@@ -148,12 +149,11 @@ def simulate(folder, idle=None, finished=None):
 
                 # the check runs Icarus, whose CPU time is not the transistors'
                 mark = children_seconds()
-                go_on = finished(band)
+                stop = not finished(band) or stop
                 checking += children_seconds() - mark
-                if not go_on:
-                    waiting = []
-                    ended = end(running)
-                    break
+            if stop:
+                waiting = []
+                ended = end(running)
 
             if waiting and (not running or idle() > 0):
                 band = waiting.pop(0)
