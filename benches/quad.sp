@@ -17,6 +17,8 @@ let next_vtune = 0
 let mirrored = 0
 let kept_band = 0
 let kept_vtune = 0
+let kept_settled = 0
+let settled = 0
 let done = 0
 
 * A run keeps its mismatch across alterparam and reset, so each sample tunes itself to 625 MHz here.
@@ -24,7 +26,9 @@ let done = 0
 * leaving the band when VTUNE would pass 0.7 or 1.1 V. It starts at BAND 5 and 0.86 V, where the typical die
 * without mismatch reaches 625 MHz, so most samples need two probes. A 50 ps probe reads up to 0.3 % low,
 * well inside the 615 to 635 MHz that the quadrature run must land in.
-* Stage 1 is the quadrature run at 10 ps steps.
+* Stage 1 is the quadrature run. It runs without a step limit up to the start of the accepted windows of the
+* probe at the same band and VTUNE, and takes 10 ps steps from there, over every window that it and the post
+* step read.
 while done = 0
   let bit2 = floor(band/4)
   let bit1 = floor((band - 4*bit2)/2)
@@ -44,12 +48,27 @@ while done = 0
   end
   delete all
   save $saved
-  stop when time > 30n
+  if stage = 0
+    stop when time > 30n
+  else
+    set nostepsizelimit
+    stop when time > $&settled
+  end
   tran $&step $&limit
   let last = length(time) - 1
   let level = v(vdd)[last]/2
   meas tran enable when v(en)=$&level rise=1
   let from = enable + 30n
+
+  * fine steps from here on
+  * ngspice takes the step limit afresh on resume, so the 10 ps limit holds from the pause on. The windows
+  * start at the pause, and the post step reads the same time from quad_fine.txt.
+  if stage = 1
+    unset nostepsizelimit
+    let from = time[last]
+    let fine_from = from
+    print fine_from > quad_fine.txt
+  end
   let early = from - 2*step
   let window = 1
   let frequency = 0
@@ -118,16 +137,18 @@ while done = 0
       resume
     end
     wrdata quad.txt $saved
-    echo "quad band $&band vtune $&vtune after $&probes probes"
+    echo "quad band $&band vtune $&vtune after $&probes probes, 10 ps steps from $&from s"
     let done = 1
     continue
   end
 
   * search state in the constant plot
   set measured = "$&frequency"
+  set measured_start = "$&edge_a"
   setplot const
   destroy all
   let frequency = $measured
+  let settled = $measured_start
   let probes = probes + 1
   echo "probe band $&band vtune $&vtune frequency $&frequency"
   if probes >= 10
@@ -145,6 +166,7 @@ while done = 0
     if (frequency - target)*(band - kept_band) > 0
       let band = kept_band
       let vtune = kept_vtune
+      let settled = kept_settled
       let stage = 1
       let step = 10p
       continue
@@ -157,6 +179,7 @@ while done = 0
       if abs(vtune - 0.9) > 0.05
         let kept_band = band
         let kept_vtune = vtune
+        let kept_settled = settled
         if vtune < 0.9
           let band = band - 1
         else

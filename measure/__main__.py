@@ -41,11 +41,13 @@ def events(table):
     return final / 2, max(enabled[:1] + powered[:1] + [0.0])
 
 
-def settled_clock(table, name="v(ck0)"):
-    """(time, half supply, settled period, end of the accepted window) of a clock, by the project's averaging rule."""
+def settled_clock(table, name="v(ck0)", start=0.0):
+    """(time, half supply, settled period, end of the accepted window) of a clock, by the project's averaging rule,
+    with the first window no earlier than start."""
     level, event = events(table)
     time = column(table, "time")
-    period, end = settled_period(crossings(time, column(table, name), level, "rise", event + SETTLE), event + SETTLE)
+    begin = max(event + SETTLE, start)
+    period, end = settled_period(crossings(time, column(table, name), level, "rise", begin), begin)
     return time, level, period, end
 
 
@@ -117,9 +119,25 @@ def push(folder):
     say("freq_mhz", nominal / 1e6)
 
 
+def fine_start(folder):
+    """Time in s from which the quad run takes 10 ps steps, as its deck writes it."""
+    path = Path(folder, "quad_fine.txt")
+    if not path.is_file():
+        raise MeasureError(f"{path}: no start of the fine steps")
+    match = re.fullmatch(r"\s*fine_from\s*=\s*(\S+)\s*", path.read_text())
+    try:
+        value = float(match[1]) if match else math.nan
+    except ValueError:
+        value = math.nan
+    if not (math.isfinite(value) and value > 0):
+        raise MeasureError(f"{path}: expected 'fine_from = seconds', read {path.read_text().strip()!r}")
+    return value
+
+
 def quad(folder):
     table = read_table(Path(folder, "quad.txt"))
-    time, level, period, end = settled_clock(table)
+    # the run settles at a coarse step, so every window is taken from the fine part
+    time, level, period, end = settled_clock(table, start=fine_start(folder))
     start = end - 8 * period - period / 2
     for figure, names in (("error_deg", CLOCKS), ("ring_error_deg", RING)):
         edges = {name: crossings(time, column(table, name), level, "rise", start) for name in names}

@@ -1,3 +1,4 @@
+import bisect
 import math
 from pathlib import Path
 
@@ -179,6 +180,51 @@ def test_quadrature_worst_is_the_largest_magnitude_in_both_orders():
 def test_quadrature_catches_swapped_clocks():
     edges = {name: edges_at(phase) for name, phase in zip(ORDER, (0, 270, 180, 90))}
     assert figures.worst_magnitude(figures.quadrature_errors(edges, ORDER).values()) == pytest.approx(180)
+
+
+def quad_table(folder, switch, fine_from, stop=125e-9, step=5e-12):
+    """quad.txt and quad_fine.txt of a run that oscillates at 600 MHz with CK90 and P3 20 degrees late until
+    switch, and at 625 MHz with CK90 3 degrees late and P3 1.5 degrees early after it."""
+    phases = {
+        "v(ck0)": (0, 0), "v(ck90)": (110, 93), "v(ck180)": (180, 180), "v(ck270)": (270, 270),
+        "v(xdut.p1)": (0, 0), "v(xdut.p3)": (110, 88.5), "v(xdut.n1)": (180, 180), "v(xdut.n3)": (270, 270),
+    }
+    time = [number * step for number in range(int(stop / step) + 1)]
+    columns = {"time": time, "v(vdd)": [1.8] * len(time), "v(en)": [0.0 if at < 2e-9 else 1.8 for at in time]}
+    for name, (early, late) in phases.items():
+        edges = [3e-9 + (number + early / 360) / 600e6 for number in range(200)]
+        edges = [edge for edge in edges if edge < switch]
+        edges += [switch + (number + late / 360) / 625e6 for number in range(200)]
+        values = []
+        for at in time:
+            last = bisect.bisect_right(edges, at) - 1
+            since = at - edges[last] if last >= 0 else 1.0
+            # 20 ps ramps, so a crossing is placed exactly between samples on the ramp
+            values.append(1.8 * min(since / 20e-12, 1.0) if since < 0.4e-9 else 0.0)
+        columns[name] = values
+    write_table(folder / "quad.txt", columns)
+    (folder / "quad_fine.txt").write_text(f"fine_from = {fine_from:.10e}\n")
+
+
+@pytest.mark.parametrize("switch, fine_from", [(60e-9, 60e-9), (31e-9, 1e-9)])
+def test_quad_reads_only_after_the_fine_start_and_the_wait(tmp_path, capsys, switch, fine_from):
+    # the second case starts the fine steps early, and the 30 ns wait after EN must still hold
+    quad_table(tmp_path, switch, fine_from)
+    assert cli.main(["quad", str(tmp_path)]) == 0
+    found = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(found["freq_mhz"]) == pytest.approx(625, rel=1e-6)
+    assert float(found["error_deg"]) == pytest.approx(3, abs=1e-3)
+    assert float(found["ring_error_deg"]) == pytest.approx(1.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("text", [None, "", "fine_from = soon\n", "fine_from = -4e-08\n", "start = 4e-08\n"])
+def test_quad_without_a_readable_fine_start_fails(tmp_path, text):
+    quad_table(tmp_path, 60e-9, 60e-9, stop=100e-9)
+    if text is None:
+        (tmp_path / "quad_fine.txt").unlink()
+    else:
+        (tmp_path / "quad_fine.txt").write_text(text)
+    assert cli.main(["quad", str(tmp_path)]) == 1
 
 
 # start-up, noise and count
