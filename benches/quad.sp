@@ -62,10 +62,11 @@ while done = 0
 
   * fine steps from here on
   * ngspice takes the step limit afresh on resume, so the 10 ps limit holds from the pause on. The windows
-  * start at the pause, and the post step reads the same time from quad_fine.txt.
+  * start two steps after the pause, so that no edge is counted on the coarse points or at the end of the
+  * data, and the post step reads the same time from quad_fine.txt.
   if stage = 1
     unset nostepsizelimit
-    let from = time[last]
+    let from = time[last] + 2*step
     let fine_from = from
     print fine_from > quad_fine.txt
   end
