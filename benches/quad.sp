@@ -138,7 +138,7 @@ while done = 0
       resume
     end
     wrdata quad.txt $saved
-    echo "quad band $&band vtune $&vtune after $&probes probes, 10 ps steps from $&from s"
+    echo "quad band $&band vtune $&vtune after $&probes probes, windows from $&from s"
     let done = 1
     continue
   end

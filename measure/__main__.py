@@ -120,7 +120,8 @@ def push(folder):
 
 
 def fine_start(folder):
-    """Time in s from which the quad run takes 10 ps steps, as its deck writes it."""
+    """Time in s from which the quad run's windows are taken, two 10 ps steps after the end of its coarse part,
+    as its deck writes it."""
     path = Path(folder, "quad_fine.txt")
     if not path.is_file():
         raise MeasureError(f"{path}: no start of the fine steps")
