@@ -37,12 +37,17 @@ LABELS = {"met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 GRID = 0.005
 TRACK = 0.7          # met3 strap pitch
 CHANNEL_PITCH = 0.8  # met4 track pitch
-RING_PITCH = 1.6     # ring node tracks, spaced to keep their coupling down
-RING_GUARD = 1.0     # clear space on either side of the ring tracks
+RING_PITCH = 2.0     # ring node tracks, spaced to keep their coupling down
+RING_GUARD = 1.4     # plate top to the stages
 NODE_INSET = 0.3     # node strap inside the bank plate
+RING_LANES = ["P3", "N1", "N3", "P1", ("N2", "P4"), ("P2", "N4")]
+LANE_RAISE = 0.8
 PLATE_CLEAR = 1.4    # other met3 to a MIM bottom plate and its capm
 HALF_STRIP_W = 2.0   # wider fingers get metal on half of each strip
-BAR = 0.4            # met4 bar across a MIM unit, one row of via3
+RISER = 6.5          # bank risers from the plate centre
+RISER_GRID = 0.8     # gate risers of a row pair
+STRAP_PITCH = 1.6
+SWITCH_GAP = 3.2
 
 
 def snap(value):
@@ -122,22 +127,35 @@ class Row:
 
     slots gives a bus slot for a net, counted down from the top of the diffusion, or up from its bottom for a
     negative slot (-1 is the lowest), so that nets on opposite halves share a height or two nets of one
-    island sit at opposite edges.
+    island sit at opposite edges. The row is drawn in its own frame, diffusion up from 0 and gates above it.
+    A mirrored row is flipped about its base when placed, and with share_gates it lands on the gate buses of
+    the row below, in the reverse order. The body tap sits beyond the gate buses, or below the diffusion for
+    tap_side "diff", and align "gate" lifts narrow islands up against the gate bar.
     """
 
     def __init__(self, kind, islands, lvt=False, top_w=0.0, sd_slots=0, gate_slots=0, centre_gap=None,
-                 slots=None):
+                 slots=None, gate_order=None, tap_side="gate", align="diff", mirror=False, share_gates=False,
+                 start=None, end=None):
         self.kind, self.islands, self.lvt, self.centre_gap = kind, islands, lvt, centre_gap
+        self.start, self.end = start, end
+        self.tap_side, self.align, self.mirror, self.share_gates = tap_side, align, mirror, share_gates
+        self.share_pair = False
         self.top_w = max([top_w] + [island.width for island in islands])
         self.sd_nets = []
         for island in islands:
             for net in island.metal_nets():
                 if net not in self.sd_nets:
                     self.sd_nets.append(net)
-        self.gate_nets = []
+        # a tuple in gate_order is a set of nets that share one gate bus height, on opposite halves
+        gate_at = {}
+        for slot, entry in enumerate(gate_order or []):
+            for net in (entry if isinstance(entry, tuple) else (entry,)):
+                gate_at[net] = slot
+        self.gate_nets = list(gate_at)
         for island in islands:
             for net in island.gate_nets():
-                if net not in self.gate_nets:
+                if net not in gate_at:
+                    gate_at[net] = max(gate_at.values(), default=-1) + 1
                     self.gate_nets.append(net)
         self.quiet = {island.quiet for island in islands if island.quiet}
         self.rail = "VDD" if kind == "p" else "VSS"
@@ -147,13 +165,22 @@ class Row:
         self.sd_bus = {net: snap(self.top_w - 0.35 - slots[net] * 0.52) if slots[net] >= 0
                        else snap(0.35 + (-slots[net] - 1) * 0.52) for net in self.sd_nets}
         self.quiet_bus = {net: -0.45 for net in self.quiet}
-        self.gate_bus = {net: snap(self.top_w + 0.9 + i * 0.52) for i, net in enumerate(self.gate_nets)}
-        gate_count = max(gate_slots, len(self.gate_nets))
+        self.gate_bus = {net: snap(self.top_w + 0.9 + gate_at[net] * 0.52) for net in self.gate_nets}
+        gate_count = max(gate_slots, max(gate_at.values(), default=-1) + 1)
         sd_count = max(sd_slots, len(self.sd_nets), max(slots.values(), default=0) + 1)
-        self.tap_y = snap(self.top_w + 0.9 + gate_count * 0.52 + 0.15)
+        low = snap(min(-0.8, self.top_w - 0.35 - (sd_count - 1) * 0.52 - 0.5))
+        if tap_side == "gate":
+            self.tap_y = snap(self.top_w + 0.9 + gate_count * 0.52 + 0.15)
+            self.bottom = low
+            self.top = snap(self.tap_y + 0.41 + 0.4)
+        else:
+            self.tap_y = snap(low - 0.56)
+            self.bottom = snap(self.tap_y - 0.4)
+            self.top = snap(self.top_w + 0.9 + (gate_count - 1) * 0.52 + 0.16 + 0.3)
         self.tap_bus = self.tap_y + 0.205
-        self.bottom = snap(min(-0.8, self.top_w - 0.35 - (sd_count - 1) * 0.52 - 0.5))
-        self.top = snap(self.tap_y + 0.41 + 0.4)
+
+    def offset(self, island):
+        return snap(self.top_w - island.width) if self.align == "gate" else 0.0
 
     def span(self):
         gap = 0.6 if self.centre_gap is None else self.centre_gap
@@ -168,9 +195,23 @@ class Row:
         return found
 
 
-def draw_island(canvas, island, x, y, row):
+class Flipped:
+    """A canvas seen through a mirror about the line y = axis."""
+
+    def __init__(self, canvas, axis):
+        self.canvas, self.axis = canvas, axis
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.canvas.box(layer, x0, 2 * self.axis - y0, x1, 2 * self.axis - y1)
+
+    def square(self, layer, x, y, size):
+        self.canvas.square(layer, x, 2 * self.axis - y, size)
+
+
+def draw_island(canvas, island, x, base, row):
     w, l = island.width, island.length
     top = row.top_w
+    y = base + row.offset(island)
     diff_x1 = x + island.size()
     canvas.box("diff", x, y, diff_x1, y + w)
 
@@ -194,7 +235,7 @@ def draw_island(canvas, island, x, y, row):
         centre = (x0 + x1) / 2
         if net == island.quiet:
             canvas.square("licon", centre, licons[0], 0.17)
-            canvas.box("li", centre - 0.085, y + row.quiet_bus[net] - 0.085, centre + 0.085, licons[0] + 0.165)
+            canvas.box("li", centre - 0.085, base + row.quiet_bus[net] - 0.085, centre + 0.085, licons[0] + 0.165)
             quiet.append(centre)
             continue
         for cy in licons:
@@ -202,7 +243,7 @@ def draw_island(canvas, island, x, y, row):
         li_low = licons[0] - 0.085 - 0.08
         li_high = licons[-1] + 0.085 + 0.08
         canvas.box("li", centre - 0.085, li_low, centre + 0.085, li_high)
-        bus = y + row.sd_bus[net]
+        bus = base + row.sd_bus[net]
         reached = mcons
         if w >= HALF_STRIP_W:
             # metal on the half of the strip nearer its own bus, so the two nets' strips never run side by side
@@ -236,17 +277,17 @@ def draw_island(canvas, island, x, y, row):
 
     # li line that joins the quiet strips
     if quiet:
-        line = y + row.quiet_bus[island.quiet]
+        line = base + row.quiet_bus[island.quiet]
         canvas.box("li", quiet[0] - 0.085, line - 0.085, quiet[-1] + 0.085, line + 0.085)
 
     # active gates
     active = gates[1:-1]
     for gx0, gx1 in active:
-        canvas.box("poly", gx0, y - 0.13, gx1, y + top + 0.58)
+        canvas.box("poly", gx0, y - 0.13, gx1, base + top + 0.58)
     if len(island.gate_nets()) > 1:
-        draw_gate_contacts(canvas, island, active, y, row)
+        draw_gate_contacts(canvas, island, active, base, row)
     else:
-        draw_gate_bar(canvas, island, active, y, row)
+        draw_gate_bar(canvas, island, active, base, row)
 
     # threshold implant
     if island.lvt:
@@ -277,14 +318,18 @@ def draw_gate_bar(canvas, island, active, y, row):
     for cx in bar_licons:
         canvas.square("licon", cx, y + top + 0.415, 0.17)
     canvas.box("npc", bar_licons[0] - 0.185, y + top + 0.23, bar_licons[-1] + 0.185, y + top + 0.6)
-    canvas.box("li", bar_licons[0] - 0.165, y + top + 0.33, bar_licons[-1] + 0.165, y + top + 0.5)
-    bar_mcons = spread(bar_licons[0] - 0.085, bar_licons[-1] + 0.085, 0.17, 0.36)
-    for cx in bar_mcons:
-        canvas.square("mcon", cx, y + top + 0.415, 0.17)
-    met_x0 = min(bar_mcons[0] - 0.145, (bar_x0 + bar_x1) / 2 - 0.2)
-    met_x1 = max(bar_mcons[-1] + 0.145, (bar_x0 + bar_x1) / 2 + 0.2)
-    canvas.box("met1", met_x0, y + top + 0.285, met_x1, y + top + 0.545)
-    riser = snap((bar_x0 + bar_x1) / 2)
+
+    # The li bar carries the gate to one contact under the riser, since a met1 bar over it adds to the node.
+    # Risers of the two rows of a pair keep to interleaved grids, so two that share a bus never touch.
+    riser = (bar_x0 + bar_x1) / 2
+    if row.share_pair:
+        phase = RISER_GRID / 2 if row.mirror else 0.0
+        riser = round((riser - phase) / RISER_GRID) * RISER_GRID + phase
+    riser = snap(riser)
+    canvas.box("li", min(bar_licons[0] - 0.165, riser - 0.085), y + top + 0.33,
+               max(bar_licons[-1] + 0.165, riser + 0.085), y + top + 0.5)
+    canvas.square("mcon", riser, y + top + 0.415, 0.17)
+    canvas.box("met1", riser - 0.145, y + top + 0.285, riser + 0.145, y + top + 0.605)
     bus = y + row.gate_bus[island.gate]
     canvas.box("met1", riser - 0.13, y + top + 0.285, riser + 0.13, bus + 0.16)
     canvas.square("via", riser, bus, 0.15)
@@ -293,26 +338,50 @@ def draw_gate_bar(canvas, island, active, y, row):
 class Block:
     """Rows stacked bottom to top, joined by met3 straps, one for each net that needs one.
 
-    ports maps each port to the side ("up" or "down") where its strap leaves the block, or "through" for both.
+    ports maps each port to the side ("up" or "down") where its strap leaves the block, "through" for both, or
+    "inside" for a strap that spans its own buses only.
     """
 
-    def __init__(self, layout, name, rows, ports, width=None, strap_at=None, strap_from=0.5):
+    def __init__(self, layout, name, rows, ports, width=None, strap_at=None, strap_from=0.5, keep_clear=()):
         self.canvas = Canvas(layout, name)
         self.rows = rows
         self.width = snap(width or max(row.span() for row in rows))
         self.row_y = []
         cursor = 0.0
-        for row in rows:
-            base = snap(cursor - row.bottom)
+        for index, row in enumerate(rows):
+            if row.mirror and row.share_gates:
+                below, below_y = rows[index - 1], self.row_y[-1]
+                row.share_pair = below.share_pair = True
+                first = row.gate_nets[0]
+                base = snap(below_y + below.gate_bus[first] + row.gate_bus[first])
+                assert all(abs(below_y + below.gate_bus[net] - base + row.gate_bus[net]) < 1e-6
+                           for net in row.gate_nets), "shared gate buses must line up"
+            elif row.mirror:
+                base = snap(cursor + row.top)
+            else:
+                base = snap(cursor - row.bottom)
             self.row_y.append(base)
-            cursor = base + row.top + 0.1
+            cursor = base - row.bottom + 0.1 if row.mirror else base + row.top + 0.1
         self.height = snap(cursor)
         self.ports = ports
         self.strap_at = dict(strap_at or {})
         self.strap_from = strap_from
+        self.keep_clear = list(keep_clear)
         self.draw()
 
+    def absolute(self, row, y, local):
+        return y - local if row.mirror else y + local
+
     def place_islands(self, row):
+        if row.start is not None or row.end is not None:
+            cursor = row.start
+            if cursor is None:
+                cursor = row.end - sum(island.size() for island in row.islands) - 0.6 * (len(row.islands) - 1)
+            starts = []
+            for island in row.islands:
+                starts.append(snap(cursor))
+                cursor += island.size() + 0.6
+            return starts
         if row.centre_gap is None:
             starts, cursor = [], 0.4
             for island in row.islands:
@@ -341,10 +410,12 @@ class Block:
         buses = {}
         for row, y in zip(self.rows, self.row_y):
             for net, bus in row.buses():
-                buses.setdefault(net, []).append(y + bus)
+                heights = buses.setdefault(net, [])
+                if all(abs(self.absolute(row, y, bus) - other) > 1e-6 for other in heights):
+                    heights.append(self.absolute(row, y, bus))
         nets = [net for net in self.ports] + sorted(net for net in buses if net not in self.ports)
         nets = [net for net in nets if net in self.ports or len(buses.get(net, [])) > 1]
-        taken = list(self.strap_at.values())
+        taken = list(self.strap_at.values()) + self.keep_clear
         cursor = self.strap_from
         for net in nets:
             if net not in self.strap_at:
@@ -355,11 +426,23 @@ class Block:
                 cursor += TRACK
         assert max(self.strap_at[net] for net in nets) < self.width - 0.3, "straps overflow the block"
 
+        # wells, closed up where two come nearer than their spacing rule
+        wells = []
+        for row, y in zip(self.rows, self.row_y):
+            if row.kind == "p":
+                well_top = row.top + 0.1 if row.tap_side == "gate" else row.top_w + 1.0
+                wells.append(sorted((self.absolute(row, y, row.bottom), self.absolute(row, y, well_top))))
+        wells.sort()
+        for (low, high), (next_low, next_high) in zip(wells, wells[1:]):
+            if next_low - high < 1.3:
+                wells.append((high, next_low))
+        for low, high in wells:
+            self.canvas.box("nwell", x0, low, x1, high)
+
         for row, y, row_starts in zip(self.rows, self.row_y, starts):
+            canvas = Flipped(self.canvas, y) if row.mirror else self.canvas
             implant = "psdm" if row.kind == "p" else "nsdm"
             tap_implant = "nsdm" if row.kind == "p" else "psdm"
-            if row.kind == "p":
-                canvas.box("nwell", x0, y + row.bottom, x1, y + row.top + 0.1)
             canvas.box(implant, x0, y - 0.125, x1, y + row.top_w + 0.125)
             if row.lvt:
                 canvas.box("lvtn", x0, y - 0.4, x1, y + row.top_w + 0.4)
@@ -402,6 +485,7 @@ class Block:
                 canvas.box("met2", x - 0.3, y + bus - 0.16, x + 0.3, y + bus + 0.16)
 
         # straps
+        canvas = self.canvas
         self.straps = {}
         for net in nets:
             x = self.strap_at[net]
@@ -429,20 +513,25 @@ def stage_block(layout):
     rows = []
 
     # switches and latch next to the ring channel, P half left of the centre and N half right
+    # The n row has its tap below and the p row is mirrored onto the same gate buses, so each output joins its
+    # two rows across the gate buses alone.
     switch_n, latch_n = SWITCH_N_W / SWITCH_N_FINGERS, LATCH_N_W / LATCH_N_FINGERS
     switch_p, latch_p = SWITCH_P_W / SWITCH_P_FINGERS, LATCH_P_W / LATCH_P_FINGERS
+    gate_order = [("INP", "INN"), "OUTN", "OUTP"]
     rows.append(Row("n", [
         Island("inp", switch_n, SWITCH_L, fingers("sinkp", "OUTP", SWITCH_N_FINGERS), "INP"),
         Island("lnp", latch_n, SWITCH_L, fingers("sinkp", "OUTP", LATCH_N_FINGERS), "OUTN"),
         Island("lnn", latch_n, SWITCH_L, fingers("sinkn", "OUTN", LATCH_N_FINGERS), "OUTP"),
         Island("inn", switch_n, SWITCH_L, fingers("sinkn", "OUTN", SWITCH_N_FINGERS), "INN"),
-    ], centre_gap=3.2, slots={"sinkp": 0, "sinkn": 0, "OUTP": -1, "OUTN": -1}))
+    ], centre_gap=SWITCH_GAP, slots={"OUTP": 0, "OUTN": 0, "sinkp": -1, "sinkn": -1}, gate_order=gate_order,
+        tap_side="diff", align="gate"))
     rows.append(Row("p", [
         Island("ipp", switch_p, SWITCH_L, fingers("rail", "OUTP", SWITCH_P_FINGERS), "INP"),
         Island("lpp", latch_p, SWITCH_L, fingers("rail", "OUTP", LATCH_P_FINGERS), "OUTN"),
         Island("lpn", latch_p, SWITCH_L, fingers("rail", "OUTN", LATCH_P_FINGERS), "OUTP"),
         Island("ipn", switch_p, SWITCH_L, fingers("rail", "OUTN", SWITCH_P_FINGERS), "INN"),
-    ], centre_gap=3.2, slots={"rail": 0, "OUTP": -1, "OUTN": -1}))
+    ], centre_gap=SWITCH_GAP, slots={"OUTP": 0, "OUTN": 0, "rail": -1}, gate_order=gate_order[::-1],
+        tap_side="diff", align="gate", mirror=True, share_gates=True))
 
     # source and cascode as one series stack, src only in the diffusion between their gates
     assert (SOURCE_FINGERS, SOURCE_W, SOURCE_L, SOURCE_LVT) == (CASCODE_FINGERS, CASCODE_W, CASCODE_L, CASCODE_LVT)
@@ -454,16 +543,17 @@ def stage_block(layout):
                         lvt=SOURCE_LVT, slots={"VDD": 0, "rail": -1}))
 
     # sinks, one half per row in ABBA order so both halves share one centroid
-    for net in ["sinkp", "sinkn", "sinkn", "sinkp"][:SINK_ROWS]:
+    for net in (["sinkp", "sinkn", "sinkn", "sinkp"] * SINK_ROWS)[:SINK_ROWS]:
         nets = fingers("VSS", net, split(2 * SINK_FINGERS, SINK_ROWS))
         rows.append(Row("n", [Island("sink", sink_w, SINK_L, nets, "VBN", lvt=SINK_LVT)], lvt=SINK_LVT,
                         slots={"VSS": 0, net: -1}))
 
-    ports = {"INP": "down", "OUTP": "down", "OUTN": "down", "INN": "down",
+    ports = {"INP": "inside", "OUTP": "inside", "OUTN": "inside", "INN": "inside",
              "VDD": "up", "VSS": "up", "VBP": "up", "VBPC": "up", "VBN": "up"}
     width = snap(max(row.span() for row in rows))
     centre = width / 2
-    strap_at = {"INP": centre - 1.35, "OUTP": centre - 0.45, "OUTN": centre + 0.45, "INN": centre + 1.35}
+    strap_at = {"INP": centre - 1.5 * STRAP_PITCH, "OUTP": centre - 0.5 * STRAP_PITCH,
+                "OUTN": centre + 0.5 * STRAP_PITCH, "INN": centre + 1.5 * STRAP_PITCH}
 
     # sinkn is strapped on its own side, so the sink buses of both halves share one height
     strap_at["sinkn"] = width - 0.8
@@ -484,75 +574,100 @@ def switch_block(layout, width, strap_at):
     return Block(layout, "band_switches", [Row("n", islands)], ports, width=width, strap_at=strap_at)
 
 
-def bank_cell(layout, width):
-    """Seven MIM units in one column over their three switches."""
+def bank_cell(layout, width, room):
+    """Seven MIM units in one column over their three switches, with room between them for the node's own
+    devices."""
     canvas = Canvas(layout, "band_bank")
-    centre = snap(width / 2 + 1.0)
-    risers = {"bot2": centre - 3.4, "bot0": centre, "bot1": centre + 3.4}
+    centre = snap(width / 2)
+    side = min(RISER, snap(width - 0.8 - centre))
+    risers = {"bot2": centre - side, "bot0": centre - side + TRACK, "bot1": centre + side}
     switches = switch_block(layout, width, risers)
     canvas.place(switches.canvas, 0, 0)
 
     # unit order from the bottom, bits 1 and 2 share a centroid
     order = ["bot0", "bot2", "bot1", "bot2", "bot2", "bot1", "bot2"]
-    unit, gap, margin = MIM_UNIT, 0.9, 0.2
-    plate_y0 = switches.height + 2.6
+    unit, gap, margin = MIM_UNIT, 0.84, 0.14
+    room_y = switches.height + 0.2
+    plate_y0 = snap(room_y + room + PLATE_CLEAR + 0.4)
     first = plate_y0 + margin
     units = [first + i * (unit + gap) for i in range(len(order))]
     plate_y1 = units[-1] + unit + margin
     canvas.box("met3", centre - unit / 2 - margin, plate_y0, centre + unit / 2 + margin, plate_y1)
+
+    # one via3 near the edge of each unit, on a short met4 tab from its riser
+    # Met4 over the bottom plate, capm or not, couples the ring node to the switched plate in the extraction,
+    # so the tabs are kept short and the risers well clear of the plate.
+    tabs = {}
+    for net, y in zip(order, units):
+        canvas.box("capm", centre - unit / 2, y, centre + unit / 2, y + unit)
+        if net == "bot0":
+            via = (centre - unit / 2 + 0.24, y + 0.24 + 0.4)
+        elif net == "bot2":
+            via = (centre - unit / 2 + 0.24, y + unit / 2)
+        else:
+            via = (centre + unit / 2 - 0.24, y + unit / 2)
+        canvas.square("via3", via[0], via[1], 0.2)
+        tabs.setdefault(net, []).append(via)
 
     via_y = plate_y0 - PLATE_CLEAR - 0.3
     for net, x in risers.items():
         strap_x, low, high = switches.straps[net]
         canvas.box("met3", x - 0.19, high - 0.2, x + 0.19, via_y + 0.25)
         canvas.square("via3", x, via_y, 0.2)
-        reach = max(units[i] for i, n in enumerate(order) if n == net) + unit / 2
-        canvas.box("met4", x - 0.2, via_y - 0.2, x + 0.2, reach + 0.2)
-
-    # a narrow met4 bar across each unit, since met4 over the plate adds to the ring node
-    for net, y in zip(order, units):
-        canvas.box("capm", centre - unit / 2, y, centre + unit / 2, y + unit)
-        middle = y + unit / 2
-        for cx in spread(centre - unit / 2 + 0.2, centre + unit / 2 - 0.2, 0.2, 0.4):
-            canvas.square("via3", cx, middle, 0.2)
-        x0, x1 = centre - unit / 2 + 0.1, centre + unit / 2 - 0.1
-        if net == "bot2":
-            x0 = risers["bot2"] - 0.2
-        if net == "bot1":
-            x1 = risers["bot1"] + 0.2
-        canvas.box("met4", x0, middle - BAR / 2, x1, middle + BAR / 2)
+        top = max(vy for vx, vy in tabs[net])
+        canvas.box("met4", x - 0.2, via_y - 0.2, x + 0.2, top + 0.165)
+        for vx, vy in tabs[net]:
+            canvas.box("met4", min(x - 0.2, vx - 0.165), vy - 0.165, max(x + 0.2, vx + 0.165), vy + 0.165)
 
     bank = {
         "canvas": canvas, "switches": switches, "centre": centre, "plate": (centre - unit / 2 - margin, plate_y0,
                                                                             centre + unit / 2 + margin, plate_y1),
-        "height": plate_y1,
+        "height": plate_y1, "room": room_y, "risers": list(risers.values()),
     }
     return bank
 
 
-def node_block(layout, node, width, node_x, strap_from):
+def node_block(layout, node, width, node_x, keep_clear=()):
+    """Reset switches of one node, and on P2, P4, N2 and N4 the dummy buffer input.
+
+    The devices on the node sit in the top pair of rows, a p row with its tap below and an n row mirrored
+    onto the same gate buses, next to the node strap, which is right of them on a P node and left on an N
+    node. The rest of the dummy chain sits in a pair below.
+    """
     reset_n, reset_p = ("enb", "VDD") if node in ("P1", "P3") else ("VSS", "EN")
-    n_islands = [Island("rn", 0.5, 0.15, [node, "VSS"], reset_n)]
-    p_islands = [Island("rp", 0.5, 0.15, [node, "VDD"], reset_p)]
-    ports = {net: "up" for net in ("VDD", "VSS", "EN" if reset_p == "EN" else "enb")}
-    ports[node] = "through"
+    upper_n = [Island("rn", 0.5, 0.15, [node, "VSS"], reset_n)]
+    upper_p = [Island("rp", 0.5, 0.15, [node, "VDD"], reset_p)]
+    ports = {net: "down" for net in ("VDD", "VSS", "EN" if reset_p == "EN" else "enb")}
+    ports[node] = "up"
+    upper_gates = [reset_n, reset_p, ()]
+    rows = []
     if node in ("P2", "P4", "N2", "N4"):
         tag = node.lower()
         d1, d2, d3 = "d1_" + tag, "d2_" + tag, "d3_" + tag
-        n_islands += [
-            Island("d1n", 1.2, 0.25, [d1, "VSS"], node),
-            Island("d2n", 1.0, 0.15, [d2, "VSS"], d1),
-            Island("d3n", 2.0, 0.15, [d3, "VSS"], d2),
-        ]
-        p_islands += [
-            Island("d1p", 2.4, 0.25, [d1, "VDD"], node),
-            Island("d2p", 2.0, 0.15, [d2, "VDD"], d1),
-            Island("d3p", 4.0, 0.15, [d3, "VDD"], d2),
-        ]
-    rows = [Row("n", n_islands, top_w=2.0, sd_slots=5, gate_slots=4),
-            Row("p", p_islands, top_w=4.0, sd_slots=5, gate_slots=4)]
+        upper_n.append(Island("d1n", 1.2, 0.25, [d1, "VSS"], node))
+        upper_p.append(Island("d1p", 2.4, 0.25, [d1, "VDD"], node))
+        upper_gates[-1] = node
+        lower_gates = [d1, d2]
+        rows.append(Row("n", [Island("d2n", 1.0, 0.15, [d2, "VSS"], d1), Island("d3n", 2.0, 0.15, [d3, "VSS"], d2)],
+                        slots={d2: 0, d3: 1, "VSS": 2}, gate_order=lower_gates, tap_side="diff"))
+        rows.append(Row("p", [Island("d2p", 2.0, 0.15, [d2, "VDD"], d1), Island("d3p", 4.0, 0.15, [d3, "VDD"], d2)],
+                        slots={d2: 0, d3: 1, "VDD": 2}, gate_order=lower_gates[::-1], tap_side="diff",
+                        mirror=True, share_gates=True))
+    if node.startswith("P"):
+        place = {"end": node_x - 0.8}
+        upper_n, upper_p = upper_n[::-1], upper_p[::-1]
+    else:
+        place = {"start": node_x + 0.8}
+
+    # the same top pair on every node, dummy or not, so that neighbouring blocks line up
+    slots = {node: 0, "d1_" + node.lower(): 1, "VSS": 2, "VDD": 2}
+    rows.append(Row("p", upper_p, top_w=2.4, sd_slots=3, slots={net: slot for net, slot in slots.items() if net != "VSS"},
+                    gate_order=upper_gates, tap_side="diff", align="gate", **place))
+    rows.append(Row("n", upper_n, top_w=1.2, sd_slots=3, slots={net: slot for net, slot in slots.items() if net != "VDD"},
+                    gate_order=upper_gates[::-1], tap_side="diff", align="gate", mirror=True, share_gates=True,
+                    **place))
     return Block(layout, "node_" + node.lower(), rows, ports, width=width, strap_at={node: node_x},
-                 strap_from=strap_from)
+                 strap_from=0.5, keep_clear=keep_clear)
 
 
 def periphery_block(layout):
@@ -581,20 +696,23 @@ NODES = ["P1", "N1", "P2", "N2", "P3", "N3", "P4", "N4"]
 class Channel:
     """Horizontal met4 tracks that straps from the blocks above and below drop onto.
 
-    Each track runs only between its outermost drops, and is drawn by finish().
+    A lane holds one net, or a tuple of nets that never overlap along it. Each net's track runs only between
+    its outermost drops, and is drawn by finish().
     """
 
-    def __init__(self, canvas, nets, y, wide=(), gaps=None):
+    def __init__(self, canvas, lanes, y, pitch=CHANNEL_PITCH, downward=False):
         self.canvas = canvas
         self.track = {}
-        cursor = y
-        for net in nets:
-            cursor += (gaps or {}).get(net, 0.0)
-            cursor += RING_PITCH / 2 if net in wide else CHANNEL_PITCH / 2
-            self.track[net] = snap(cursor)
-            cursor += RING_PITCH / 2 if net in wide else CHANNEL_PITCH / 2
-        self.top = cursor
-        self.reach = {net: [] for net in nets}
+        self.lane = {}
+        step = -pitch if downward else pitch
+        cursor = y + step / 2
+        for index, lane in enumerate(lanes):
+            for net in (lane if isinstance(lane, tuple) else (lane,)):
+                self.track[net] = snap(cursor)
+                self.lane[net] = index
+            cursor += step
+        self.top = cursor - step / 2
+        self.reach = {net: [] for net in self.track}
         self.straps = []
 
     def drop(self, net, x, end, width=0.38, clear=0.3):
@@ -609,8 +727,15 @@ class Channel:
         self.reach[net].append(x)
 
     def finish(self):
+        spans = {}
         for net, ty in self.track.items():
-            self.canvas.box("met4", min(self.reach[net]) - 0.4, ty - 0.2, max(self.reach[net]) + 0.4, ty + 0.2)
+            x0, x1 = min(self.reach[net]) - 0.4, max(self.reach[net]) + 0.4
+            self.canvas.box("met4", x0, ty - 0.2, x1, ty + 0.2)
+            spans.setdefault(self.lane[net], []).append((x0, x1))
+        for lane in spans.values():
+            lane.sort()
+            for (a0, a1), (b0, b1) in zip(lane, lane[1:]):
+                assert b0 - a1 >= 1.0, "nets overlap on a shared lane at x %.2f" % a1
         ordered = sorted(self.straps)
         for (a0, a1, clear_a), (b0, b1, clear_b) in zip(ordered, ordered[1:]):
             assert b0 - a1 >= max(clear_a, clear_b) - 1e-6, "straps too close in a channel at x %.2f" % a1
@@ -624,7 +749,6 @@ def core_cell(layout):
     stage = stage_block(layout)
     pitch = stage.width
     column = snap(pitch / 2)
-    bank = bank_cell(layout, column)
     select = periphery_block(layout)
     right = 4 * pitch
     risers = {"VDD": -1.0, "VSS": -1.8, "EN": -2.6, "enb": -3.4}
@@ -638,63 +762,69 @@ def core_cell(layout):
         x, low, high = select.straps[net]
         channel_b.drop(net, select_x + x, high - 0.2)
 
-    # banks, each under its own node
+    # banks, each under its own node, with the node's reset and dummy devices under the plate
     columns = []
     for index in STAGE_ORDER:
         columns += [STAGE_NETS[index]["OUTP"], STAGE_NETS[index]["OUTN"]]
+    probe = bank_cell(db.Layout(), column, 0.0)
+    node_at = {"P": snap(probe["plate"][2] - NODE_INSET), "N": snap(probe["plate"][0] + NODE_INSET)}
+    blocks = {node: node_block(layout, node, column, node_at[node[0]], probe["risers"]) for node in columns}
+    # supply tracks along the bottom of the room, clear of the node straps at the top
+    room = max(block.height for block in blocks.values()) + 4 * CHANNEL_PITCH + 0.4
+    bank = bank_cell(layout, column, room)
     bank_y = snap(channel_b.top + 1.0)
+    plate_bottom = bank_y + bank["plate"][1]
     plate_top = bank_y + bank["plate"][3]
-    node_y = snap(plate_top + 2.0)
-    node_x = bank["plate"][0] + NODE_INSET
-    nodes = {}
+    room_top = bank_y + bank["room"] + room
+    supplies = Channel(canvas, ["VDD", "VSS", "EN", "enb"], bank_y + bank["room"] + 0.2)
     for position, node in enumerate(columns):
-        bx = position * column
+        bx, block = position * column, blocks[node]
         canvas.place(bank["canvas"], bx, bank_y)
         for net, track in (("S0", "s0"), ("S1", "s1"), ("S2", "s2"), ("VSS", "VSS")):
             x, low, high = bank["switches"].straps[net]
             channel_b.drop(track, bx + x, bank_y + low + 0.2)
-
-        # reset and dummy devices above the plate, their node strap carrying on from it
-        block = node_block(layout, node, column, node_x, node_x + PLATE_CLEAR + 0.2)
-        canvas.place(block.canvas, bx, node_y)
-        canvas.box("met3", bx + node_x - 0.3, plate_top - 0.5, bx + node_x + 0.3, node_y + 0.3)
-        nodes[node] = (bx, block)
-    node_top = node_y + max(block.height for _, block in nodes.values())
-
-    # ring nodes in phase order, so that neighbouring tracks are 45 degrees apart
-    phase_order = ["P1", "N2", "P3", "N4", "N1", "P2", "N3", "P4"]
-    channel_a = Channel(canvas, ["EN", "enb", "VDD", "VSS"] + phase_order, node_top + 1.0, wide=["enb"] + phase_order,
-                        gaps={phase_order[0]: RING_GUARD})
-    for position, node in enumerate(columns):
-        bx, block = nodes[node]
+        by = room_top - block.height
+        canvas.place(block.canvas, bx, by)
+        node_x = node_at[node[0]]
+        canvas.box("met3", bx + node_x - 0.19, room_top - 0.3, bx + node_x + 0.19, plate_bottom + 0.5)
         for net in block.ports:
-            x, low, high = block.straps[net]
-            channel_a.drop(net, bx + x, node_y + high - 0.2)
+            if net != node:
+                x, low, high = block.straps[net]
+                supplies.drop(net, bx + x, by + low + 0.2)
 
-    # stages in the order 1, 4, 2, 3
-    stage_y = snap(channel_a.top + RING_GUARD)
+    # stages in the order 1, 4, 2, 3, over the plates
+    stage_y = snap(plate_top + RING_GUARD)
     channel_t_y = stage_y + stage.height + 1.0
     channel_t = Channel(canvas, ["VDD", "VSS", "VBP", "VBPC", "VBN"], channel_t_y)
-    for slot, index in enumerate(STAGE_ORDER):
-        sx = slot * pitch
-        canvas.place(stage.canvas, sx, stage_y)
-        for port in stage.ports:
+    for slot in range(len(STAGE_ORDER)):
+        canvas.place(stage.canvas, slot * pitch, stage_y)
+        for port in ("VDD", "VSS", "VBP", "VBPC", "VBN"):
             x, low, high = stage.straps[port]
-            if port in STAGE_NETS[index]:
-                channel_a.drop(STAGE_NETS[index][port], sx + x, stage_y + low + 0.2)
-            else:
-                channel_t.drop(port, sx + x, stage_y + high - 0.2)
+            channel_t.drop(port, slot * pitch + x, stage_y + high - 0.2)
+
+    # ring lanes over the stages' n rows, the first at the height of the input gate buses
+    # A lane at or below the input buses and above the output buses of the n row costs no more strap than the
+    # node's drop into its plate, so the longer links take those.
+    x, low, high = stage.straps["INP"]
+    channel_a = Channel(canvas, RING_LANES, stage_y + (low + high) / 2 + RING_PITCH / 2 + LANE_RAISE,
+                        pitch=RING_PITCH, downward=True)
+    for slot, index in enumerate(STAGE_ORDER):
+        for port, node in STAGE_NETS[index].items():
+            x, low, high = stage.straps[port]
+            channel_a.drop(node, slot * pitch + x, stage_y + (low + high) / 2)
+    for position, node in enumerate(columns):
+        channel_a.drop(node, position * column + node_at[node[0]], plate_top - 0.5)
 
     # supplies and reset lines down the left edge
     for net, x in risers.items():
         low = channel_b.track[net]
-        high = channel_t.track[net] if net in channel_t.track else channel_a.track[net]
+        high = channel_t.track[net] if net in channel_t.track else supplies.track[net]
         canvas.box("met3", x - 0.19, low - 0.2, x + 0.19, high + 0.2)
-        for channel in (channel_b, channel_a, channel_t):
+        for channel in (channel_b, supplies, channel_t):
             if net in channel.track:
                 canvas.square("via3", x, channel.track[net], 0.2)
                 channel.touch(net, x)
-    for channel in (channel_b, channel_a, channel_t):
+    for channel in (channel_b, supplies, channel_a, channel_t):
         channel.finish()
 
     # ports
@@ -738,7 +868,7 @@ def main():
         top = stage_block(layout)
         label_straps(top)
     elif args.cell == "band_bank":
-        bank = bank_cell(layout, 12.25)
+        bank = bank_cell(layout, 12.25, 0.0)
         top = bank["canvas"]
         for net in ("S0", "S1", "S2", "VSS"):
             x, low, high = bank["switches"].straps[net]
