@@ -24,7 +24,7 @@ MIM_UNIT = 3.6
 
 # rows of the source and cascode stack and of the sinks, which set the stage width
 STACK_ROWS = 4
-SINK_ROWS = 4
+SINK_ROWS = 8
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -37,17 +37,21 @@ LABELS = {"met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 GRID = 0.005
 TRACK = 0.7          # met3 strap pitch
 CHANNEL_PITCH = 0.8  # met4 track pitch
-RING_PITCH = 2.0     # ring node tracks, spaced to keep their coupling down
+RING_PITCH = 2.0     # ring lanes, spaced to keep their coupling down
+LANE_RAISE = 2.2     # top ring lane over the stage's input gate buses
 RING_GUARD = 1.4     # plate top to the stages
 NODE_INSET = 0.3     # node strap inside the bank plate
-RING_LANES = ["P3", "N1", "N3", "P1", ("N2", "P4"), ("P2", "N4")]
-LANE_RAISE = 0.8
 PLATE_CLEAR = 1.4    # other met3 to a MIM bottom plate and its capm
 HALF_STRIP_W = 2.0   # wider fingers get metal on half of each strip
-RISER = 6.5          # bank risers from the plate centre
+RISER = 6.5          # bank risers from the plate centre, at most
 RISER_GRID = 0.8     # gate risers of a row pair
-STRAP_PITCH = 1.6
-SWITCH_GAP = 3.2
+STRAP_PITCH = 1.6    # ring node straps in a stage
+SWITCH_GAP = 3.2     # between the P and N halves of the switch rows
+
+# ring lanes from the top, a tuple being nets that never overlap along one lane
+# The two-pitch links get the lanes nearest the input gate buses, and the order was chosen by extraction to keep
+# the eight nodes within 1 fF of each other.
+RING_LANES = ["P3", "N1", "N3", "P1", ("N2", "P4"), ("P2", "N4")]
 
 
 def snap(value):
@@ -146,7 +150,7 @@ class Row:
             for net in island.metal_nets():
                 if net not in self.sd_nets:
                     self.sd_nets.append(net)
-        # a tuple in gate_order is a set of nets that share one gate bus height, on opposite halves
+        # a tuple in gate_order is a set of nets on opposite halves that share one gate bus height
         gate_at = {}
         for slot, entry in enumerate(gate_order or []):
             for net in (entry if isinstance(entry, tuple) else (entry,)):
@@ -319,8 +323,8 @@ def draw_gate_bar(canvas, island, active, y, row):
         canvas.square("licon", cx, y + top + 0.415, 0.17)
     canvas.box("npc", bar_licons[0] - 0.185, y + top + 0.23, bar_licons[-1] + 0.185, y + top + 0.6)
 
-    # The li bar carries the gate to one contact under the riser, since a met1 bar over it adds to the node.
-    # Risers of the two rows of a pair keep to interleaved grids, so two that share a bus never touch.
+    # one contact under the riser and no met1 along the bar, whose length would add to the gate's net
+    # the two rows of a pair keep their risers on interleaved grids, because two risers on one bus must not touch
     riser = (bar_x0 + bar_x1) / 2
     if row.share_pair:
         phase = RISER_GRID / 2 if row.mirror else 0.0
@@ -512,9 +516,9 @@ def stage_block(layout):
     src_w, sink_w = SOURCE_W / SOURCE_FINGERS, SINK_W / SINK_FINGERS
     rows = []
 
-    # switches and latch next to the ring channel, P half left of the centre and N half right
-    # The n row has its tap below and the p row is mirrored onto the same gate buses, so each output joins its
-    # two rows across the gate buses alone.
+    # switches and latch at the foot of the stage, P half left of the centre and N half right
+    # the n row has its tap below and the p row is mirrored onto the same gate buses, so each output joins its two
+    # rows across the gate buses alone
     switch_n, latch_n = SWITCH_N_W / SWITCH_N_FINGERS, LATCH_N_W / LATCH_N_FINGERS
     switch_p, latch_p = SWITCH_P_W / SWITCH_P_FINGERS, LATCH_P_W / LATCH_P_FINGERS
     gate_order = [("INP", "INN"), "OUTN", "OUTP"]
@@ -594,18 +598,14 @@ def bank_cell(layout, width, room):
     plate_y1 = units[-1] + unit + margin
     canvas.box("met3", centre - unit / 2 - margin, plate_y0, centre + unit / 2 + margin, plate_y1)
 
-    # one via3 near the edge of each unit, on a short met4 tab from its riser
-    # Met4 over the bottom plate, capm or not, couples the ring node to the switched plate in the extraction,
-    # so the tabs are kept short and the risers well clear of the plate.
+    # one via3 at the edge of each unit, on a short met4 tab from its riser
+    # met4 over the bottom plate couples the ring node to the switched plate in the extraction, capm or not, so
+    # the tabs stay short and the risers keep well clear of the plate
     tabs = {}
     for net, y in zip(order, units):
         canvas.box("capm", centre - unit / 2, y, centre + unit / 2, y + unit)
-        if net == "bot0":
-            via = (centre - unit / 2 + 0.24, y + 0.24 + 0.4)
-        elif net == "bot2":
-            via = (centre - unit / 2 + 0.24, y + unit / 2)
-        else:
-            via = (centre + unit / 2 - 0.24, y + unit / 2)
+        side_x = centre + unit / 2 - 0.24 if net == "bot1" else centre - unit / 2 + 0.24
+        via = (side_x, y + unit / 2)
         canvas.square("via3", via[0], via[1], 0.2)
         tabs.setdefault(net, []).append(via)
 
@@ -660,10 +660,10 @@ def node_block(layout, node, width, node_x, keep_clear=()):
         place = {"start": node_x + 0.8}
 
     # the same top pair on every node, dummy or not, so that neighbouring blocks line up
-    slots = {node: 0, "d1_" + node.lower(): 1, "VSS": 2, "VDD": 2}
-    rows.append(Row("p", upper_p, top_w=2.4, sd_slots=3, slots={net: slot for net, slot in slots.items() if net != "VSS"},
+    inner = "d1_" + node.lower()
+    rows.append(Row("p", upper_p, top_w=2.4, sd_slots=3, slots={node: 0, inner: 1, "VDD": 2},
                     gate_order=upper_gates, tap_side="diff", align="gate", **place))
-    rows.append(Row("n", upper_n, top_w=1.2, sd_slots=3, slots={net: slot for net, slot in slots.items() if net != "VDD"},
+    rows.append(Row("n", upper_n, top_w=1.2, sd_slots=3, slots={node: 0, inner: 1, "VSS": 2},
                     gate_order=upper_gates[::-1], tap_side="diff", align="gate", mirror=True, share_gates=True,
                     **place))
     return Block(layout, "node_" + node.lower(), rows, ports, width=width, strap_at={node: node_x},
@@ -718,7 +718,10 @@ class Channel:
     def drop(self, net, x, end, width=0.38, clear=0.3):
         """A met3 strap at x from height end onto the track of net."""
         ty = self.track[net]
-        self.canvas.box("met3", x - width / 2, min(end, ty - 0.2), x + width / 2, max(end, ty + 0.2))
+        low, high = min(end, ty - 0.2), max(end, ty + 0.2)
+        if high - low < 0.7:
+            low, high = (low + high) / 2 - 0.35, (low + high) / 2 + 0.35
+        self.canvas.box("met3", x - width / 2, low, x + width / 2, high)
         self.canvas.square("via3", x, ty, 0.2)
         self.reach[net].append(x)
         self.straps.append((x - width / 2, x + width / 2, clear))
@@ -769,7 +772,8 @@ def core_cell(layout):
     probe = bank_cell(db.Layout(), column, 0.0)
     node_at = {"P": snap(probe["plate"][2] - NODE_INSET), "N": snap(probe["plate"][0] + NODE_INSET)}
     blocks = {node: node_block(layout, node, column, node_at[node[0]], probe["risers"]) for node in columns}
-    # supply tracks along the bottom of the room, clear of the node straps at the top
+
+    # node blocks at the top of the room, their supply tracks along its bottom, clear of the node straps
     room = max(block.height for block in blocks.values()) + 4 * CHANNEL_PITCH + 0.4
     bank = bank_cell(layout, column, room)
     bank_y = snap(channel_b.top + 1.0)
@@ -802,12 +806,11 @@ def core_cell(layout):
             x, low, high = stage.straps[port]
             channel_t.drop(port, slot * pitch + x, stage_y + high - 0.2)
 
-    # ring lanes over the stages' n rows, the first at the height of the input gate buses
-    # A lane at or below the input buses and above the output buses of the n row costs no more strap than the
-    # node's drop into its plate, so the longer links take those.
+    # ring lanes over the stages' switch rows, each node dropping from its lane straight into its plate
     x, low, high = stage.straps["INP"]
     channel_a = Channel(canvas, RING_LANES, stage_y + (low + high) / 2 + RING_PITCH / 2 + LANE_RAISE,
                         pitch=RING_PITCH, downward=True)
+    assert min(channel_a.track.values()) - 0.2 > stage_y + 0.2, "ring lanes below the stages"
     for slot, index in enumerate(STAGE_ORDER):
         for port, node in STAGE_NETS[index].items():
             x, low, high = stage.straps[port]
