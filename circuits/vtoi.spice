@@ -8,7 +8,7 @@ XMOFFN VBN enb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=2 ad=0.58 as=0.
 
 * bias copies
 XMBD IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=2 nf=6 ad=0.87 as=0.87 pd=7.74 ps=7.74 $ six 1 um fingers, long for matching
-XMFIX VBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=9 L=2 nf=9 ad=1.305 as=1.305 pd=11.61 ps=11.61 $ fixed part, 3/2 of the pin current
+XMFIX VBP IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=8 ad=1.16 as=1.16 pd=10.32 ps=10.32 $ fixed part, 4/3 of the pin current
 XMBC VBPC IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=2 nf=12 ad=1.74 as=1.74 pd=15.48 ps=15.48 $ cascode bias at twice the pin current, now that VBPC drives only the input and sink-copy cascodes
 XMPB VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=15.75 L=2 nf=7 ad=2.284 as=2.284 pd=17.78 ps=17.78 $ long diode puts the mirror vsd near 0.25 V at the current density it always had
 
@@ -16,6 +16,8 @@ XMPB VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt W=15.75 L=2 nf=7 ad=2.284 as=
 * A gain mirror between the V-to-I and the diode multiplied its own mismatch into every stage, so the V-to-I
 * now carries the whole diode current. Its current is capped by the linearity at ff_cold and the VCTRL load.
 XMVI VBP VCTRL vs vs sky130_fd_pr__nfet_01v8_lvt W=136 L=0.35 nf=16 ad=19.72 as=19.72 pd=140.6 ps=140.6 $ short for a lower threshold and less gate, so gm r stays above 4 at 0.7 V and VCTRL returns within 1 mV in 160 ns
+XMPED vs IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=2 nf=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pedestal of a third of the pin current keeps the V-to-I out of weak inversion at 0.7 V when cold
+
 * degeneration, two legs of two
 XR1 vs r1 VSS sky130_fd_pr__res_high_po W=1.41 L=29 $ 6.6 kohm in all
 XR2 r1 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=29
