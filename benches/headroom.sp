@@ -6,7 +6,7 @@ diaring stage headroom in the running ring, BAND 7 at VTUNE 1.1 V
 Vreplica_n replica_n 0 {vdd/2}
 Vreplica_p replica_p 0 {vdd/2}
 XMREPN replica_n xdut.vbn 0 0 sky130_fd_pr__nfet_01v8 W=1.75 L=0.7 ad=0.2538 as=0.2538 pd=2.04 ps=2.04
-XMREPP replica_p xdut.vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=5 L=0.35 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XMREPP replica_p xdut.vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=7.15 L=0.5 ad=1.037 as=1.037 pd=7.44 ps=7.44
 
 .control
 set wr_singlescale

@@ -30,7 +30,7 @@ xvtoi vctrl ibias en vbp vbn vdd 0 vtoi
 Vsinkd sinkd 0 0.5
 Vsourced sourced 0 {vdd-0.3}
 XMN0 sinkd vbn 0 0 sky130_fd_pr__nfet_01v8 W=42 L=0.7 nf=24 ad=6.09 as=6.09 pd=48.96 ps=48.96
-XMP0 sourced vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=120 L=0.35 nf=24 ad=34.8 as=34.8 pd=253.92 ps=253.92
+XMP0 sourced vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=171.6 L=0.5 nf=24 ad=24.88 as=24.88 pd=178.56 ps=178.56
 
 * on resistance fixtures, one per path
 Vron ron_in 0 0.9

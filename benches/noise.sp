@@ -2,7 +2,7 @@ diaring phase noise estimate from stage current noise and the ring's edges
 .include diaring_fixture.spice
 .param band0=0 band1=0 band2=1 vtune=0.9
 * replica of one stage's shared source and sink, sized as in the ring stage
-.param sink_width=98 sink_fingers=56 source_width=240 source_fingers=48
+.param sink_width=98 sink_fingers=56 source_width=343.2 source_fingers=48 source_length=0.5
 
 * stage current replica on a bias copy of its own
 Vreplica vreplica 0 {supply}
@@ -15,7 +15,7 @@ Vsink_sense sink_drain sink 0
 XMsink sink bias_n 0 0 sky130_fd_pr__nfet_01v8 W={sink_width} L=0.7 nf={sink_fingers} ad={0.145*sink_width} as={0.145*sink_width} pd={sink_width+0.29*sink_fingers} ps={sink_width+0.29*sink_fingers}
 Vsource_drain source_drain 0 {supply-0.3}
 Vsource_sense source source_drain 0
-XMsource source bias_p vreplica vreplica sky130_fd_pr__pfet_01v8_lvt W={source_width} L=0.35 nf={source_fingers} ad={0.145*source_width} as={0.145*source_width} pd={source_width+0.29*source_fingers} ps={source_width+0.29*source_fingers}
+XMsource source bias_p vreplica vreplica sky130_fd_pr__pfet_01v8_lvt W={source_width} L={source_length} nf={source_fingers} ad={0.145*source_width} as={0.145*source_width} pd={source_width+0.29*source_fingers} ps={source_width+0.29*source_fingers}
 
 * noiseless current sense, 1 V per A
 Hsink_sense sink_noise 0 Vsink_sense 1

@@ -4,7 +4,9 @@ diaring test mode count against the CK0 frequency in the same run
 .save v(vdd) v(en) v(test_en) v(ck0) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0) v(done)
 
 * reference clock, 25 MHz, through 50 ohm with 100 ps edges
-Vrefclk refclk_source 0 pulse(0 {supply} 10n 100p 100p {20n-100p} 40n)
+* REFCLK edges sit 0.25 ns off the whole nanosecond. On the grid, ngspice rejected a step just after the logic
+* raised DONE at 1010 ns, which the Icarus shim can not take back (time reversal).
+Vrefclk refclk_source 0 pulse(0 {supply} 10.25n 100p 100p {20n-100p} 40n)
 Rrefclk refclk_source refclk 50
 
 * test logic in Icarus; every bridge has its delay given

@@ -20,28 +20,27 @@ Vsourced sourced 0 {vdd-0.3}
 Vprobe_n probe_n sinkd 0
 Vprobe_p sourced probe_p 0
 XMN0 probe_n vbn 0 0 sky130_fd_pr__nfet_01v8 W=5.25 L=0.7 nf=3 ad=0.7612 as=0.7612 pd=6.12 ps=6.12
-XMP0 probe_p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XMP0 probe_p vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=21.45 L=0.5 nf=3 ad=3.110 as=3.110 pd=22.32 ps=22.32
 XMN1 sinkd vbn 0 0 sky130_fd_pr__nfet_01v8 W=5.25 L=0.7 nf=3 ad=0.7612 as=0.7612 pd=6.12 ps=6.12
-XMP1 sourced vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XMP1 sourced vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=21.45 L=0.5 nf=3 ad=3.110 as=3.110 pd=22.32 ps=22.32
 XMN2 sinkd vbn 0 0 sky130_fd_pr__nfet_01v8 W=5.25 L=0.7 nf=3 ad=0.7612 as=0.7612 pd=6.12 ps=6.12
-XMP2 sourced vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XMP2 sourced vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=21.45 L=0.5 nf=3 ad=3.110 as=3.110 pd=22.32 ps=22.32
 XMN3 sinkd vbn 0 0 sky130_fd_pr__nfet_01v8 W=5.25 L=0.7 nf=3 ad=0.7612 as=0.7612 pd=6.12 ps=6.12
-XMP3 sourced vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XMP3 sourced vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=21.45 L=0.5 nf=3 ad=3.110 as=3.110 pd=22.32 ps=22.32
 XMN4 sinkd vbn 0 0 sky130_fd_pr__nfet_01v8 W=5.25 L=0.7 nf=3 ad=0.7612 as=0.7612 pd=6.12 ps=6.12
-XMP4 sourced vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XMP4 sourced vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=21.45 L=0.5 nf=3 ad=3.110 as=3.110 pd=22.32 ps=22.32
 XMN5 sinkd vbn 0 0 sky130_fd_pr__nfet_01v8 W=5.25 L=0.7 nf=3 ad=0.7612 as=0.7612 pd=6.12 ps=6.12
-XMP5 sourced vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XMP5 sourced vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=21.45 L=0.5 nf=3 ad=3.110 as=3.110 pd=22.32 ps=22.32
 XMN6 sinkd vbn 0 0 sky130_fd_pr__nfet_01v8 W=5.25 L=0.7 nf=3 ad=0.7612 as=0.7612 pd=6.12 ps=6.12
-XMP6 sourced vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XMP6 sourced vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=21.45 L=0.5 nf=3 ad=3.110 as=3.110 pd=22.32 ps=22.32
 XMN7 sinkd vbn 0 0 sky130_fd_pr__nfet_01v8 W=5.25 L=0.7 nf=3 ad=0.7612 as=0.7612 pd=6.12 ps=6.12
-XMP7 sourced vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=15 L=0.35 nf=3 ad=4.35 as=4.35 pd=31.74 ps=31.74
+XMP7 sourced vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=21.45 L=0.5 nf=3 ad=3.110 as=3.110 pd=22.32 ps=22.32
 
 .control
 * running
 dc vctrl 0.6 1.2 0.005
 let is = -i(vprobe_n)
 let is_source = -i(vprobe_p)
-let vsd_source = v(vdd) - v(probe_p)
 let vds_lvt = v(vbp) - v(xdut.vs)
 let follow = deriv(v(xdut.vs))
 let slope = deriv(is)
@@ -55,12 +54,11 @@ meas dc is_1p1 find is at=1.1
 meas dc is_source_0p9 find is_source at=0.9
 meas dc follow_0p7 find follow at=0.7
 meas dc idd_0p9 find i(vsupply) at=0.9
-meas dc vsd_source_0p9 find vsd_source at=0.9
 let slope_spread = slope_max/slope_min
 let fine_ratio = is_1p1/is_0p7
 let is_0p9_ua = is_0p9*1e6
 let sink_ua_per_um = is_0p9*1e6/5.25
-let source_ua_per_um = is_source_0p9*1e6/15
+let source_ua_per_um = is_source_0p9*1e6/21.45
 let gmr_0p7 = follow_0p7/(1-follow_0p7)
 let idd_vtoi_ua = idd_0p9*1e6
 print slope_spread fine_ratio is_0p9_ua sink_ua_per_um source_ua_per_um gmr_0p7 idd_vtoi_ua

@@ -7,9 +7,9 @@
 * so that with the sinks off (EN low) no path joins the two outputs of a stage and the reset draws no current.
 * The source has no cascode. A cascode on a fixed bias sat in triode at 1.62 V and acted as a resistor that did
 * not follow VTUNE, which compressed the top of every band.
-XMSRC rail VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=240 L=0.35 nf=48 ad=34.8 as=34.8 pd=253.92 ps=253.92 $ 48 copies of the 5 um mirror finger
-XMSINKP sinkp VBN VSS VSS sky130_fd_pr__nfet_01v8 W=98 L=0.7 nf=56 ad=14.21 as=14.21 pd=114.2 ps=114.2 $ 56 sink fingers, 7/6 of the source so the falling edge is no slower than the rising one at 1.62 V
-XMSINKN sinkn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=98 L=0.7 nf=56 ad=14.21 as=14.21 pd=114.2 ps=114.2 $ 56 sink fingers, 7/6 of the source so the falling edge is no slower than the rising one at 1.62 V
+XMSRC rail VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=343.2 L=0.5 nf=48 ad=49.76 as=49.76 pd=357.12 ps=357.12 $ 48 copies of the 7.15/0.5 um diode finger, long enough that the current follows the rail less at 1.62 V
+XMSINKP sinkp VBN VSS VSS sky130_fd_pr__nfet_01v8 W=98 L=0.7 nf=56 ad=14.21 as=14.21 pd=114.2 ps=114.2 $ 56 copies of the diode finger, 7/6 of the source so the falling edge is no slower than the rising one
+XMSINKN sinkn VBN VSS VSS sky130_fd_pr__nfet_01v8 W=98 L=0.7 nf=56 ad=14.21 as=14.21 pd=114.2 ps=114.2 $ 56 copies of the diode finger, 7/6 of the source so the falling edge is no slower than the rising one
 
 * p half
 XMIPP OUTP INP rail VDD sky130_fd_pr__pfet_01v8 W=28 L=0.15 nf=8 ad=4.06 as=4.06 pd=30.03 ps=30.03 $ minimum length, and no wider because its gate is the largest load on the ring node

@@ -177,3 +177,38 @@ Test mode deck at a 50 ps step
 ------------------------------
 
 The testmode deck with a 50 ps step in place of 25 ps stopped with Icarus reporting time reversal in the d_cosim shim near 1010 ns, and took as much CPU (299 against 288 s, ``signoff sim`` at tt on a scratch copy). The deck keeps its 25 ps step.
+
+Stage cascode compressed the top of every band
+----------------------------------------------
+
+The stage source and its cascode sat in triode through the whole period at every corner: at BAND 7 and VTUNE 1.1 V the source's vsd at the middle of its rising edge was 0.42 to 0.45 of its saturation voltage at tt, ss_cold and ff_hot (operating-point table in *Design review*, section *Margin of the drawn core*). The cascode's gate VBPC does not follow VTUNE, so the cascode acted as a fixed resistor whose share of the edge grew with the stage current, and the top of each band compressed (kvco_ratio 1.79 at ss_cold and 2.07 at ss with low passives, 1.62 V and -40 C). The stage source lost its cascode. On the drawn core of that time, a what-if with the cascode taken out of the extraction and the schematic read kvco_ratio 1.35 at ss_cold and 1.52 at the crossing (BAND 7 cut of the sweep deck, ``signoff sim`` on a scratch configuration).
+
+Input cascode taken out with the stage cascode
+----------------------------------------------
+
+Taking the cascode off the mirror input too left the diode at its full VSG of 0.65 to 0.8 V of vsd, while the stage sources run at 0.1 to 0.3 V, so each stage finger carried less than its diode finger and the frequencies fell by 15 % (BAND 4 at 0.9 V from 564 to 478 MHz at tt, what-if on the extraction). Without VBPC anywhere, the stage current followed VDD, and BAND 0 at 0.7 V at ff_hot rose from 464 to 504 MHz while BAND 7 at 1.1 V at ss_cold fell from 721 to 637 MHz. The mirror input and the sink copy keep their cascodes, and VBPC now drives only those two.
+
+Pushing over its limit without the stage cascode
+------------------------------------------------
+
+With the cascode gone and 5/0.35 um source fingers, the push bench read 512 MHz/V at ss_cold (limit 500), from an independent review of the change, and 519 MHz/V on the redrawn core after the band plan moved (``signoff sim signoff/diaring.toml push --corner ss_cold`` on a scratch configuration). The short lvt finger's current follows its drain: at the ss_cold bias a finger carried 0.74 and 1.67 times its diode's current at 133 mV and 0.9 V of vsd. The stage source, the mirror diode and the sink copy now use 7.15/0.5 um fingers (the same W/L), which reads 467 MHz/V at ss_cold. Longer fingers were not taken further, because VBP's gate load grows with the square of the length and the V-to-I's drain headroom at ss_cold (vtoi_headroom) has only a few millivolts left.
+
+Ring lanes below the stage after the switch rows shrank
+-------------------------------------------------------
+
+With the switches and latches at 0.875 of their size, the switch rows of the stage got shorter and the lowest ring lane of the redrawn core fell 0.24 um below the stage, which the layout script's own check refused. The lanes were raised by 0.7 um (LANE_RAISE), and the drawing passed DRC and LVS.
+
+Smaller switches for less node capacitance
+------------------------------------------
+
+Switches and latches at 0.75 of their first size cut the node capacitance and the supply current at 625 MHz (3.46 mA against 3.56 mA in a what-if on the extraction), but BAND 7's KVCO max/min rose from 1.32 to 1.49 at ss_cold and from 1.48 to 1.70 at the 1.62 V crossing, and pushing at tt from 163 to 237 MHz/V, because the stage sources then saw even less of the edge. The built switches are at 0.875.
+
+Shorter degeneration raised the supply current
+----------------------------------------------
+
+Raising the tuning current by shortening the degeneration legs (L=26.5 um in place of 29 um) lifted BAND 7 at 1.1 V at ss_cold by about 3 %, but the 625 MHz point at tt moved into a band with more bank capacitance and the supply current rose from 3.46 to 3.74 mA (push bench on a what-if). The legs stay at 29 um.
+
+Systematic quadrature error near its limit with a 3.8 um bank
+-------------------------------------------------------------
+
+With the 3.8 um bank unit and equal diode and stage fingers, ring_quadrature read 0.509 degree at ff_hot (limit 0.5), against 0.378 degree with a 3.7 um unit and 0.421 degree with a 3.9 um unit on the same drawing (``signoff run signoff/ring_core.toml``). The figure moves by about 0.1 degree with small changes of the bank and the stage, so it has less margin than its 0.5 degree limit suggests. The bank unit is 3.7 um.

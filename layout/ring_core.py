@@ -8,7 +8,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 # stage bias devices, as sized in circuits/ring_stage.spice (total W, L in um, lvt or standard threshold)
-SOURCE_FINGERS, SOURCE_W, SOURCE_L, SOURCE_LVT = 48, 240.0, 0.35, True
+SOURCE_FINGERS, SOURCE_W, SOURCE_L, SOURCE_LVT = 48, 343.2, 0.5, True
 SINK_FINGERS, SINK_W, SINK_L, SINK_LVT = 56, 98.0, 0.7, False
 
 # stage switches and latches, as sized in circuits/ring_stage.spice (total W, fingers, L in um), same for both halves
@@ -19,7 +19,7 @@ LATCH_N_W, LATCH_N_FINGERS = 4.41, 2
 SWITCH_L = 0.15
 
 # side of one square MIM unit of the band banks, as in circuits/band_bank.spice
-MIM_UNIT = 3.6
+MIM_UNIT = 3.7
 
 # rows of the source and of the sinks, which set the stage width
 SOURCE_ROWS = 4
