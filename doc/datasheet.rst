@@ -6,14 +6,14 @@ Design
 
 diaring is an eight-band quadrature ring VCO for the half-rate clock-and-data recovery of a 1.25 Gb/s serial link on SKY130, delivered as hard IP. Its main property is the linearity of its fine tuning. Within every band the gain KVCO varies by no more than a factor of two at every corner, and the eight bands together cover 500 to 750 MHz without trim.
 
-VTUNE passes a transmission-gate mux (tune_mux) and drives a source-degenerated nfet_01v8_lvt V-to-I converter with res_high_po degeneration (vtoi). Its drain current is summed with a mirrored copy of the 20 uA bench bias and fed into a cascoded pfet_01v8_lvt mirror, so the stage current is a fixed part plus a part linear in VTUNE and never starves. The same current is copied into an NMOS mirror for the stage sinks. The ring (ring_core) has four pseudo-differential current-starved stages with cross-coupled latches on their starved rails and a crossed wrap, and alternate stages give the four phases. A bank of binary-weighted cap_mim_m3_1 units (weights 1, 2 and 4, switched by nfet_01v8) on each of the eight ring nodes sets the band. Each node's capacitance is C(b) = C7 (1 + (7 - b) ΔC/7) for band code b, and to first order f = Is / (4 C(b) VDD). Since the stage current Is = M (k IBIAS + (VCTRL - VGS) / R) does not depend on the band, the fine ratio f(1.1 V) / f(0.7 V) is the same in every band and sets both KVCO and the band overlap.
+VTUNE passes a transmission-gate mux (tune_mux) and drives a source-degenerated nfet_01v8_lvt V-to-I converter with res_high_po degeneration (vtoi). Its drain current is summed with a mirrored copy of the 20 uA bench bias and fed into a pfet_01v8_lvt mirror whose input is cascoded, so the stage current is a fixed part plus a part linear in VTUNE and never starves. Each stage has one uncascoded source of 7.15/0.5 um fingers, the diode's own finger, so its current follows VTUNE alone and not a fixed cascode bias. The same current is copied into an NMOS mirror for the stage sinks. The ring (ring_core) has four pseudo-differential current-starved stages with cross-coupled latches on their starved rails and a crossed wrap, and alternate stages give the four phases. A bank of binary-weighted cap_mim_m3_1 units (weights 1, 2 and 4, switched by nfet_01v8) on each of the eight ring nodes sets the band. Each node's capacitance is C(b) = C7 (1 + (7 - b) ΔC/7) for band code b, and to first order f = Is / (4 C(b) VDD). Since the stage current Is = M (k IBIAS + (VCTRL - VGS) / R) does not depend on the band, the fine ratio f(1.1 V) / f(0.7 V) is the same in every band and sets both KVCO and the band overlap.
 
 Four three-inverter buffers (clk_buffer) deliver CK0, CK90, CK180 and CK270 from P1, P3, N1 and N3, and identical dummy buffer inputs load P2, P4, N2 and N4. In test mode the NAND tap of the CK0 buffer clocks a TSPC divide-by-two (test_prescaler), and the test logic (diaring_test, sky130_fd_sc_hd) divides its output CKT by four and counts it over 16 REFCLK cycles.
 
 ::
 
    VTUNE --+                                    BAND[2:0]
-           |tune_mux|--VCTRL--|vtoi|--VBP,VBPC,VBN--|ring_core: 4 x ring_stage, 8 x band_bank|
+           |tune_mux|--VCTRL--|vtoi|--VBP,VBN--|ring_core: 4 x ring_stage, 8 x band_bank|
    VTEST --+    ^                ^                     |  P1  P3  N1  N3   (P2 P4 N2 N4 dummies)
              TEST_EN   IBIAS, EN                       |clk_buffer x 4|--CK0 CK90 CK180 CK270
                                                              | tap of CK0, gated by TEST_EN
@@ -140,7 +140,7 @@ The supply current at 625 MHz, with the four clock buffers and their loads, is r
 Quadrature and mismatch
 -----------------------
 
-The quadrature error is the largest deviation from 90 degrees of the four adjacent pairs of CK0, CK90, CK180 and CK270, measured over eight periods at 625 MHz. Each of 30 fixed-seed mismatch samples at tt (extracted core, every device with its mismatch) first tunes itself to 625 MHz by a search in the quad bench, then runs at 10 ps steps. The same bench reports the error at the ring nodes P1, P3, N1 and N3 (ring_error_deg), so the ring's and the buffers' shares are seen apart. The statistics of the samples are in the table *Mismatch samples at tt* above. The row quadrature holds the mean plus three sigma of error_deg to 4 degrees, and the systematic error of the extracted core alone is row ring_quadrature of signoff/ring_core.toml.
+The quadrature error is the largest deviation from 90 degrees of the four adjacent pairs of CK0, CK90, CK180 and CK270, measured over eight periods at 625 MHz. Each of 30 fixed-seed mismatch samples at tt (extracted core, every device with its mismatch) first tunes itself to 625 MHz by a search in the quad bench, then runs without a step limit up to where the probe at the same band and VTUNE settled, and at 10 ps steps from there. Every window, in the deck and in the post step, is taken from two 10 ps steps after that point, never earlier than 30 ns after EN. The same bench reports the error at the ring nodes P1, P3, N1 and N3 (ring_error_deg), so the ring's and the buffers' shares are seen apart. The statistics of the samples are in the table *Mismatch samples at tt* above. The row quadrature holds the mean plus three sigma of error_deg to 4 degrees, and the systematic error of the extracted core alone is row ring_quadrature of signoff/ring_core.toml.
 
 The frequency spread of the same kind of samples, at BAND 4 and VTUNE 0.9 V in the run bench, is the project's row freq_spread. It reads above its 1.5 % target, and the rows band_low_3sigma and band_high_3sigma show what it costs in coverage on a die three sigma away from typical. The three attempts to reduce it are recorded in *freq_spread, attempt 1* to *attempt 3*.
 
@@ -158,7 +158,7 @@ model/diaring_vco.sv is a real-number timed SystemVerilog model of the analog to
 
 where v is VTEST while TEST_EN is high and VTUNE otherwise. CK0, CK90, CK180 and CK270 follow each other by a quarter period, with the period taken afresh every quarter. CKT is CK0 divided by two from the first CK0 rise after TEST_EN rises, and low while TEST_EN is low. There is no edge while EN is low or before the start-up time of the table. The model reads its coefficients from a table (a plusarg +diaring_coefficients=FILE or the parameter Coefficients), and model/diaring_vco_tt.coef is the typical table written by ``make sweep``. IBIAS is not used, because every fit holds it at 20 uA.
 
-At each corner the model bench (``python3 -m model bench``, a command bench of signoff/diaring.toml) runs the whole VCO in one single-threaded ngspice process per band, started while the machine has an idle core, with ring_core extracted and every other block as transistors: VTUNE 0.7, 0.8, 0.9, 1.0 and 1.1 V in every band at the corner's VDD, and VTUNE 0.9 V with every supply 50 mV higher. Each frequency is taken by the project's averaging rule, from the EN reset state, and each run ends as soon as that rule is met. a0, a1 and a2 are the parabola through 0.7, 0.9 and 1.1 V, a3 comes from the supply step, and the start-up time is the latest first CK0 edge after EN of the 40 runs at the corner's supply. The bench then runs the model in Icarus at the 40 points and prints error_pct, the largest magnitude of f_model / f_transistor - 1, in percent. The points at 0.8 and 1.0 V are not used in the fit, so they test it. The row model_agreement holds error_pct to 2 % at every corner.
+At each corner the model bench (``python3 -m model bench``, a command bench of signoff/diaring.toml) runs the whole VCO in one single-threaded ngspice process per band, started while the machine has an idle core, with ring_core extracted and every other block as transistors: VTUNE 0.7, 0.8, 0.9, 1.0 and 1.1 V in every band at the corner's VDD, and VTUNE 0.9 V with every supply 50 mV higher. Each frequency is taken by the project's averaging rule, from the EN reset state, and each run ends as soon as that rule is met. a0, a1 and a2 are the parabola through 0.7, 0.9 and 1.1 V, a3 comes from the supply step, and the start-up time is the latest first CK0 edge after EN of the 40 runs at the corner's supply. The bench then runs the model in Icarus at the 40 points and prints error_pct, the largest magnitude of f_model / f_transistor - 1, in percent. The points at 0.8 and 1.0 V are not used in the fit, so they test it. The row model_agreement holds error_pct to 2 % at every corner. The bench fits each band and runs the model at its points as soon as that band's process ends. Once a band's error, as printed, is over the model_agreement limit, read at run time from the locked limits, no further band starts and the bench ends its own running band processes. error_pct is then the largest error over the bands checked, and a line states how many were checked. A missing or unreadable limit fails the bench. On a design that meets the row every band runs.
 
 Test mode
 ---------
@@ -224,7 +224,7 @@ Area
      - Area
      - Source
    * - ring_core (four stages, eight banks, BAND inverters, reset switches, dummy buffer inputs)
-     - 24,592 um2
+     - 18,113 um2
      - drawn layout, ``signoff run signoff/ring_core.toml`` (ring_core.area_um2)
    * - diaring_test
      - 3,337 um2 of core, 136 cells
@@ -233,7 +233,7 @@ Area
      - not drawn
      - schematics with estimated wire loads
 
-The layout of ring_core passes DRC (KLayout and Magic) and LVS in ``signoff run signoff/ring_core.toml``. Magic's extraction (capacitance only, ``make layout``) puts 48 to 50 fF of wire on each ring node.
+The layout of ring_core passes DRC (KLayout and Magic) and LVS in ``signoff run signoff/ring_core.toml``. Magic's extraction (capacitance only, ``make layout``) puts 28.4 to 29.4 fF of wire on each ring node.
 
 Verification runs
 -----------------

@@ -116,7 +116,7 @@ The plan was reviewed against the specification before design work started. Each
      - Cutting the cascode bias copy from 36 to 12 fingers with its diode unchanged left the stage sources at 0.128 V vsd at ss_cold against a Vdsat of 0.16 to 0.22 V, and the linearity fell to 1.099 at ss_hot.
      - high
      - The copy was built with 18 fingers (60 uA) and its diode narrowed in proportion (22.5/2 um), so the vsd stays near 0.23 V at ss_cold and 0.27 V at tt. Both were later doubled together (36 fingers, 120 uA, 45/2 um), which keeps the same current density and so the same vsd, for faster settling (R4.5).
-     - vtoi_dc at every corner (vsd_source_0p9, vtoi_linearity).
+     - vtoi_dc at every corner (vtoi_linearity), and since the stage lost its cascode the headroom bench (the source's vsd in the running ring).
    * - R4.3
      - No V-to-I width works at 8.7 times the current: mux_settle read 348.7 ns with XMVI 1044/0.5 um and 167.8 ns with 120/0.5 um at ff, 1.62 V, 85 C (limit 160 ns), and the narrow one gave a linearity of 1.127 at ff_cold.
      - high
@@ -146,22 +146,22 @@ The plan was reviewed against the specification before design work started. Each
 Margin of the drawn core
 ------------------------
 
-The drawn core met every row at the five corners, but with thin margins: BAND 7 at VTUNE 1.1 V read 754.1 MHz at ss_cold, the supply current at 625 MHz 3.86 mA at tt, and kvco_ratio 2.07 at ss with low passives, 1.62 V and -40 C. The budgets below were taken before the stage was changed, and the plan that follows from them was read by a reviewer who had no part in it.
+The drawn core met every row at the five corners, but with thin margins: BAND 7 at VTUNE 1.1 V read 754.1 MHz at ss_cold, the supply current at 625 MHz 3.86 mA at tt, and kvco_ratio 2.07 at ss with low passives, 1.62 V and -40 C. The budgets below were taken before the stage was changed, the plan that followed from them (S1 to S6) was read by a reviewer who had no part in it, and the reviewer's findings (V1 to V8) changed the design before it was built.
 
 Node capacitance
 ~~~~~~~~~~~~~~~~
 
-One ring node (P1) at BAND 7, from Magic's extraction of the drawn core (every capacitor on the net, ``make layout``) and from the device capacitances of a ``.op`` of the whole VCO at tt with the schematic core (``signoff sim`` of a scratch deck, every ring node at the static state of 0.84 V). The bank in its off state is each bit's MIM capacitor in series with its bottom plate, whose wiring and switch junction are taken from the same extraction and operating point.
+One ring node (P1) at BAND 7, from Magic's extraction of the drawn core (every capacitor on the net, ``make layout``) and from the device capacitances of a ``.op`` of the whole VCO at tt with the schematic core (``signoff sim`` of a scratch deck, every ring node at the static state of 0.84 V). The bank in its off state is each bit's MIM capacitor in series with its switched plate, whose wiring and switch junction come from the same extraction and operating point.
 
 .. list-table:: Capacitance of one ring node at BAND 7, tt, in fF
    :header-rows: 1
 
    * - Part
      - Before
-     - After the stage change
+     - Built
    * - wiring (extraction)
      - 49.3
-     - 48.0, before the wiring is cut
+     - 28.7
    * - next stage's switch gates, pmos and nmos
      - 37.6
      - 32.9
@@ -173,7 +173,7 @@ One ring node (P1) at BAND 7, from Magic's extraction of the drawn core (every c
      - 16.1
    * - bank in its off state, three bits
      - 18.6
-     - 18.6
+     - 29.0
    * - clock buffer input (or its dummy)
      - 5.0
      - 5.0
@@ -182,75 +182,89 @@ One ring node (P1) at BAND 7, from Magic's extraction of the drawn core (every c
      - 0.5
    * - total, C7
      - 146
-     - 136
-   * - bank switched in (BAND 0), seven 3.6 um units
-     - 197
-     - 197
+     - 127
+   * - bank switched in (BAND 0)
+     - 197 (3.6 um units)
+     - 224 (3.7 um units)
 
-Wiring is a third of C7 and the switch gates a quarter. At 625 MHz each femtofarad on the eight nodes costs about 9 uA of supply.
+Before the change the wiring was a third of C7 and the switch gates a quarter. At 625 MHz each femtofarad on the eight nodes costs about 9 uA of supply. The redrawn core moved the reset switches and dummy buffer inputs under the MIM columns, which put 3 to 4 fF more wiring on each switched plate, so the bank's off state grew by 10 fF and takes back part of the wiring cut. The next redraw of the bank should start there.
 
 Stage operating point
 ~~~~~~~~~~~~~~~~~~~~~
 
-Whole VCO at BAND 7 and VTUNE 1.1 V with the extracted core, stage 2 over its last period (``signoff sim`` of a scratch deck that saves the stage nodes and reads the saturation voltage of a replica finger on VBP and on VBN). The source is read at the middle of the rising edge of P2, which it sets, and the sink of the P half at the middle of the falling edge.
+Whole VCO at BAND 7 and VTUNE 1.1 V with the extracted core, stage 2 over its last period. The source is read at the middle of the rising edge of P2, which it sets, and the P sink at the middle of the falling edge, each against the saturation voltage of a replica finger on the running VBP or VBN. The rows before the change are from a scratch deck that also saved the node between source and cascode (``signoff sim``), and the built rows from the headroom bench (``signoff sim signoff/diaring.toml headroom --corner CORNER``), which is the project row stage_headroom.
 
-.. list-table:: Stage headroom over one period, in mV
+.. list-table:: Stage headroom at the middle of each edge, in mV
    :header-rows: 1
 
    * - Corner
      - Design
-     - Source vsd (at mid edge)
-     - Cascode vsd (at mid edge)
+     - Source vsd
+     - Cascode vsd
      - Source Vdsat
-     - Sink vds (at mid edge)
+     - Sink vds
      - Sink Vdsat
    * - tt
      - before
-     - 56 to 155 (126)
-     - 14 to 109 (107)
+     - 126
+     - 107
      - 280
-     - -4 to 328 (290)
+     - 290
      - 251
    * - ss_cold
      - before
-     - 19 to 108 (86)
-     - 3 to 59 (57)
+     - 86
+     - 57
      - 199
-     - -10 to 252 (220)
+     - 220
      - 186
    * - ff_hot
      - before
-     - 95 to 192 (160)
-     - 38 to 184 (181)
+     - 160
+     - 181
      - 378
-     - 0 to 359 (324)
+     - 324
      - 320
    * - tt
-     - after
-     - 8 to 301 (295)
+     - built
+     - 261
      - no cascode
-     - 282
-     - -3 to 291 (245)
-     - 253
+     - 273
+     - 248
+     - 251
+   * - ss_hot
+     - built
+     - 189
+     - no cascode
+     - 292
+     - 197
+     - 285
    * - ss_cold
-     - after
-     - -6 to 187 (185)
+     - built
+     - 167
      - no cascode
-     - 201
-     - -10 to 228 (186)
+     - 193
      - 186
+     - 187
    * - ff_hot
-     - after
-     - 35 to 385 (379)
+     - built
+     - 341
      - no cascode
-     - 381
-     - 0 to 325 (292)
-     - 321
+     - 370
+     - 299
+     - 317
+   * - ff_cold
+     - built
+     - 351
+     - no cascode
+     - 244
+     - 334
+     - 208
 
 Before the change the source sat at 0.42 to 0.45 of its saturation voltage at the middle of its edge at every corner, and its cascode, on a bias that does not follow VTUNE, acted as a fixed resistor in series. As the stage current rose with VTUNE that resistor took a growing share of the edge, so the top of every band compressed, and the frequency followed VDD through the rail.
 
-Plan
-~~~~
+Plan and review
+~~~~~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -264,30 +278,77 @@ Plan
    * - S1
      - The stage cascode sits in triode at every corner (above) and does not follow VTUNE, which compresses the top band (kvco_ratio 1.79 at ss_cold, 2.07 at the 1.62 V crossing).
      - high
-     - The stage source loses its cascode, so the rail is fed by one device on VBP, which does follow VTUNE. The mirror input and the sink copy keep theirs, so the diode's vsd stays near the stage source's. A what-if on the extracted core read kvco_ratio 1.35 at ss_cold and 1.52 at the crossing.
-     - kvco_ratio at every corner and at the crossings, and the project row stage_headroom.
+     - The stage source lost its cascode, so the rail is fed by one device on VBP, which does follow VTUNE. The mirror input and the sink copy keep theirs (*Design failures*, "Input cascode taken out with the stage cascode").
+     - kvco_ratio at every corner and at the crossings.
    * - S2
      - The falling edge set the top band at ss_cold (VBN at VDD lifted BAND 7 at 1.1 V from 755 to 996 MHz).
      - high
-     - 48 source fingers against 56 sink fingers per half (7/6), so that both devices reach their saturation voltage at the middle of their edges.
-     - stage_headroom (the smaller of the two ratios, 0.8 or more at every corner).
+     - 48 source fingers against 56 sink fingers per half (7/6).
+     - stage_headroom, the sweep.
    * - S3
-     - With VBPC on the stages gone, a 120 uA cascode bias is no longer needed to recover VBPC after the start kick.
+     - With VBPC off the stages, a 120 uA cascode bias is no longer needed to recover VBPC after the start kick.
      - medium
-     - The cascode bias copy and its diode are cut to a third together (40 uA), which keeps VBPC's level and saves 80 uA.
-     - supply_margin (push.idd_ma at most 3.6 mA at tt), vtoi_dc at every corner.
+     - The cascode bias copy and its diode were cut to a third together (40 uA), which keeps VBPC's level and saves 80 uA.
+     - supply_margin, vtoi_dc at every corner, start.
    * - S4
      - The switch gates are a quarter of C7.
      - medium
      - Switches and latches at 0.875 of their size, the latch keeping 0.45 of the switch.
-     - startup_static (latch strength), the sweep.
+     - startup_static, the sweep.
    * - S5
-     - The wiring is a third of C7 (48 to 50 fF a node).
+     - The wiring is a third of C7.
      - medium
-     - The ring channel of the layout is redrawn for less wire on every node, with the eight nodes kept equal.
+     - The core was redrawn with the ring lanes over the stages' switch rows, the sinks in eight rows and the node devices under the MIM columns: 28.4 to 29.4 fF a node.
      - ring_core.wiring_fF, ring_quadrature, the sweep.
    * - S6
      - With a lighter node the bands move up and the bank ratio grows.
      - medium
-     - The bank unit is set last, from the sweep of the redrawn core, for BAND 0 at 0.7 V at most 478 MHz at ff_hot and BAND 7 at 1.1 V at least 785 MHz at ss_cold.
-     - band_low_3sigma and band_high_3sigma at every corner.
+     - The bank unit was set last from the sweep of the redrawn core (3.7 um).
+     - band_low_3sigma and band_high_3sigma.
+   * - S7
+     - Without the cascode, KVCO has room, so the V-to-I's weak inversion at VTUNE 0.7 V when cold (vtoi_linearity 1.101 at the crossing ss, 1.98 V, -40 C) no longer needs to offset the stage's compression.
+     - medium
+     - The pedestal of the crossing_vtoi_linearity attempt records (2 fingers on the V-to-I's source, XMFIX 8 fingers) was built.
+     - vtoi_linearity at every corner and at the crossings, mux_settle.
+   * - V1
+     - Review: pushing at ss_cold read 512.3 MHz/V (limit 500) on S1 to S4, because a short lvt finger's current follows its drain voltage (0.74 and 1.67 times its diode's current at 133 mV and 0.9 V of vsd).
+     - high
+     - The stage source, the mirror diode and the sink copy use 7.15/0.5 um fingers at the same W/L: 460 MHz/V at ss_cold.
+     - pushing at every corner and at the crossings.
+   * - V2
+     - Review: BAND 7 at 1.1 V fell to 717.2 MHz at ss_cold before the wiring cut (band_high at 750 MHz missed), and the range ratio to 1.577 against the 1.642 that the 3 sigma rows need.
+     - high
+     - The redrawn core (S5), the longer fingers and the 3.7 um bank: 776.8 MHz at ss_cold and 449.8 MHz at ff_hot, a ratio of 1.727. band_high_3sigma stays open with three attempts on this stage.
+     - band_high, band_high_3sigma.
+   * - V3
+     - Review: stage_headroom reads 0.687 at ss_hot, a CI corner that the plan's table left out.
+     - high
+     - All five corners are in the table above. The built stage reads 0.646 at ss_hot, and the row stands in signoff/pending with three attempts.
+     - stage_headroom.
+   * - V4
+     - Review: the row samples one instant per edge and passes at ss_cold although the source delivers little of its edge charge above its saturation voltage there; a whole-edge figure (charge-weighted, at least 1.0) would say more.
+     - high
+     - Open. The row is kept as defined while it is unmet, and a whole-edge figure is the next step (stage_headroom attempt records).
+     - stage_headroom.
+   * - V5
+     - Review: with the diode cascoded at 0.23 to 0.25 V and the uncascoded source delivering its charge at 0.13 to 0.26 V, the copy ratio is set by the rail waveform, hence by VDD, rather than by the finger count.
+     - medium
+     - Same as V1. The longer fingers make the ratio follow the rail less.
+     - pushing.
+   * - V6
+     - Review: the 7/6 sink ratio can not balance across corners, since the weaker device changes from the source at ss_cold to the sink at ff_hot.
+     - medium
+     - Kept, since it gave the highest top band at ss_cold for the supply current. The built stage is within 13 % of balance at every corner but ss_hot (table above).
+     - stage_headroom.
+   * - V7
+     - Review: with the probes' cascodes gone, vtoi_dc's source vsd printed a constant 0.3 V, and R4.2 still cited it.
+     - low
+     - The figure was dropped. R4.2's stage vsd is now read by the headroom bench.
+     - vtoi_dc, headroom.
+   * - V8
+     - Review: the headroom bench costs about 2.6 CPU-minutes over five corners with no saving named.
+     - low
+     - The model bench stops at the first band over the model_agreement limit, which cuts its planted fault's rerun, and the quadrature run takes its 10 ps step only over its windows (about 5 CPU-minutes of the 30 samples).
+     - ci_cpu_time.
+
+The reviewer also found sound: the 40 uA VBPC bias (within 1.2 mV 8 ns after EN at ss_cold and ss_hot, 0.4 mV 15 ns after the supply ramp at ff_hot), start-up from EN and the ramp at every corner, the static-state start with the latch at 0.45 of the smaller switch, the kvco figures of S1, the tuning port (the mean of the source and sink paths 29 to 33 MHz at ss_cold and VTUNE 0.7 V in a static ``.ac``, before the fingers were lengthened) and the node-capacitance arithmetic.

@@ -1,10 +1,10 @@
 # diaring
 
-diaring is an eight-band quadrature ring VCO for the half-rate CDR of a 1.25 Gb/s link, delivered as hard IP on SKY130. A degenerated V-to-I converter turns VTUNE into a stage current made of a fixed part and a part linear in VTUNE. A cascoded PMOS mirror hands that current to four pseudo-differential current-starved stages with cross-coupled latches, and a binary MIM bank on every ring node sets the band. Four buffers deliver the 0, 90, 180 and 270 degree clocks. In test mode a transistor divide-by-two prescaler and a small logic block count the VCO clock over 16 reference cycles, so that a tester can read the tuning curve.
+diaring is an eight-band quadrature ring VCO for the half-rate CDR of a 1.25 Gb/s link, delivered as hard IP on SKY130. A degenerated V-to-I converter turns VTUNE into a stage current made of a fixed part and a part linear in VTUNE. A PMOS mirror with a cascoded input hands that current to four pseudo-differential current-starved stages with cross-coupled latches, each fed by one long-channel source and a sink per half, and a binary MIM bank on every ring node sets the band. Four buffers deliver the 0, 90, 180 and 270 degree clocks. In test mode a transistor divide-by-two prescaler and a small logic block count the VCO clock over 16 reference cycles, so that a tester can read the tuning curve.
 
 ```
 VTUNE --+                                    BAND[2:0]
-        |tune_mux|--VCTRL--|vtoi|--VBP,VBPC,VBN--|ring_core: 4 x ring_stage, 8 x band_bank|
+        |tune_mux|--VCTRL--|vtoi|--VBP,VBN--|ring_core: 4 x ring_stage, 8 x band_bank|
 VTEST --+    ^                ^                     |  P1  P3  N1  N3   (P2 P4 N2 N4 dummies)
           TEST_EN   IBIAS, EN                       |clk_buffer x 4|--CK0 CK90 CK180 CK270
                                                           | tap of CK0, gated by TEST_EN
@@ -35,8 +35,8 @@ ring_core is drawn, and every bench simulates its extraction (capacitance only).
 | File | Block |
 |---|---|
 | circuits/tune_mux.spice | lvt transmission gates selecting VTUNE or VTEST onto VCTRL |
-| circuits/vtoi.spice | IBIAS diode and copies, degenerated V-to-I straight into the stage mirror diode, cascode bias, sink mirror, EN gating of the sinks |
-| circuits/ring_stage.spice | one current-starved stage, a shared cascoded source, a sink per half and the latch |
+| circuits/vtoi.spice | IBIAS diode and copies, degenerated V-to-I with a pedestal current straight into the stage mirror diode, cascode bias of the mirror input and sink copy, sink mirror, EN gating of the sinks |
+| circuits/ring_stage.spice | one current-starved stage, a shared source, a sink per half and the latch |
 | circuits/band_bank.spice | MIM bank of weights 1, 2 and 4 with nfet switches |
 | circuits/ring_core.spice | four stages with the crossed wrap, eight banks, BAND inverters, reset switches, dummy buffer inputs |
 | circuits/clk_buffer.spice | three-inverter clock buffer with a NAND tap |
@@ -97,11 +97,11 @@ The tuning curves at tt: the points are the sweep bench at tt of the sign-off ru
 
 ## Layout
 
-ring_core is drawn by layout/ring_core.py from the kit's layers: the four stages in the order 1, 4, 2, 3 with the crossed wrap, each stage's source and cascode as one series stack on a shared diffusion, the two sink halves common-centroid across four rows, and one column of MIM units over its switches for each of the eight banks, with the BAND inverters, reset switches and dummy buffer inputs below. Every device has a shorted dummy finger at each end. `signoff run signoff/ring_core.toml` finds zero DRC errors (KLayout and Magic) and an LVS match, and holds the systematic quadrature error of the extracted core alone (BAND 5, VTUNE 0.9 V, vtoi bias, clk_buffer loads on P1, P3, N1 and N3) to 0.5 degree: it reads 0.26 degree at tt, 0.22 at ss_cold and 0.21 at ff_hot (the sign-off run of `make test`).
+ring_core is drawn by layout/ring_core.py from the kit's layers: the four stages in the order 1, 4, 2, 3 with the crossed wrap, each stage's source in four rows over its two sink halves, which are common-centroid across eight rows (ABBAABBA), and its switch and latch rows facing each other across shared gate buses at the foot of the stage. The ring nodes run on met4 lanes over the switch rows and drop straight into one column of MIM units per node below the stages, with each bank's switches, reset switches and dummy buffer inputs under its column and the BAND inverters at the corner. Every device has a shorted dummy finger at each end. `signoff run signoff/ring_core.toml` finds zero DRC errors (KLayout and Magic) and an LVS match, and holds the systematic quadrature error of the extracted core alone (BAND 5, VTUNE 0.9 V, vtoi bias, clk_buffer loads on P1, P3, N1 and N3) to 0.5 degree: it reads 0.34 degree at tt, 0.25 at ss_cold and 0.38 at ff_hot (`signoff run signoff/ring_core.toml` on the committed design). The figure moves by about 0.1 degree with small changes of the bank unit, so it has less margin than that suggests (*Design failures*).
 
 ![ring_core layout](doc/figures/ring_core.png)
 
-The figure is drawn by `make layout-figure`. ring_core.area_um2 is 24,592 and ring_core.wiring_fF is 2,647 (from the same run). Summed over every capacitor on a net in Magic's extraction (`make layout`), each ring node carries 48 to 50 fF, each stage rail 52 fF, each sink node 33 to 36 fF and each source-to-cascode node 23 fF. Magic extracts one transistor per finger (1401 in all), which made the run bench seven times slower. `make layout` therefore merges the parallel fingers into multi-finger devices and keeps every capacitor (layout/merge_fingers.py), and both configurations simulate that netlist. On the run bench at tt the merged netlist read 458.1 MHz against 457.3 MHz for one device per finger (an earlier drawing).
+The figure is drawn by `make layout-figure`. ring_core.area_um2 is 18,113 and ring_core.wiring_fF is 2,128 (from the same run). Summed over every capacitor on a net in Magic's extraction (`make layout`), each ring node carries 28.4 to 29.4 fF (48 to 50 fF before the redraw), each stage rail 53 fF and each sink node 37 to 42 fF. Magic extracts one transistor per finger, which made the run bench seven times slower. `make layout` therefore merges the parallel fingers into multi-finger devices and keeps every capacitor (layout/merge_fingers.py, 1177 fingers into 205 devices), and both configurations simulate that netlist. On the run bench at tt the merged netlist read 458.1 MHz against 457.3 MHz for one device per finger (an earlier drawing).
 
 ## Crossings
 
@@ -132,7 +132,7 @@ The phase-noise figure is an estimate: the noise bench takes the stage current n
 
 ## Model
 
-model/diaring_vco.sv gives, in each band, a frequency in MHz of a0 + a1 v + a2 v^2 + a3 (VDD - VDD0), where v is VTEST in test mode and VTUNE otherwise, and its four clocks a quarter period apart. At each corner the model bench runs the whole VCO in ngspice, with ring_core extracted, at VTUNE 0.7 to 1.1 V in 0.1 V steps and at 0.9 V with every supply 50 mV higher, in every band. It fits the parabola through 0.7, 0.9 and 1.1 V, takes a3 from the supply step, runs the model in Icarus at the same 40 points and prints error_pct, the largest model error. The points at 0.8 and 1.0 V are not used in the fit. The worst error is 0.43 % at tt, and 0.17 to 0.39 % at the other corners (the sign-off run). `make sweep` last fitted the model at tt to within 0.43 % and wrote its 808 points, and model/diaring_vco_tt.coef is the typical table that it writes.
+model/diaring_vco.sv gives, in each band, a frequency in MHz of a0 + a1 v + a2 v^2 + a3 (VDD - VDD0), where v is VTEST in test mode and VTUNE otherwise, and its four clocks a quarter period apart. At each corner the model bench runs the whole VCO in ngspice, with ring_core extracted, at VTUNE 0.7 to 1.1 V in 0.1 V steps and at 0.9 V with every supply 50 mV higher, in every band. It fits the parabola through 0.7, 0.9 and 1.1 V, takes a3 from the supply step, runs the model in Icarus at the same points and prints error_pct, the largest model error. The points at 0.8 and 1.0 V are not used in the fit. Each band is fitted and checked as soon as its own ngspice process ends. Once a band's error, as printed, is over the model_agreement limit (read at run time from signoff/diaring.limits.toml), no further band starts, the bench ends its own running band processes and prints the largest error of the bands checked with a line saying how many were checked. A missing or unreadable limit fails the bench, and on a design that meets the row every band runs. The worst error is 0.43 % at tt, and 0.17 to 0.39 % at the other corners (the sign-off run). `make sweep` last fitted the model at tt to within 0.43 % and wrote its 808 points, and model/diaring_vco_tt.coef is the typical table that it writes.
 
 ## Test logic
 
@@ -146,7 +146,7 @@ The `.ci/run` on a clean clone whose figures this README gives (commit 6b43336, 
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45, Icarus Verilog 13, OpenROAD and Yosys with the OpenROAD flow scripts under `$FLOW_HOME`, which must be set, and the sky130A PDK under `$PDK_ROOT`. `signoff run signoff/diaring.toml` runs every bench at every corner of signoff/diaring.limits.toml (a locked copy of the specification's rows) and judges the rows. `signoff run signoff/ring_core.toml` judges the drawn core on its own: DRC, LVS, its extraction and the ring_quad row at tt, ss_cold and ff_hot. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing row stands in signoff/pending, which also lists the project's own open items: the misses at the crossings, the CI CPU-time budget and the stretch goal. `make signoff` prints that list before the run.
 
-The project's own rows in signoff/diaring.toml hold the review's runs: vtoi_dc (headroom and linearity of the V-to-I), mux_settle (VCTRL within 1 mV after TEST_EN moves, and the mux on resistance), startup_static (oscillation from the static state of the crossed ring with EN high), freq_spread with the 3 sigma band edges, quad_frequency and push_frequency (the 625 MHz searches), and prescaler_ratio (the prescale bench at BAND 7 and VTEST 1.1 V).
+The project's own rows in signoff/diaring.toml hold the review's runs: stage_headroom (the headroom bench at BAND 7 and VTUNE 1.1 V: the smaller of the stage source's vsd at the middle of the rising edge of P2 and the P sink's vds at the middle of its falling edge, each over the saturation voltage of a replica finger on the running bias, at least 0.8), supply_margin (the push bench's supply current at tt, at most 3.6 mA), vtoi_dc (headroom and linearity of the V-to-I), mux_settle (VCTRL within 1 mV after TEST_EN moves, and the mux on resistance), startup_static (oscillation from the static state of the crossed ring with EN high), freq_spread with the 3 sigma band edges, quad_frequency and push_frequency (the 625 MHz searches), and prescaler_ratio (the prescale bench at BAND 7 and VTEST 1.1 V).
 
 Four planted faults are [[fault]] entries, each a patch in tests/faults whose first lines say that it is a deliberate test bug.
 
