@@ -122,7 +122,7 @@ The band edges, the overlap of adjacent bands and the KVCO ratio at every corner
 
    The model fitted at tt, 101 VTUNE points per band, and its KVCO (``make sweep``).
 
-``make sweep`` fits the model at tt (``signoff sim signoff/diaring.toml model --corner tt``, extracted core), runs 101 VTUNE points from 0.7 to 1.1 V in every band through it in Icarus and writes build/sweep/sweep_tt.csv and the plot above. Its last run fitted the model to within 0.43 % of the transistors at the 40 points of the model bench and wrote all 808 points. Because each band is a parabola, the model's KVCO falls linearly with VTUNE, and at the ends of the top band its derivative spans a ratio of about 2.1, while the specification's KVCO ratio, taken over the four 0.1 V intervals of the five transistor points, is 1.66 at tt.
+``make sweep`` fits the model at tt (``signoff sim signoff/diaring.toml model --corner tt``, extracted core), runs 101 VTUNE points from 0.7 to 1.1 V in every band through it in Icarus and writes build/sweep/sweep_tt.csv and the plot above. Its last run, on the built stage, fitted the model to within 0.22 % of the transistors at the 40 points of the model bench and wrote all 808 points. Because each band is a parabola, the model's KVCO falls linearly with VTUNE, and at the ends of the top band its derivative spans a ratio of about 1.5, while the specification's KVCO ratio, taken over the four 0.1 V intervals of the five transistor points, is 1.35 at tt (sweep bench).
 
 Results
 -------
@@ -190,16 +190,16 @@ EN is held high and IBIAS applied throughout. For each band code b from 0 to 7 a
 2. TEST_EN is raised (k + 0.5) x 40 ns / R after a REFCLK rising edge, so that the delays step evenly across one REFCLK period.
 3. The tester waits for DONE (at most 25 REFCLK cycles, 1.0 us) and reads COUNT.
 
-The frequency is f(b, v) = N / 80 ns, where N is the mean of the R counts. A single count has an error of up to one count, which the stepped delays average out. The logic bench (``signoff run signoff/diaring.toml``, bench logic, with the behavioural model fitted at tt) reads the averages of 16 repeats at 12 frequencies whose fractional counts are spread over 0 to 1, and every one is within 0.1 count of f x 80 ns. The largest error is exactly 0.1 count. The divided clock starts on a CKT edge, so each delay step moves its phase by whole VCO periods, and 40 ns is not a whole number of divided periods, so the 16 phases cover the divided period unevenly. Copies of the same testbench with Repeats set to 32 and 64, compiled with iverilog and run with vvp outside sign-off on the same table, read at most 0.069 count off in both cases.
+The frequency is f(b, v) = N / 80 ns, where N is the mean of the R counts. A single count has an error of up to one count, which the stepped delays average out. The logic bench (``signoff run signoff/diaring.toml``, bench logic, with the behavioural model fitted at tt) reads the averages of 16 repeats at 12 frequencies whose fractional counts are spread over 0 to 1. With the typical table fitted on the built stage, ten of them are within the testbench's 0.1 count of f x 80 ns, and two are 0.125 count (631.25 MHz) and 0.1625 count (635.625 MHz) off and stand as listed misses of the testbench (tests/cases/logic_listed_misses.txt). The divided clock starts on a CKT edge, so each delay step moves its phase by whole VCO periods, and 40 ns is not a whole number of divided periods, so the 16 phases cover the divided period unevenly. Copies of the same testbench with Repeats set to 32 and 64, compiled with iverilog and run with vvp outside sign-off on the table fitted before the stage change, read at most 0.069 count off in both cases, and were not rerun on the new table.
 
-.. list-table:: Averaging error against stepped repeats (logic testbench, typical model table)
+.. list-table:: Averaging error against stepped repeats (logic testbench; R = 16 on the built stage's table, R = 32 and 64 on the table before the stage change)
    :header-rows: 1
 
    * - Repeats R
      - Largest error of the average
      - KVCO max/min read on a band of constant KVCO
    * - 16
-     - 0.100 count
+     - 0.1625 count
      - 1.040
    * - 32
      - 0.069 count
@@ -208,7 +208,7 @@ The frequency is f(b, v) = N / 80 ns, where N is the mean of the R counts. A sin
      - 0.069 count
      - 1.013
 
-KVCO between adjacent points is (f(b, v + 0.1 V) - f(b, v)) / 0.1 V, and its max/min over the four intervals of a band is the figure that the specification limits to 2.0. An error e on each averaged count gives a KVCO error of up to 2 e x 12.5 MHz / ΔV. With ΔV = 0.1 V and the largest errors of the table, that is 25 MHz/V for R = 16 and 17 MHz/V for R = 32 or 64, or about 4 % and 3 % of the 600 MHz/V of the centre band. The error did not fall below about 0.07 count with 32 or 64 repeats, since the delay steps reach only phases set by whole VCO periods. The overlap of bands b and b + 1 is (f(b, 1.1 V) - f(b + 1, 0.7 V)) divided by the larger of the two bands' spans f(b, 1.1 V) - f(b, 0.7 V), and the coverage is f(0, 0.7 V) at most 500 MHz and f(7, 1.1 V) at least 750 MHz.
+KVCO between adjacent points is (f(b, v + 0.1 V) - f(b, v)) / 0.1 V, and its max/min over the four intervals of a band is the figure that the specification limits to 2.0. An error e on each averaged count gives a KVCO error of up to 2 e x 12.5 MHz / ΔV. With ΔV = 0.1 V and the largest errors of the table, that is 41 MHz/V for R = 16 and 17 MHz/V for R = 32 or 64, or about 7 % and 3 % of the 600 MHz/V of the centre band. The error did not fall below about 0.07 count with 32 or 64 repeats, since the delay steps reach only phases set by whole VCO periods. The overlap of bands b and b + 1 is (f(b, 1.1 V) - f(b + 1, 0.7 V)) divided by the larger of the two bands' spans f(b, 1.1 V) - f(b, 0.7 V), and the coverage is f(0, 0.7 V) at most 500 MHz and f(7, 1.1 V) at least 750 MHz.
 
 Area
 ----

@@ -212,3 +212,13 @@ Systematic quadrature error near its limit with a 3.8 um bank
 -------------------------------------------------------------
 
 With the 3.8 um bank unit and equal diode and stage fingers, ring_quadrature read 0.509 degree at ff_hot (limit 0.5), against 0.378 degree with a 3.7 um unit and 0.421 degree with a 3.9 um unit on the same drawing (``signoff run signoff/ring_core.toml``). The figure moves by about 0.1 degree with small changes of the bank and the stage, so it has less margin than its 0.5 degree limit suggests. The bank unit is 3.7 um.
+
+Test mode deck stopped when DONE rose
+-------------------------------------
+
+With the built stage, the testmode deck at tt stopped with Icarus's shim reporting a time reversal at 1010.066 ns, where the logic raises DONE on a REFCLK edge (``signoff sim signoff/diaring.toml testmode --corner tt``). ngspice had rejected a step just after the shim had advanced the logic past that time. A shorter largest step (20 ps) and a 20 ps step moved the error earlier (280.6 ns), moving TEST_EN by 1 ns left it at DONE, and 1 ns output edges on the bridges did not help. With REFCLK's edges 0.25 ns off the whole nanosecond the run completes (count 48 at 592.2 MHz, count_error 0.627, scratch copies of the deck at tt), and the deck now starts REFCLK at 10.25 ns.
+
+Supply current at 625 MHz lands on a band
+-----------------------------------------
+
+The supply current at 625 MHz is taken in the band whose VTUNE for 625 MHz is nearest 0.9 V, so it jumps with the band plan: the same stage read 3.79 mA with 7.5 um source fingers and a 3.8 um bank, where 625 MHz fell in BAND 4 at 0.94 V with three bank units switched in, and 3.42 mA with 7.15 um fingers and a 3.7 um bank (push bench at tt, extracted core). Finger widths that differ from the diode's by 5 % were dropped for that reason as well, and the stage and its mirror diode now share one finger.

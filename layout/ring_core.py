@@ -89,24 +89,18 @@ def spread(low, high, size, pitch):
 # devices
 
 class Island:
-    """One multi-finger device on its own diffusion, with a shorted dummy finger at each end.
+    """One multi-finger device on its own diffusion, with a shorted dummy finger at each end."""
 
-    gate is one net for every finger, or a list with one net per finger for a series stack. The strips of the
-    stack's inner net (quiet) get no metal, only a contact each into an li line below the diffusion.
-    """
-
-    def __init__(self, name, width, length, nets, gate, lvt=False, quiet=None):
+    def __init__(self, name, width, length, nets, gate, lvt=False):
         self.name, self.width, self.length = name, width, length
-        self.nets, self.lvt, self.quiet = nets, lvt, quiet
+        self.nets, self.lvt, self.gate = nets, lvt, gate
         self.fingers = len(nets) - 1
-        self.gates = list(gate) if isinstance(gate, (list, tuple)) else [gate] * self.fingers
-        self.gate = self.gates[0]
 
     def gate_nets(self):
-        return list(dict.fromkeys(self.gates))
+        return [self.gate]
 
     def metal_nets(self):
-        return [net for net in self.nets if net != self.quiet]
+        return list(self.nets)
 
     def size(self):
         return 2 * 0.29 + (self.fingers + 2) * self.length + (self.fingers + 1) * 0.28
@@ -114,15 +108,6 @@ class Island:
 
 def fingers(net_a, net_b, count):
     return [net_a if i % 2 == 0 else net_b for i in range(count + 1)]
-
-
-def stack(outer, inner, drain, periods):
-    """Strips and gates of a series stack, outer gate, shared inner diffusion, drain gate, mirrored."""
-    nets, gates = [outer], []
-    for _ in range(periods):
-        nets += [inner, drain, inner, outer]
-        gates += ["outer", "drain", "drain", "outer"]
-    return nets, gates
 
 
 class Row:
@@ -160,14 +145,12 @@ class Row:
                 if net not in gate_at:
                     gate_at[net] = max(gate_at.values(), default=-1) + 1
                     self.gate_nets.append(net)
-        self.quiet = {island.quiet for island in islands if island.quiet}
         self.rail = "VDD" if kind == "p" else "VSS"
 
         # bus heights, S/D buses downward from the top of the diffusion, gate buses above
         slots = slots or {net: i for i, net in enumerate(self.sd_nets)}
         self.sd_bus = {net: snap(self.top_w - 0.35 - slots[net] * 0.52) if slots[net] >= 0
                        else snap(0.35 + (-slots[net] - 1) * 0.52) for net in self.sd_nets}
-        self.quiet_bus = {net: -0.45 for net in self.quiet}
         self.gate_bus = {net: snap(self.top_w + 0.9 + gate_at[net] * 0.52) for net in self.gate_nets}
         gate_count = max(gate_slots, max(gate_at.values(), default=-1) + 1)
         sd_count = max(sd_slots, len(self.sd_nets), max(slots.values(), default=0) + 1)
@@ -192,7 +175,6 @@ class Row:
     def buses(self):
         """(net, y) of every met2 bus, tap included."""
         found = [(net, y) for net, y in self.sd_bus.items()]
-        found += [(net, y) for net, y in self.quiet_bus.items()]
         found += [(net, y) for net, y in self.gate_bus.items()]
         found.append((self.rail, self.tap_bus))
         return found
@@ -233,14 +215,8 @@ def draw_island(canvas, island, x, base, row):
 
     licons = spread(y + 0.06, y + w - 0.06, 0.17, 0.34)
     mcons = spread(licons[0] - 0.085, licons[-1] + 0.085, 0.17, 0.36)
-    quiet = []
     for (x0, x1), net in zip(strips, nets):
         centre = (x0 + x1) / 2
-        if net == island.quiet:
-            canvas.square("licon", centre, licons[0], 0.17)
-            canvas.box("li", centre - 0.085, base + row.quiet_bus[net] - 0.085, centre + 0.085, licons[0] + 0.165)
-            quiet.append(centre)
-            continue
         for cy in licons:
             canvas.square("licon", centre, cy, 0.17)
         li_low = licons[0] - 0.085 - 0.08
@@ -278,38 +254,16 @@ def draw_island(canvas, island, x, base, row):
         canvas.box("li", li_x0, y - 0.52, li_x1, y - 0.35)
         canvas.box("li", outer_centre - 0.085, y - 0.52, outer_centre + 0.085, licons[0])
 
-    # li line that joins the quiet strips
-    if quiet:
-        line = base + row.quiet_bus[island.quiet]
-        canvas.box("li", quiet[0] - 0.085, line - 0.085, quiet[-1] + 0.085, line + 0.085)
-
     # active gates
     active = gates[1:-1]
     for gx0, gx1 in active:
         canvas.box("poly", gx0, y - 0.13, gx1, base + top + 0.58)
-    if len(island.gate_nets()) > 1:
-        draw_gate_contacts(canvas, island, active, base, row)
-    else:
-        draw_gate_bar(canvas, island, active, base, row)
+    draw_gate_bar(canvas, island, active, base, row)
 
     # threshold implant
     if island.lvt:
         canvas.box("lvtn", x - 0.2, y - 0.4, diff_x1 + 0.2, y + w + 0.4)
     return diff_x1
-
-
-def draw_gate_contacts(canvas, island, active, y, row):
-    """A contact on every gate and a met1 riser to the bus of its own net, for a stack of two gate nets."""
-    top = row.top_w
-    centres = [snap((gx0 + gx1) / 2) for gx0, gx1 in active]
-    canvas.box("npc", centres[0] - 0.185, y + top + 0.23, centres[-1] + 0.185, y + top + 0.6)
-    for centre, net in zip(centres, island.gates):
-        canvas.square("licon", centre, y + top + 0.415, 0.17)
-        canvas.box("li", centre - 0.085, y + top + 0.23, centre + 0.085, y + top + 0.6)
-        canvas.square("mcon", centre, y + top + 0.415, 0.17)
-        bus = y + row.gate_bus[net]
-        canvas.box("met1", centre - 0.13, y + top + 0.27, centre + 0.13, bus + 0.16)
-        canvas.square("via", centre, bus, 0.15)
 
 
 def draw_gate_bar(canvas, island, active, y, row):
@@ -478,14 +432,6 @@ class Block:
                 if net in self.strap_at:
                     reach += [self.strap_at[net] - 0.3, self.strap_at[net] + 0.3]
                 canvas.box("met2", min(reach), y + bus - 0.16, max(reach), y + bus + 0.16)
-
-            # quiet nets leave their li line only at the strap
-            for net, bus in row.quiet_bus.items():
-                x = self.strap_at[net]
-                canvas.square("mcon", x, y + bus, 0.17)
-                canvas.box("met1", x - 0.14, y + bus - 0.16, x + 0.14, y + bus + 0.16)
-                canvas.square("via", x, y + bus, 0.15)
-                canvas.box("met2", x - 0.3, y + bus - 0.16, x + 0.3, y + bus + 0.16)
 
         # straps
         canvas = self.canvas

@@ -237,12 +237,12 @@ def test_idle_cores_without_a_count_fails(tmp_path, text):
         spice.idle_cores(stat, cores=8)
 
 
-def fake_ngspice(tmp_path, monkeypatch, body):
+def fake_ngspice(tmp_path, monkeypatch, body, interpreter="/bin/sh"):
     from model import spice
     tool = tmp_path / "bin"
     tool.mkdir()
     script = tool / "ngspice"
-    script.write_text("#!/bin/sh\n" + body + "\n")
+    script.write_text(f"#!{interpreter}\n" + body + "\n")
     script.chmod(0o755)
     monkeypatch.setenv("PATH", f"{tool}:{os.environ['PATH']}")
     monkeypatch.setattr(spice, "SPAWN_PAUSE_S", 0.01)
@@ -352,19 +352,7 @@ def recorded_processes(monkeypatch, spice):
 def stand_in_bench(tmp_path, monkeypatch, capsys, errors, delays=None, idle=8):
     """Runs the bench on stand-in ngspice processes whose runs follow law, and on a stand-in model that is off by
     errors {(band, vtune): percent}."""
-    from model import spice
-
-    tool = tmp_path / "bin"
-    tool.mkdir()
-    script = tool / "ngspice"
-    script.write_text(f"#!{sys.executable}\n" + STAND_IN.format(delays=dict(delays or {})))
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tool}:{os.environ['PATH']}")
-    monkeypatch.setattr(spice, "SPAWN_PAUSE_S", 0.01)
-    monkeypatch.setattr(spice, "POLL_S", 0.01)
-
-    folder = tmp_path / "run"
-    folder.mkdir()
+    spice, folder = fake_ngspice(tmp_path, monkeypatch, STAND_IN.format(delays=dict(delays or {})), sys.executable)
     for name in ("header.spice", "netlist.spice"):
         (tmp_path / name).write_text("* stand-in\n")
     settings = {"SIGNOFF_DIR": folder, "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27",

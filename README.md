@@ -105,38 +105,39 @@ The figure is drawn by `make layout-figure`. ring_core.area_um2 is 18,113 and ri
 
 ## Crossings
 
-The crossings were rerun on the current design with a scratch configuration (not committed) that holds the project's rows at six corners outside the CI corners, by `signoff run CONFIG --only spec`, with no mismatch samples and without the model, quad, testmode and noise benches (10 min of wall time on 8 cores). The ss corners have high passives and the ff corners low ones, except where the corner says otherwise. Every figure is from the extracted core, except vtoi_dc and mux_settle, which simulate the vtoi and tune_mux schematics.
+The crossings were rerun on the current design with a scratch configuration (not committed) that adds six corners outside the CI corners to signoff/diaring.toml, one bench at one corner at a time (`signoff sim CONFIG BENCH --corner CORNER --samples 0`), for the sweep, push, run, start, start_static, headroom, prescale, vtoi_dc and mux_settle benches. The ss corners have high passives and the ff corners low ones, except where the corner says otherwise. Every figure is from the extracted core, except vtoi_dc and mux_settle, which simulate the vtoi and tune_mux schematics.
 
 | Row | Limit | ff, 1.62 V, 85 C | ff, 1.62 V, -40 C | ss, 1.98 V, -40 C | ss, 1.98 V, 85 C | ss, low passives, 1.62 V, -40 C | ff, high passives, 1.98 V, 85 C |
 |---|---|---|---|---|---|---|---|
-| band_low | 500 MHz or less | 454.6 MHz | 355.0 MHz | 196.8 MHz | 259.0 MHz | 266.7 MHz | 344.8 MHz |
-| band_high | 750 MHz or more | 1098.5 MHz | 1129.2 MHz | 869.9 MHz | 944.5 MHz | 819.8 MHz | 1167.2 MHz |
-| band_overlap | 10 % or more | 36.1 % | 63.9 % | 62.9 % | 49.6 % | 62.9 % | 41.1 % |
-| kvco_ratio | 2.0 or less | 1.83 | 1.83 | 1.37 | 1.51 | 2.07 | 1.50 |
-| pushing | 500 MHz/V or less | 309.6 MHz/V | 156.7 MHz/V | 96.0 MHz/V | 18.9 MHz/V | 468.8 MHz/V | 75.5 MHz/V |
-| function | 90 % or more | 104.1 % | 104.5 % | 104.6 % | 103.7 % | 106.5 % | 101.8 % |
-| startup | 100 ns or less | 63.2 ns | 27.4 ns | 28.7 ns | 74.7 ns | 24.0 ns | 72.4 ns |
-| startup_static | 100 ns or less | 18.6 ns | 12.9 ns | 23.3 ns | 23.5 ns | 16.7 ns | 21.3 ns |
-| vtoi_headroom | 0.75 V or more | 1.10 V | 0.98 V | 1.18 V | 1.34 V | 0.79 V | 1.51 V |
-| vtoi_linearity | 1.1 or less | 1.068 | 1.050 | 1.101 | 1.075 | 1.063 | 1.043 |
-| vtoi_fine_ratio | 1.33 or more | 1.61 | 1.88 | 1.85 | 1.66 | 2.00 | 1.55 |
-| mux_settle | 160 ns or less | 159.9 ns | 154.8 ns | 142.6 ns | 151.0 ns | 149.6 ns | 150.6 ns |
-| push_frequency | 615 to 635 MHz | 626.8 MHz | 623.1 MHz | 625.8 MHz | 625.3 MHz | 625.1 MHz | 626.7 MHz |
-| prescaler_ratio | 1.999 to 2.001 | 2.00004 | 2.00005 | 2.00003 | 2.00006 | 2.00002 | 2.00006 |
+| band_low | 500 MHz or less | 427.0 MHz | 354.1 MHz | 208.3 MHz | 263.7 MHz | 266.9 MHz | 330.1 MHz |
+| band_high | 750 MHz or more | 1144.8 MHz | 1168.8 MHz | 931.9 MHz | 993.1 MHz | 857.6 MHz | 1185.2 MHz |
+| band_overlap | 10 % or more | 47.5 % | 61.2 % | 50.7 % | 39.9 % | 64.7 % | 33.9 % |
+| kvco_ratio | 2.0 or less | 1.56 | 1.51 | 1.23 | 1.27 | 1.69 | 1.20 |
+| pushing | 500 MHz/V or less | 303.2 MHz/V | 249.9 MHz/V | 90.4 MHz/V | 101.2 MHz/V | 497.1 MHz/V | 48.2 MHz/V |
+| function | 90 % or more | 103.2 % | 104.8 % | 103.8 % | 103.6 % | 106.5 % | 102.9 % |
+| startup | 100 ns or less | 70.8 ns | 27.0 ns | 34.2 ns | 73.7 ns | 30.8 ns | 71.3 ns |
+| startup_static | 100 ns or less | 9.7 ns | 17.2 ns | 17.2 ns | 31.7 ns | 19.2 ns | 14.3 ns |
+| stage_headroom | 0.8 or more | 0.52 | 0.77 | 1.61 | 1.02 | 0.67 | 1.05 |
+| vtoi_headroom | 0.75 V or more | 1.02 V | 0.89 V | 1.11 V | 1.27 V | 0.73 V | 1.43 V |
+| vtoi_linearity | 1.1 or less | 1.077 | 1.022 | 1.037 | 1.037 | 1.036 | 1.048 |
+| vtoi_fine_ratio | 1.33 or more | 1.66 | 1.89 | 1.86 | 1.68 | 2.01 | 1.61 |
+| mux_settle | 160 ns or less | 158.5 ns | 152.9 ns | 140.3 ns | 149.0 ns | 147.8 ns | 148.7 ns |
+| push_frequency | 615 to 635 MHz | 626.3 MHz | 625.9 MHz | 625.4 MHz | 625.4 MHz | 625.0 MHz | 625.1 MHz |
+| prescaler_ratio | 1.999 to 2.001 | 2.0000 | 2.0000 | 1.9999 | 2.0000 | 2.0000 | 2.0001 |
 
-Two rows miss at the crossings and stand in signoff/pending: kvco_ratio reads 2.07 at ss with low passives, 1.62 V and -40 C (2.04 before the cascode bias copy was doubled), where the top band compresses, and vtoi_linearity reads 1.101 at ss with 1.98 V and -40 C, where the V-to-I is in weak inversion at VTUNE 0.7 V. The band edges are worst at the CI corners (BAND 7 at 1.1 V is lowest at ss_cold, which has high passives). Three attempts on each miss are in the crossing_kvco_ratio and crossing_vtoi_linearity attempt records: the two rows pull against each other, since the V-to-I's weak inversion at the bottom of the range offsets part of the stage's compression at the top.
+kvco_ratio (1.69 at worst, 2.07 before the stage lost its cascode) and vtoi_linearity (1.077 at worst, 1.101 before the pedestal) now hold at every crossing. Two rows miss there. vtoi_headroom reads 0.727 V at ss with low passives, 1.62 V and -40 C, since the mirror diode's 0.5 um fingers need more VSG than the 0.35 um ones did, and stands in signoff/pending. stage_headroom misses at three crossings as it does at ss_hot, and its pending row covers it. Pushing at ss with low passives, 1.62 V and -40 C reads 497.1 MHz/V, inside its 500 MHz/V by 0.6 %. The band edges are worst at the CI corners (BAND 7 at 1.1 V is lowest at ss_cold, which has high passives, and BAND 0 at 0.7 V highest at ff_hot).
 
 ## Phase noise
 
-The phase-noise figure is an estimate: the noise bench takes the stage current noise density from `.noise` on a replica of one stage's source and sink, and the edge time and current from the transient, as the specification describes. It is not a periodic noise analysis. At tt it reads -83.0 dBc/Hz on the extracted core (-81.2 dBc/Hz for the first cut's schematic), and -80.9 dBc/Hz at ff_hot. A `.noise` device summary of the same replica at 1 MHz (the noise deck at tt with ngspice's per-device summary) puts the three largest parts of the stage current noise, averaged over sink and source, in the VBN diode XMNVBN (57 %), the IBIAS diode XMBD (11 %) and the VBP diode XMPIN (11 %). The degeneration resistors give less than 1 %.
+The phase-noise figure is an estimate: the noise bench takes the stage current noise density from `.noise` on a replica of one stage's source and sink, and the edge time and current from the transient, as the specification describes. It is not a periodic noise analysis. The replica is the built stage's source of 48 fingers of 7.15/0.5 um, with its drain 0.3 V below the supply, and one sink half. At tt it reads -83.4 dBc/Hz on the extracted core, and -80.9 dBc/Hz at ff_cold, the worst corner (`signoff sim signoff/diaring.toml noise --corner CORNER`). Before the stage change, a `.noise` device summary of the same replica at 1 MHz (the noise deck at tt with ngspice's per-device summary) put the three largest parts of the stage current noise, averaged over sink and source, in the VBN diode XMNVBN (57 %), the IBIAS diode XMBD (11 %) and the VBP diode XMPIN (11 %), and the degeneration resistors below 1 %. That summary was not rerun on the built stage.
 
 ## Model
 
-model/diaring_vco.sv gives, in each band, a frequency in MHz of a0 + a1 v + a2 v^2 + a3 (VDD - VDD0), where v is VTEST in test mode and VTUNE otherwise, and its four clocks a quarter period apart. At each corner the model bench runs the whole VCO in ngspice, with ring_core extracted, at VTUNE 0.7 to 1.1 V in 0.1 V steps and at 0.9 V with every supply 50 mV higher, in every band. It fits the parabola through 0.7, 0.9 and 1.1 V, takes a3 from the supply step, runs the model in Icarus at the same points and prints error_pct, the largest model error. The points at 0.8 and 1.0 V are not used in the fit. Each band is fitted and checked as soon as its own ngspice process ends. Once a band's error, as printed, is over the model_agreement limit (read at run time from signoff/diaring.limits.toml), no further band starts, the bench ends its own running band processes and prints the largest error of the bands checked with a line saying how many were checked. A missing or unreadable limit fails the bench, and on a design that meets the row every band runs. The worst error is 0.43 % at tt, and 0.17 to 0.39 % at the other corners (the sign-off run). `make sweep` last fitted the model at tt to within 0.43 % and wrote its 808 points, and model/diaring_vco_tt.coef is the typical table that it writes.
+model/diaring_vco.sv gives, in each band, a frequency in MHz of a0 + a1 v + a2 v^2 + a3 (VDD - VDD0), where v is VTEST in test mode and VTUNE otherwise, and its four clocks a quarter period apart. At each corner the model bench runs the whole VCO in ngspice, with ring_core extracted, at VTUNE 0.7 to 1.1 V in 0.1 V steps and at 0.9 V with every supply 50 mV higher, in every band. It fits the parabola through 0.7, 0.9 and 1.1 V, takes a3 from the supply step, runs the model in Icarus at the same points and prints error_pct, the largest model error. The points at 0.8 and 1.0 V are not used in the fit. Each band is fitted and checked as soon as its own ngspice process ends. Once a band's error, as printed, is over the model_agreement limit (read at run time from signoff/diaring.limits.toml), no further band starts, the bench ends its own running band processes and prints the largest error of the bands checked with a line saying how many were checked. A missing or unreadable limit fails the bench, and on a design that meets the row every band runs. RESULTS_MODEL `make sweep` last fitted the model at tt to within 0.22 % on the built stage and wrote its 808 points, and model/diaring_vco_tt.coef is the typical table that it writes.
 
 ## Test logic
 
-diaring_test holds its dividers and window in reset while TEST_EN is low. When TEST_EN rises, its REFCLK domain leaves reset through two flip-flops, waits 4 cycles for VTEST to settle, opens the window for 16 cycles and raises DONE 3 cycles after it closes. The divide-by-four of CKT leaves reset through its own two-flop synchroniser on CKT, so its phase at the window opening follows the delay from REFCLK to TEST_EN, and repeated windows with that delay stepped across one REFCLK period can be averaged. The logic bench runs the self-checking testbench around the model in Icarus, with the typical table and a band of constant KVCO of its own: the count against the model in every band, window and DONE timing, TEST_EN falling mid-window, REFCLK stopping, the averaged tester procedure, and a reset test that counts unknown outputs. With 16 repeats every average is within 0.1 count of f x 80 ns, the largest error being exactly 0.1, and the datasheet gives the error for other repeat counts. A failing case of the testbench would stay in as a listed miss (tests/cases/logic_listed_misses.txt, empty now). flow/run.sh runs the stock OpenROAD flow for sky130hd and OpenSTA at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate. Its SDC clocks CKT at half the highest VCO frequency of the corner plus 10 % (1.03 GHz at ss and 1.6 GHz at ff, the design budget's figures, above every frequency measured here) and REFCLK at 25 MHz, and times the divider's synchronised reset as recovery and removal.
+diaring_test holds its dividers and window in reset while TEST_EN is low. When TEST_EN rises, its REFCLK domain leaves reset through two flip-flops, waits 4 cycles for VTEST to settle, opens the window for 16 cycles and raises DONE 3 cycles after it closes. The divide-by-four of CKT leaves reset through its own two-flop synchroniser on CKT, so its phase at the window opening follows the delay from REFCLK to TEST_EN, and repeated windows with that delay stepped across one REFCLK period can be averaged. The logic bench runs the self-checking testbench around the model in Icarus, with the typical table and a band of constant KVCO of its own: the count against the model in every band, window and DONE timing, TEST_EN falling mid-window, REFCLK stopping, the averaged tester procedure, and a reset test that counts unknown outputs. With 16 repeats and the typical table fitted on the built stage, ten of the twelve averages are within 0.1 count of f x 80 ns, and two (0.125 and 0.1625 count off) stand as listed misses of the testbench in tests/cases/logic_listed_misses.txt, which are printed and do not fail the row. The datasheet gives the error for other repeat counts. flow/run.sh runs the stock OpenROAD flow for sky130hd and OpenSTA at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate. Its SDC clocks CKT at half the highest VCO frequency of the corner plus 10 % (1.03 GHz at ss and 1.6 GHz at ff, the design budget's figures, above every frequency measured here) and REFCLK at 25 MHz, and times the divider's synchronised reset as recovery and removal.
 
 ## CPU time
 
