@@ -135,7 +135,7 @@ Every row of the specification and every row of the project is listed below at e
 Supply current
 --------------
 
-The supply current at 625 MHz, with the four clock buffers and their loads, is row supply_current of the results table (push bench at tt, extracted core). The push bench first tunes the VCO to 625 MHz, choosing the band as a loop would, and averages the current over the same eight periods as the frequency. The stage current does not follow VDD, so the current changes little with supply while the frequency falls as 1/VDD. That sets the pushing, row pushing.
+The supply current at 625 MHz, with the four clock buffers and their loads, is row supply_current of the results table (push bench at tt, extracted core). The push bench first tunes the VCO to 625 MHz, choosing the band as a loop would, and averages the current over the same eight periods as the frequency. At 1.62 V the stage sources sit below their saturation voltage for part of each edge (row stage_headroom), so the stage current follows the supply through the rail and the frequency rises with VDD. At 1.98 V they saturate and the frequency falls slowly as 1/VDD. That sets the pushing, row pushing, which is largest at ss and smallest at ff (460 and 17 MHz/V at ss_cold and ff_cold, ``signoff sim signoff/diaring.toml push --corner CORNER``). Row supply_margin holds the typical current at 625 MHz to 3.6 mA, 10 % inside the specification's 4 mA.
 
 Quadrature and mismatch
 -----------------------
@@ -147,7 +147,7 @@ The frequency spread of the same kind of samples, at BAND 4 and VTUNE 0.9 V in t
 Phase noise
 -----------
 
-The phase noise at 1 MHz offset is an estimate, not a simulation of noise in a clocked circuit, since ngspice has no periodic noise analysis. The noise bench takes the stage current noise density from ``.noise`` on a replica of one stage's source and sink, biased from the same V-to-I, and the edge time and current from a transient of the whole VCO at BAND 4 and VTUNE 0.9 V. The estimate is row phase_noise (a stretch goal of -90 dBc/Hz, which gates nothing). A per-device summary of the replica at tt (the noise deck run in ngspice with its device summary, before the cascode bias copy was doubled) puts most of the current noise in the VBN diode (XMNVBN), the IBIAS diode (XMBD) and the VBP diode (XMPIN), and less than 1 % in the degeneration resistors.
+The phase noise at 1 MHz offset is an estimate, not a simulation of noise in a clocked circuit, since ngspice has no periodic noise analysis. The noise bench takes the stage current noise density from ``.noise`` on a replica of one stage's source and sink, biased from the same V-to-I, and the edge time and current from a transient of the whole VCO at BAND 4 and VTUNE 0.9 V. The estimate is row phase_noise (a stretch goal of -90 dBc/Hz, which gates nothing). A per-device summary of the replica at tt (the noise deck run in ngspice with its device summary, on the stage with its cascode, not rerun since) put most of the current noise in the VBN diode (XMNVBN), the IBIAS diode (XMBD) and the VBP diode (XMPIN), and less than 1 % in the degeneration resistors.
 
 Behavioural model
 -----------------
@@ -240,7 +240,7 @@ Verification runs
 
 Every figure of this datasheet comes from the runs named beside it. The results tables come from one sign-off run of the clean repository (``.ci/run``, which runs ``make test``: the pytest tests, ``make layout`` and both ``signoff run`` commands). Whole-VCO benches simulate the extracted ring_core with the other blocks as schematics, and the block benches vtoi_dc and mux_settle simulate the vtoi and tune_mux schematics alone. The logic bench simulates the test logic around the behavioural model, and the flow bench routes the test logic with the stock OpenROAD flow and times it with OpenSTA at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate.
 
-The CPU table above sums, per bench and corner, the time from each run folder's first input to its last log, with the 30 mismatch samples of quad and run in the tt column, and for the model bench its own count of the CPU time of its ngspice processes. Every run is single-threaded, and the model bench starts a band only while a core is idle, so the eight cores carry about eight runs at a time and the file times are close to CPU time. By GNU time the whole ``.ci/run`` took 204.7 CPU-minutes and 27 min 10 s of wall time on 8 cores (commit 6b43336); the run before it on the same design took 215.0 CPU-minutes and 29 min 0 s. The wall time is inside its budget of 30 minutes, and the CPU time is over its budget of 200 CPU-minutes and stands in signoff/pending. Planted faults rerun their rows in copies of the project, and their runs are the lines marked fault. The four planted faults, each a patch whose first lines say that it is a deliberate test bug, and the rows that catch them are:
+The CPU table above sums, per bench and corner, the time from each run folder's first input to its last log, with the 30 mismatch samples of quad and run in the tt column, and for the model bench its own count of the CPU time of its ngspice processes. Every run is single-threaded, and the model bench starts a band only while a core is idle, so the eight cores carry about eight runs at a time and the file times are close to CPU time. By GNU time the whole ``.ci/run`` took 222.1 CPU-minutes and 30 min 5 s of wall time on 8 cores (commit 20b6f1c). Both are over their budgets of 200 CPU-minutes and 30 minutes and stand in signoff/pending. Runs of the design before the stage change took 204.7 to 215.0 CPU-minutes and 27 min 10 s to 29 min 0 s. Planted faults rerun their rows in copies of the project, and their runs are the lines marked fault. The four planted faults, each a patch whose first lines say that it is a deliberate test bug, and the rows that catch them are:
 
 .. list-table::
    :header-rows: 1

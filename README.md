@@ -52,46 +52,48 @@ ring_core is drawn, and every bench simulates its extraction (capacitance only).
 
 ## Results
 
-The figures come from `signoff run signoff/diaring.toml`, the sign-off run of `make test`, on a clean clone (`.ci/run`) at 1.8 V and 27 C for tt, 1.62 V for ss and 1.98 V for ff, at 85 and -40 C, with high passives at ss and low ones at ff. The run writes them to build/signoff/diaring/spec/values.csv. Every whole-VCO bench simulates the extracted ring_core (capacitance only, parallel fingers merged) with the other blocks as schematics, so the origin column says "extracted core" for those rows. The block benches vtoi_dc and mux_settle simulate the vtoi and tune_mux schematics alone.
+The figures come from `signoff run signoff/diaring.toml`, the sign-off run of `make test`, on a clean clone (`.ci/run`) of commit 20b6f1c, at 1.8 V and 27 C for tt, 1.62 V for ss and 1.98 V for ff, at 85 and -40 C, with high passives at ss and low ones at ff. The later commits change documents, tests and the layout script's code without changing its drawing. The run writes the figures to build/signoff/diaring/spec/values.csv. Every whole-VCO bench simulates the extracted ring_core (capacitance only, parallel fingers merged) with the other blocks as schematics, so the origin column says "extracted core" for those rows. The block benches vtoi_dc and mux_settle simulate the vtoi and tune_mux schematics alone.
 
 | Row | Limit | tt | Worst other corner | Origin | Bench |
 |---|---|---|---|---|---|
-| band_low (BAND 0 at VTUNE 0.7 V) | 500 MHz or less | 301.8 MHz | 462.6 MHz (ff_hot) | extracted core | sweep |
-| band_high (BAND 7 at VTUNE 1.1 V) | 750 MHz or more | 1021.4 MHz | 754.1 MHz (ss_cold) | extracted core | sweep |
-| band_overlap | 10 % or more | 57.4 % | 32.3 % (ss_hot) | extracted core | sweep |
-| kvco_ratio (max/min in a band) | 2.0 or less, 1.5 stretch | 1.66 | 1.79 (ss_cold) | extracted core | sweep |
-| pushing at 625 MHz | 500 MHz/V or less | 88.6 MHz/V | 375.3 MHz/V (ss_hot) | extracted core | push |
-| supply_current at 625 MHz | 4 mA or less, tt only | 3.86 mA | | extracted core | push |
-| quadrature (mean + 3 sigma, 30 samples) | 4 degrees or less, tt | 3.12 degrees | | extracted core | quad |
-| test_count (COUNT less f x 80 ns) | -1 to 1, tt | 0.08 | | extracted core | testmode |
-| phase_noise at 1 MHz, an estimate | -90 dBc/Hz, stretch | -83.0 dBc/Hz | -80.9 dBc/Hz (ff_hot) | extracted core | noise |
-| function_typical (BAND 4, VTUNE 0.9 V) | 500 to 750 MHz, tt | 586.0 MHz | | extracted core | run |
-| function (least clock swing) | 90 % of VDD or more | 103.9 % | 102.1 % (ff_hot) | extracted core | run |
-| startup (EN step and supply ramp) | 100 ns or less | 54.3 ns | 72.8 ns (ff_hot) | extracted core | start |
-| model_agreement (largest model error over 40 points) | 2 % or less | 0.43 % | 0.39 % (ff_cold) | extracted core and model | model |
-| logic_bench (failed checks) | 0 | 0 | | model | logic |
-| logic_reset (unknown outputs) | 0 | 0 | | model | logic |
-| flow_routing (violations after detailed routing) | 0 | 0 | | routed test logic | flow |
-| flow_setup (worst of ss_100C_1v60, ss_n40C_1v60, ff_n40C_1v95, 5 % derate) | 0 ns or more | 0.159 ns | | routed test logic | flow |
-| flow_hold (worst of the same corners) | 0 ns or more | 0.039 ns | | routed test logic | flow |
-| freq_spread (project row, 30 samples) | sigma/mean 0.015 or less, tt | 0.0181, not met | | extracted core | run |
-| band_low_3sigma (project row) | 478 MHz or less | 301.8 MHz | 462.6 MHz (ff_hot) | extracted core | sweep |
-| band_high_3sigma (project row) | 785 MHz or more | 1021.4 MHz | 754.1 MHz (ss_cold), not met | extracted core | sweep |
-| quad_frequency (project row, 30 samples) | 615 to 635 MHz, tt | 629.7 MHz at the farthest sample | | extracted core | quad |
-| push_frequency (project row) | 615 to 635 MHz | 626.9 MHz | 623.5 MHz (ss_hot) | extracted core | push |
-| prescaler_ratio (project row) | 1.999 to 2.001 | 2.00006 | 2.00006 (ff_hot) | extracted core | prescale |
-| startup_static (project row) | 100 ns or less | 18.7 ns | 23.5 ns (ss_hot) | extracted core | start_static |
-| vtoi_headroom (project row) | 0.75 V or more | 1.16 V | 0.82 V (ss_cold) | schematic | vtoi_dc |
-| vtoi_linearity (project row) | 1.1 or less | 1.063 | 1.086 (ff_cold) | schematic | vtoi_dc |
-| vtoi_fine_ratio (project row) | 1.33 or more | 1.75 | 1.63 (ff_hot) | schematic | vtoi_dc |
+| band_low (BAND 0 at VTUNE 0.7 V) | 500 MHz or less | 305.1 MHz | 449.8 MHz (ff_hot) | extracted core | sweep |
+| band_high (BAND 7 at VTUNE 1.1 V) | 750 MHz or more | 1066.2 MHz | 776.8 MHz (ss_cold) | extracted core | sweep |
+| band_overlap | 10 % or more | 51.1 % | 32.6 % (ss_hot) | extracted core | sweep |
+| kvco_ratio (max/min in a band) | 2.0 or less, 1.5 stretch | 1.35 | 1.52 (ss_hot) | extracted core | sweep |
+| pushing at 625 MHz | 500 MHz/V or less | 144.2 MHz/V | 460.1 MHz/V (ss_cold) | extracted core | push |
+| supply_current at 625 MHz | 4 mA or less, tt only | 3.42 mA |  | extracted core | push |
+| quadrature (mean + 3 sigma, 30 samples) | 4 degrees or less, tt | 2.55 degrees |  | extracted core | quad |
+| test_count (COUNT less f x 80 ns) | -1 to 1, tt | 0.63 |  | extracted core | testmode |
+| phase_noise at 1 MHz, an estimate | -90 dBc/Hz, stretch | -83.4 dBc/Hz | -80.9 dBc/Hz (ff_cold) | extracted core | noise |
+| function_typical (BAND 4, VTUNE 0.9 V) | 500 to 750 MHz, tt | 591.5 MHz |  | extracted core | run |
+| function (least clock swing) | 90 % of VDD or more | 103.6 % | 102.0 % (ff_cold) | extracted core | run |
+| startup (EN step and supply ramp) | 100 ns or less | 48.0 ns | 74.8 ns (ff_hot) | extracted core | start |
+| model_agreement (largest model error over 40 points) | 2 % or less | 0.22 % | 0.25 % (ff_cold) | extracted core and model | model |
+| logic_bench (failed checks) | 0 | 0 |  | model | logic |
+| logic_reset (unknown outputs) | 0 | 0 |  | model | logic |
+| flow_routing (violations after detailed routing) | 0 | 0 |  | routed test logic | flow |
+| flow_setup (worst of ss_100C_1v60, ss_n40C_1v60, ff_n40C_1v95, 5 % derate) | 0 ns or more | 0.159 ns |  | routed test logic | flow |
+| flow_hold (worst of the same corners) | 0 ns or more | 0.039 ns |  | routed test logic | flow |
+| stage_headroom (project row) | 0.8 or more | 0.957 | 0.646 (ss_hot) | extracted core | headroom |
+| supply_margin (project row) | 3.6 mA or less, tt | 3.42 mA |  | extracted core | push |
+| freq_spread (project row, 30 samples) | sigma/mean 0.015 or less, tt | 0.0132 |  | extracted core | run |
+| band_low_3sigma (project row) | 478 MHz or less | 305.1 MHz | 449.8 MHz (ff_hot) | extracted core | sweep |
+| band_high_3sigma (project row) | 785 MHz or more | 1066.2 MHz | 776.8 MHz (ss_cold) | extracted core | sweep |
+| quad_frequency (project row, 30 samples) | 615 to 635 MHz, tt | 630.2 MHz at the farthest sample |  | extracted core | quad |
+| push_frequency (project row) | 615 to 635 MHz | 625.4 MHz | 626.4 MHz (ss_hot) | extracted core | push |
+| prescaler_ratio (project row) | 1.999 to 2.001 | 1.99992 | 1.99991 (ff_cold) | extracted core | prescale |
+| startup_static (project row) | 100 ns or less | 15.2 ns | 32.8 ns (ss_hot) | extracted core | start_static |
+| vtoi_headroom (project row) | 0.75 V or more | 1.087 V | 0.754 V (ss_cold) | schematic | vtoi_dc |
+| vtoi_linearity (project row) | 1.1 or less | 1.031 | 1.063 (ff_cold) | schematic | vtoi_dc |
+| vtoi_fine_ratio (project row) | 1.33 or more | 1.76 | 1.66 (ss_hot) | schematic | vtoi_dc |
 | mux_on_resistance (project row) | 5 kohm or less | 0.79 kohm | 2.88 kohm (ss_cold) | schematic | mux_settle |
-| mux_settle (project row) | 160 ns or less | 152.3 ns | 155.5 ns (ss_hot) | schematic | mux_settle |
+| mux_settle (project row) | 160 ns or less | 150.2 ns | 153.6 ns (ss_hot) | schematic | mux_settle |
 
-The run's values.csv labels every row of signoff/diaring.toml "schematic", while its notes list the blocks simulated without a layout (tune_mux, vtoi, clk_buffer, test_prescaler and the sampling flip-flop), so ring_core in the whole-VCO benches is the extracted one. The supply current at tt has 3.6 % margin to its limit.
+The run's values.csv labels every row of signoff/diaring.toml "schematic", while its notes list the blocks simulated without a layout (tune_mux, vtoi, clk_buffer, test_prescaler and the sampling flip-flop), so ring_core in the whole-VCO benches is the extracted one. That label stands in signoff/pending as a 'tool:' row, and this table's origin column stands in for it.
 
-Rows that are not met stand in signoff/pending with their best figures, and `make signoff` prints that list before the run. The spread of freq_spread is the root of the two 3 sigma rows: the analysis of its limit and the three attempts to reach 1.5 % are in the three freq_spread attempt records (*freq_spread, attempt 1* to *attempt 3*, the last with the section *Why 1.5 % is out of reach here*). At 625 MHz the push bench settles in BAND 5 at VTUNE 0.86 V at tt and reads 626.9 MHz, and the test count in BAND 4 at 0.9 V is within 0.08 count of the frequency measured in the same run.
+Two project rows are not met and stand in signoff/pending with their best figures and three attempt records each. stage_headroom misses at ss_hot only: there the stage source and the P sink reach about two thirds of their saturation voltages at the middle of their edges. band_high_3sigma misses by 1.0 % at ss_cold: on this stage BAND 7 at 1.1 V at ss_cold and the supply current at 625 MHz at tt follow the stage current together, and supply_margin was kept. The frequency spread is now 1.32 % (freq_spread met), and a die 3 sigma slow at that spread keeps 750 MHz from a nominal 781 MHz, which the design misses by 0.5 %. At 625 MHz the push bench settles in the band whose VTUNE for 625 MHz is nearest 0.9 V and reads 625.4 MHz at tt, and the test count in BAND 4 at 0.9 V is within 0.63 count of the frequency measured in the same run.
 
-The tuning curves at tt: the points are the sweep bench at tt of the sign-off run (extracted core, 1.8 V, 27 C) and the lines the model fitted at tt by `make sweep`, 101 points per band. `make tuning` draws the same figure from a sweep of its own:
+The tuning curves at tt: the points are the sweep bench at tt (extracted core, 1.8 V, 27 C, `make tuning`) and the lines the model fitted at tt by `make sweep`, 101 points per band, both on the built design:
 
 ![tuning curves](doc/figures/tuning_tt.png)
 
@@ -133,7 +135,7 @@ The phase-noise figure is an estimate: the noise bench takes the stage current n
 
 ## Model
 
-model/diaring_vco.sv gives, in each band, a frequency in MHz of a0 + a1 v + a2 v^2 + a3 (VDD - VDD0), where v is VTEST in test mode and VTUNE otherwise, and its four clocks a quarter period apart. At each corner the model bench runs the whole VCO in ngspice, with ring_core extracted, at VTUNE 0.7 to 1.1 V in 0.1 V steps and at 0.9 V with every supply 50 mV higher, in every band. It fits the parabola through 0.7, 0.9 and 1.1 V, takes a3 from the supply step, runs the model in Icarus at the same points and prints error_pct, the largest model error. The points at 0.8 and 1.0 V are not used in the fit. Each band is fitted and checked as soon as its own ngspice process ends. Once a band's error, as printed, is over the model_agreement limit (read at run time from signoff/diaring.limits.toml), no further band starts, the bench ends its own running band processes and prints the largest error of the bands checked with a line saying how many were checked. A missing or unreadable limit fails the bench, and on a design that meets the row every band runs. RESULTS_MODEL `make sweep` last fitted the model at tt to within 0.22 % on the built stage and wrote its 808 points, and model/diaring_vco_tt.coef is the typical table that it writes.
+model/diaring_vco.sv gives, in each band, a frequency in MHz of a0 + a1 v + a2 v^2 + a3 (VDD - VDD0), where v is VTEST in test mode and VTUNE otherwise, and its four clocks a quarter period apart. At each corner the model bench runs the whole VCO in ngspice, with ring_core extracted, at VTUNE 0.7 to 1.1 V in 0.1 V steps and at 0.9 V with every supply 50 mV higher, in every band. It fits the parabola through 0.7, 0.9 and 1.1 V, takes a3 from the supply step, runs the model in Icarus at the same points and prints error_pct, the largest model error. The points at 0.8 and 1.0 V are not used in the fit. Each band is fitted and checked as soon as its own ngspice process ends. Once a band's error, as printed, is over the model_agreement limit (read at run time from signoff/diaring.limits.toml), no further band starts, the bench ends its own running band processes and prints the largest error of the bands checked with a line saying how many were checked. A missing or unreadable limit fails the bench, and on a design that meets the row every band runs. The worst error is 0.22 % at tt, and 0.07 to 0.25 % at the other corners (the sign-off run of `.ci/run` named under Results). `make sweep` last fitted the model at tt to within 0.22 % on the built stage and wrote its 808 points, and model/diaring_vco_tt.coef is the typical table that it writes.
 
 ## Test logic
 
@@ -141,7 +143,7 @@ diaring_test holds its dividers and window in reset while TEST_EN is low. When T
 
 ## CPU time
 
-The `.ci/run` on a clean clone whose figures this README gives (commit 6b43336, 8 cores, empty HOME) took 27 min 10 s of wall time and 204.7 CPU-minutes (GNU time: 12182 s user, 99 s system). The run before it, on the same design, took 29 min 0 s and 215.0 CPU-minutes, and the run of the next commit (e60c3af, which changed only documents) 27 min 58 s and 210.0 CPU-minutes. The wall time is inside the 30-minute budget in all three. The CPU time is over the budget of 200 CPU-minutes and stands in signoff/pending with three attempt records. Earlier runs of the same circuits, with the model bench in four processes, took 29 min 50 s to 32 min 34 s and 217.5 to 230.3 CPU-minutes: those processes ran beside the eight runs that signoff keeps going, and every process then took more CPU time for the same work. The model bench now runs one process per band and starts a band only while a core is idle. The datasheet gives each bench's time per corner. In the 6b43336 run the model bench took 41.4 CPU-minutes and its planted fault's rerun 42.7, the sweep 42.8 and the quad bench's 30 samples 26.8. The length of every frequency run is set by the cascode bias's recovery from the start of the stage current, as the ci_cpu_time attempt records show, and the model bench's 40 frequencies at tt came out identical with its bands in four processes and in eight.
+The clean-clone `.ci/run` of commit 20b6f1c (8 cores, empty HOME) took 30 min 5 s of wall time and 222.1 CPU-minutes (GNU time: 13236 s user, 89 s system), against budgets of 30 minutes and 200 CPU-minutes. Both are missed and stand in signoff/pending under ci_cpu_time. Three clean-clone runs of the design before the stage change took 27 min 10 s to 29 min 0 s and 204.7 to 215.0 CPU-minutes. The datasheet gives each bench's time per corner. In this run the model bench took 49.9 CPU-minutes and its planted fault's rerun 38.7, the sweep 47.2, the quad bench's 30 samples 29.5 and the new headroom bench 2.9. The model bench now checks each band as soon as it ends and stops at the first band over the model_agreement limit, and the quadrature run takes its 10 ps step only over its windows (47.5 against 30.2 to 33.2 CPU seconds for the nominal die, on the design before the stage change). The fault's rerun saved little, because with the machine idle its eight bands start together and the first one over the limit ends when the others are almost done. The frequency runs of the built stage are longer than before, which takes back more than those savings: the longer source fingers put about twice the gate capacitance on VBP, which recovers more slowly from the start of the stage current.
 
 ## Sign-off
 
@@ -170,7 +172,7 @@ Four planted faults are [[fault]] entries, each a patch in tests/faults whose fi
 | `make test` | the pytest tests of the measurement scripts, the ring_quad measurement on ideal clocks, the finger merge and the test logic, then `make layout` and both sign-off runs |
 | `make sim BENCH=quad CORNER=ss_cold` | one bench at one corner into build/ |
 
-`.ci/run` installs what the tests use and then runs `make test`. On a clean clone with 8 cores it takes 30 to 33 minutes.
+`.ci/run` installs what the tests use and then runs `make test`. On a clean clone with 8 cores it took 30 min 5 s.
 
 The decks are in benches/, and each bench's post step (`python3 -m measure BENCH`) reads the waveform tables that its deck writes and prints the combined figures (kvco_ratio, overlap_pct, error_deg, pushing_mhz_per_v, start_ns, count_error, pn_1mhz_dbc_hz). Every frequency is an average of eight periods, taken no earlier than 30 ns after EN rises and only once two successive eight-period averages agree within 0.1 %. The sweep, push, quad and run decks and the model bench stop each run as soon as their own check finds two averages within 0.08 %, so the post step's rule holds when it reads them.
 
