@@ -313,17 +313,17 @@ Plan and review
    * - V1
      - Review: pushing at ss_cold read 512.3 MHz/V (limit 500) on S1 to S4, because a short lvt finger's current follows its drain voltage (0.74 and 1.67 times its diode's current at 133 mV and 0.9 V of vsd).
      - high
-     - The stage source, the mirror diode and the sink copy use 7.15/0.5 um fingers at the same W/L: 460 MHz/V at ss_cold.
+     - The stage source, the mirror diode and the sink copy use 7.15/0.5 um fingers at the same W/L: 460 MHz/V at ss_cold (sign-off run of ``.ci/run`` on a clean clone of 20b6f1c).
      - pushing at every corner and at the crossings.
    * - V2
      - Review: BAND 7 at 1.1 V fell to 717.2 MHz at ss_cold before the wiring cut (band_high at 750 MHz missed), and the range ratio to 1.577 against the 1.642 that the 3 sigma rows need.
      - high
-     - The redrawn core (S5), the longer fingers and the 3.7 um bank: 776.8 MHz at ss_cold and 449.8 MHz at ff_hot, a ratio of 1.727. band_high_3sigma stays open with three attempts on this stage.
+     - The redrawn core (S5), the longer fingers and the 3.7 um bank: 776.8 MHz at ss_cold and 449.8 MHz at ff_hot, a ratio of 1.727 (the same sign-off run). band_high_3sigma stays open with three attempts on this stage.
      - band_high, band_high_3sigma.
    * - V3
      - Review: stage_headroom reads 0.687 at ss_hot, a CI corner that the plan's table left out.
      - high
-     - All five corners are in the table above. The built stage reads 0.646 at ss_hot, and the row stands in signoff/pending with three attempts.
+     - All five corners are in the table above. The built stage reads 0.646 at ss_hot (the same sign-off run), and the row stands in signoff/pending with three attempts.
      - stage_headroom.
    * - V4
      - Review: the row samples one instant per edge and passes at ss_cold although the source delivers little of its edge charge above its saturation voltage there; a whole-edge figure (charge-weighted, at least 1.0) would say more.

@@ -222,3 +222,13 @@ Supply current at 625 MHz lands on a band
 -----------------------------------------
 
 The supply current at 625 MHz is taken in the band whose VTUNE for 625 MHz is nearest 0.9 V, so it jumps with the band plan: the same stage read 3.79 mA with 7.5 um source fingers and a 3.8 um bank, where 625 MHz fell in BAND 4 at 0.94 V with three bank units switched in, and 3.42 mA with 7.15 um fingers and a 3.7 um bank (push bench at tt, extracted core). Finger widths that differ from the diode's by 5 % were dropped for that reason as well, and the stage and its mirror diode now share one finger.
+
+Stage not current-set at ss_hot
+-------------------------------
+
+On the built stage the headroom bench reads 0.646 at ss_hot (limit 0.8): at the middle of their edges the stage source sits at 189 mV against a saturation voltage of 292 mV, and the P sink at 197 mV against 285 mV (sign-off run of ``.ci/run`` on a clean clone of 20b6f1c). The standard-threshold switches are slowest at ss_hot, so neither the rail nor the sink node moves far enough during an edge for the device behind it to saturate. No fix is built. The row stands in signoff/pending, and the stage_headroom attempt records give the three tries and what is left.
+
+V-to-I headroom at the low-passive crossing
+-------------------------------------------
+
+With the mirror diode on 7.15/0.5 um fingers, vtoi_headroom reads 0.727 V at ss with low passives, 1.62 V and -40 C (limit 0.75 V, 0.785 V with the 5/0.35 um diode), and 0.754 V at ss_cold (``signoff sim`` of vtoi_dc on the crossing configuration of the README and at ss_cold). The longer diode finger needs more VSG, which comes off the V-to-I's drain. No fix is built yet, and the crossing stands in signoff/pending.

@@ -11,7 +11,7 @@ Stage source of 48 fingers of 7.5/0.5 um (5 % wider than the 7.15/0.5 um mirror 
 Runs
 ----
 
-``signoff sim signoff/diaring.toml BENCH --corner CORNER`` on the working tree of that design (the committed circuits before the last sizing step), extracted core.
+``signoff sim signoff/diaring.toml BENCH --corner CORNER`` on the working tree of that design, which was not committed, extracted core.
 
 .. list-table::
    :header-rows: 1
