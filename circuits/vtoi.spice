@@ -25,13 +25,13 @@ XR3 vs r3 VSS sky130_fd_pr__res_high_po W=1.41 L=29
 XR4 r3 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=29
 
 * cascoded mirror input
-XMPIN pin VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=28.6 L=0.5 nf=4 ad=4.147 as=4.147 pd=29.76 ps=29.76 $ four 7.15/0.5 um fingers, the stage source's length
+XMPIN pin VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=34.32 L=0.5 nf=4 ad=4.976 as=4.976 pd=35.48 ps=35.48 $ a tenth of the stage source at its length, in 8.58 um fingers, so the source stays in saturation at ss_hot (five 7.15 um fingers would move 625 MHz into BAND 4)
 XMPINC VBP VBPC pin VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=4 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ holds the diode near the vsd that the stage sources see at the middle of an edge
 
 * sink mirror
-* The sink chain sets half of every period, so its copy and diode are twice the mirror input.
-XMPN pn VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=57.2 L=0.5 nf=8 ad=8.294 as=8.294 pd=59.52 ps=59.52 $ eight input copies
-XMPNC VBN VBPC pn VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=0.35 nf=8 ad=5.8 as=5.8 pd=42.32 ps=42.32 $ cascode of the copy
+* The sink chain sets half of every period. Its copy carries 5/3 of the input current, and the sinks 7/6 of the source's.
+XMPN pn VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=57.2 L=0.5 nf=8 ad=8.294 as=8.294 pd=59.52 ps=59.52 $ eight stage source fingers
+XMPNC VBN VBPC pn VDD sky130_fd_pr__pfet_01v8_lvt W=33.36 L=0.35 nf=8 ad=4.837 as=4.837 pd=35.68 ps=35.68 $ at the input cascode's current density, so both mirror drains sit alike over VTUNE
 XMNVBN VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=14 L=0.7 nf=8 ad=2.03 as=2.03 pd=16.32 ps=16.32 $ eight sink fingers
 
 * wire

@@ -6,7 +6,7 @@ Design
 
 diaring is an eight-band quadrature ring VCO for the half-rate clock-and-data recovery of a 1.25 Gb/s serial link on SKY130, delivered as hard IP. Its main property is the linearity of its fine tuning. Within every band the gain KVCO varies by no more than a factor of two at every corner, and the eight bands together cover 500 to 750 MHz without trim.
 
-VTUNE passes a transmission-gate mux (tune_mux) and drives a source-degenerated nfet_01v8_lvt V-to-I converter with res_high_po degeneration (vtoi). Its drain current is summed with a mirrored copy of the 20 uA bench bias and fed into a pfet_01v8_lvt mirror whose input is cascoded, so the stage current is a fixed part plus a part linear in VTUNE and never starves. Each stage has one uncascoded source of 7.15/0.5 um fingers, the diode's own finger, so its current follows VTUNE alone and not a fixed cascode bias. The same current is copied into an NMOS mirror for the stage sinks. The ring (ring_core) has four pseudo-differential current-starved stages with cross-coupled latches on their starved rails and a crossed wrap, and alternate stages give the four phases. A bank of binary-weighted cap_mim_m3_1 units (weights 1, 2 and 4, switched by nfet_01v8) on each of the eight ring nodes sets the band. Each node's capacitance is C(b) = C7 (1 + (7 - b) ΔC/7) for band code b, and to first order f = Is / (4 C(b) VDD). Since the stage current Is = M (k IBIAS + (VCTRL - VGS) / R) does not depend on the band, the fine ratio f(1.1 V) / f(0.7 V) is the same in every band and sets both KVCO and the band overlap.
+VTUNE passes a transmission-gate mux (tune_mux) and drives a source-degenerated nfet_01v8_lvt V-to-I converter with res_high_po degeneration (vtoi). Its drain current is summed with a mirrored copy of the 20 uA bench bias and fed into a pfet_01v8_lvt mirror whose input is cascoded, so the stage current is a fixed part plus a part linear in VTUNE and never starves. Each stage has one uncascoded source of 48 fingers of 7.15/0.5 um, ten times the mirror input, so its current follows VTUNE alone and not a fixed cascode bias. Its switches are sized so that the source and sinks, not the switches, set each edge down to 1.62 V at 85 C, with the nmos switches and latches on the low-threshold device. The same current is copied into an NMOS mirror for the stage sinks. The ring (ring_core) has four pseudo-differential current-starved stages with cross-coupled latches on their starved rails and a crossed wrap, and alternate stages give the four phases. A bank of binary-weighted cap_mim_m3_1 units (weights 1, 2 and 4, switched by nfet_01v8) on each of the eight ring nodes sets the band. Each node's capacitance is C(b) = C7 (1 + (7 - b) ΔC/7) for band code b, and to first order f = Is / (4 C(b) VDD). Since the stage current Is = M (k IBIAS + (VCTRL - VGS) / R) does not depend on the band, the fine ratio f(1.1 V) / f(0.7 V) is the same in every band and sets both KVCO and the band overlap.
 
 Four three-inverter buffers (clk_buffer) deliver CK0, CK90, CK180 and CK270 from P1, P3, N1 and N3, and identical dummy buffer inputs load P2, P4, N2 and N4. In test mode the NAND tap of the CK0 buffer clocks a TSPC divide-by-two (test_prescaler), and the test logic (diaring_test, sky130_fd_sc_hd) divides its output CKT by four and counts it over 16 REFCLK cycles.
 
@@ -122,7 +122,7 @@ The band edges, the overlap of adjacent bands and the KVCO ratio at every corner
 
    The model fitted at tt, 101 VTUNE points per band, and its KVCO (``make sweep``).
 
-``make sweep`` fits the model at tt (``signoff sim signoff/diaring.toml model --corner tt``, extracted core), runs 101 VTUNE points from 0.7 to 1.1 V in every band through it in Icarus and writes build/sweep/sweep_tt.csv and the plot above. Its last run, on the built stage, fitted the model to within 0.22 % of the transistors at the 40 points of the model bench and wrote all 808 points. Because each band is a parabola, the model's KVCO falls linearly with VTUNE, and at the ends of the top band its derivative spans a ratio of about 1.5, while the specification's KVCO ratio, taken over the four 0.1 V intervals of the five transistor points, is 1.35 at tt (sweep bench).
+``make sweep`` fits the model at tt (``signoff sim signoff/diaring.toml model --corner tt``, extracted core), runs 101 VTUNE points from 0.7 to 1.1 V in every band through it in Icarus and writes build/sweep/sweep_tt.csv and the plot above. Its last run, on the resized stage, fitted the model to within 0.10 % of the transistors at the 40 points of the model bench and wrote all 808 points. Because each band is a parabola, the model's KVCO falls linearly with VTUNE, and at the ends of the top band its derivative spans a ratio of about 1.3, while the specification's KVCO ratio, taken over the four 0.1 V intervals of the five transistor points, is 1.19 at tt (sweep bench, ``make tuning``).
 
 Results
 -------
@@ -224,7 +224,7 @@ Area
      - Area
      - Source
    * - ring_core (four stages, eight banks, BAND inverters, reset switches, dummy buffer inputs)
-     - 18,113 um2
+     - 20,797 um2
      - drawn layout, ``signoff run signoff/ring_core.toml`` (ring_core.area_um2)
    * - diaring_test
      - 3,337 um2 of core, 136 cells

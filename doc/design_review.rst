@@ -192,7 +192,7 @@ Before the change the wiring was a third of C7 and the switch gates a quarter. A
 Stage operating point
 ~~~~~~~~~~~~~~~~~~~~~
 
-Whole VCO at BAND 7 and VTUNE 1.1 V with the extracted core, stage 2 over its last period. The source is read at the middle of the rising edge of P2, which it sets, and the P sink at the middle of the falling edge, each against the saturation voltage of a replica finger on the running VBP or VBN. The rows before the change are from a scratch deck that also saved the node between source and cascode (``signoff sim``), and the built rows from the headroom bench (``signoff sim signoff/diaring.toml headroom --corner CORNER``), which is the project row stage_headroom.
+Whole VCO at BAND 7 and VTUNE 1.1 V with the extracted core, stage 2 over its last period. The source is read at the middle of the rising edge of P2, which it sets, and the P sink at the middle of the falling edge, each against the saturation voltage of a replica finger on the running VBP or VBN. The rows before the change are from a scratch deck that also saved the node between source and cascode (``signoff sim``), and the built and resized rows from the headroom bench (``signoff sim signoff/diaring.toml headroom --corner CORNER``), which is the project row stage_headroom. The resized stage is described under *Resized stage* below.
 
 .. list-table:: Stage headroom at the middle of each edge, in mV
    :header-rows: 1
@@ -260,6 +260,41 @@ Whole VCO at BAND 7 and VTUNE 1.1 V with the extracted core, stage 2 over its la
      - 244
      - 334
      - 208
+   * - tt
+     - resized
+     - 330
+     - no cascode
+     - 252
+     - 317
+     - 235
+   * - ss_hot
+     - resized
+     - 242
+     - no cascode
+     - 270
+     - 245
+     - 266
+   * - ss_cold
+     - resized
+     - 210
+     - no cascode
+     - 178
+     - 251
+     - 174
+   * - ff_hot
+     - resized
+     - 445
+     - no cascode
+     - 342
+     - 371
+     - 297
+   * - ff_cold
+     - resized
+     - 431
+     - no cascode
+     - 226
+     - 402
+     - 194
 
 Before the change the source sat at 0.42 to 0.45 of its saturation voltage at the middle of its edge at every corner, and its cascode, on a bias that does not follow VTUNE, acted as a fixed resistor in series. As the stage current rose with VTUNE that resistor took a growing share of the edge, so the top of every band compressed, and the frequency followed VDD through the rail.
 
@@ -352,3 +387,93 @@ Plan and review
      - ci_cpu_time.
 
 The reviewer also found sound: the 40 uA VBPC bias (within 1.2 mV 8 ns after EN at ss_cold and ss_hot, 0.4 mV 15 ns after the supply ramp at ff_hot), start-up from EN and the ramp at every corner, the static-state start with the latch at 0.45 of the smaller switch, the kvco figures of S1, the tuning port (the mean of the source and sink paths 29 to 33 MHz at ss_cold and VTUNE 0.7 V in a static ``.ac``, before the fingers were lengthened) and the node-capacitance arithmetic.
+
+Resized stage
+~~~~~~~~~~~~~
+
+The built stage missed stage_headroom at ss_hot (0.646), where the rail sat at 1.53 V on average and the sink node at 46 mV over a period (headroom bench at ss_hot), so the stage current was set by the switches rather than by the source and sinks. Scratch copies of the headroom deck on the extracted core, with device sizes edited in the merged netlist, showed that wider bias devices hardly move the row and that stronger switches do (stage_headroom attempt records). The stage was resized as in the table, the mirror input widened so that the stage current fell by a sixth, and the sink copy's cascode brought to the input cascode's current density, which keeps vtoi_linearity (*Design failures*).
+
+.. list-table:: Stage devices, one half, W in um at L 0.15 um unless given
+   :header-rows: 1
+
+   * - Device
+     - Built
+     - Resized
+   * - pmos switch
+     - 28, 8 fingers
+     - 36.4, 12 fingers
+   * - nmos switch
+     - 9.8, standard threshold
+     - 11.76, low threshold
+   * - pmos latch
+     - 12.6
+     - 8.82
+   * - nmos latch
+     - 4.41, standard threshold
+     - 4.41, low threshold
+   * - mirror input (V-to-I)
+     - 28.6 at L 0.5, 12:1 to the source
+     - 34.32 at L 0.5, 10:1 to the source
+   * - sink copy's cascode (V-to-I)
+     - 40 at L 0.35
+     - 33.36 at L 0.35, the input cascode's density
+
+At the static state of 0.78 V (``.op`` of the whole VCO at tt, BAND 7 and VTUNE 1.1 V, schematic core, a scratch deck) the next stage's switch gates put 42.0 fF on a ring node (33.8 fF pmos and 8.2 fF nmos), against 32.9 fF before, and the latch gates 11.2 fF against 14.7 fF. The wiring of the eight nodes reads 30.4 to 31.8 fF in the extraction (``make layout``). The drains and the bank's off state were not recomputed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Finding
+     - Severity
+     - Change
+     - Covered by
+   * - S8
+     - At ss_hot the standard-threshold switches draw the edge charge from the rail and the sink node about as fast as the source and sinks replace it (stage_headroom 0.646).
+     - high
+     - Stronger switches, the nmos ones on the low-threshold device so that their gates grow less, and 10:1 in the mirror, which lowers the stage current that the switches must pass.
+     - stage_headroom at every corner and at the crossings.
+   * - S9
+     - With stronger switches, latches weaker than 0.45 of the switch left the ring in its static state at tt, ss_hot and ff_hot (*Design failures*).
+     - high
+     - The nmos latch on the low-threshold device at its former size, and the pmos latch at 0.24 of its switch.
+     - startup_static at every corner and at the crossings.
+   * - S10
+     - With eight pmos switch fingers the redrawn stage read 0.65 degree of ring_quadrature at ff_hot.
+     - medium
+     - Twelve fingers of 3.03 um.
+     - ring_quadrature.
+   * - W1
+     - Review: freq_spread reads 1.667 % at tt (1.323 % before, and 1.508 % for the new stage with the 12:1 mirror), over the 1.5 % that the 3 sigma rows assume.
+     - high
+     - Open. A rerun with one device type's mismatch removed at a time (15 samples of the run bench at tt, scratch copies of the sample decks) puts 1.49 % of 1.72 % in the low-threshold pmos devices, mainly the mirror input against the stage sources, since the resized stage follows its source current more closely. Longer source and mirror fingers (10.01/0.7 um) quadruple the gate on VBP, which the tuning port can not take. freq_spread stands in signoff/pending (freq_spread attempt records).
+     - freq_spread.
+   * - W2
+     - Review: stage_headroom reads 0.768 at ff, 1.62 V and 85 C, a crossing.
+     - medium
+     - The crossings were rerun on the resized stage (README): 0.767 at that crossing (0.52 before) and at least 0.946 at the other five. The miss stands in signoff/pending.
+     - stage_headroom at the crossings.
+   * - W3
+     - Review: the start from the static state rests on the nmos latch alone, and was run at two corners.
+     - medium
+     - start_static at the five corners reads 12.0 to 32.5 ns (``signoff sim signoff/diaring.toml start_static --corner CORNER``), and at ss_hot 8 mismatch samples read 19.1 to 26.9 ns (the reviewer's run).
+     - startup_static.
+   * - W4
+     - Review: the supply current at 625 MHz is 2.4 % inside supply_margin, and about 1 % more frequency moves the push bench's point into BAND 4, which costs about 0.35 mA.
+     - medium
+     - Kept, and stated in *Design failures*. Five 7.15 um mirror fingers (9.6:1) were not taken for that reason.
+     - supply_margin.
+   * - W5
+     - Review: vtoi_headroom at ss with low passives, 1.62 V and -40 C now reads 0.7502 V against 0.75 V.
+     - low
+     - Met with 0.2 mV to spare, and stated with the crossings.
+     - vtoi_headroom at the crossings.
+   * - W6
+     - Review: the mirror input's 8.58 um fingers differ from the source's 7.15 um ones, and several comments still gave the old ratios.
+     - low
+     - Both widths are in one model bin. The comments were corrected.
+     - vtoi_dc, the sweep at every corner.
+
+The reviewer found the resized stage's headroom met at ss_hot (0.890 on its own clone), pushing lower (376.5 MHz/V at ss_cold against 460.1) and the static-state start sound at ss_hot with mismatch.
+

@@ -221,14 +221,30 @@ With the built stage, the testmode deck at tt stopped with Icarus's shim reporti
 Supply current at 625 MHz lands on a band
 -----------------------------------------
 
-The supply current at 625 MHz is taken in the band whose VTUNE for 625 MHz is nearest 0.9 V, so it jumps with the band plan: the same stage read 3.79 mA with 7.5 um source fingers and a 3.8 um bank, where 625 MHz fell in BAND 4 at 0.94 V with three bank units switched in, and 3.42 mA with 7.15 um fingers and a 3.7 um bank (push bench at tt, extracted core). Finger widths that differ from the diode's by 5 % were dropped for that reason as well, and the stage and its mirror diode now share one finger.
+The supply current at 625 MHz is taken in the band whose VTUNE for 625 MHz is nearest 0.9 V, so it jumps with the band plan: the same stage read 3.79 mA with 7.5 um source fingers and a 3.8 um bank, where 625 MHz fell in BAND 4 at 0.94 V with three bank units switched in, and 3.42 mA with 7.15 um fingers and a 3.7 um bank (push bench at tt, extracted core). Finger widths that differ from the diode's by 5 % were dropped for that reason as well. The resized stage of the next note reads 3.55 mA in BAND 5 at 0.854 V, where BAND 4 would need 0.977 V, so about 1.8 % more stage current would move the point into BAND 4 and add roughly 0.35 mA (push bench at tt, and its what-if on a scratch copy of the extracted core).
 
 Stage not current-set at ss_hot
 -------------------------------
 
-On the built stage the headroom bench reads 0.646 at ss_hot (limit 0.8): at the middle of their edges the stage source sits at 189 mV against a saturation voltage of 292 mV, and the P sink at 197 mV against 285 mV (sign-off run of ``.ci/run`` on a clean clone of 20b6f1c). The standard-threshold switches are slowest at ss_hot, so neither the rail nor the sink node moves far enough during an edge for the device behind it to saturate. No fix is built. The row stands in signoff/pending, and the stage_headroom attempt records give the three tries and what is left.
+On the built stage the headroom bench reads 0.646 at ss_hot (limit 0.8): at the middle of their edges the stage source sits at 189 mV against a saturation voltage of 292 mV, and the P sink at 197 mV against 285 mV (sign-off run of ``.ci/run`` on a clean clone of 20b6f1c). The standard-threshold switches are slowest at ss_hot, so neither the rail nor the sink node moves far enough during an edge for the device behind it to saturate. The fix is in the switches rather than the bias devices. With pmos switches of 36.4 um, nmos switches of 11.76 um on the low-threshold device, a pmos latch cut to 8.82 um, a low-threshold nmos latch and the stage source at 10 times the mirror input in place of 12, the row reads 0.898 at ss_hot (source 242 mV, sink 245 mV) and at least 1.18 at the other four corners (headroom bench at each corner, extracted core). The stronger switches draw the rail and the sink node down further during an edge, and the lower stage current asks less of them. Widening the bias devices alone did not help, since their larger drains hold the rail and the sink node up (stage_headroom attempt 4).
 
 V-to-I headroom at the low-passive crossing
 -------------------------------------------
 
-With the mirror diode on 7.15/0.5 um fingers, vtoi_headroom reads 0.727 V at ss with low passives, 1.62 V and -40 C (limit 0.75 V, 0.785 V with the 5/0.35 um diode), and 0.754 V at ss_cold (``signoff sim`` of vtoi_dc on the crossing configuration of the README and at ss_cold). The longer diode finger needs more VSG, which comes off the V-to-I's drain. No fix is built yet, and the crossing stands in signoff/pending.
+With the mirror diode on 7.15/0.5 um fingers, vtoi_headroom reads 0.727 V at ss with low passives, 1.62 V and -40 C (limit 0.75 V, 0.785 V with the 5/0.35 um diode), and 0.754 V at ss_cold (``signoff sim`` of vtoi_dc on the crossing configuration of the README and at ss_cold). The longer diode finger needs more VSG, which comes off the V-to-I's drain. The resized stage's wider mirror input (four 8.58 um fingers, for stage_headroom) needs less VSG, and the crossing now reads 0.7502 V, met by 0.2 mV (``signoff sim`` of vtoi_dc on the crossing configuration).
+
+Ring held in its static state by weaker latches
+-----------------------------------------------
+
+With the switches at 1.5 times their first cut and both latches at 0.7 of theirs (standard threshold), the ring never left its static state (each stage's outputs equal, stages alternating) at tt, ss_hot and ff_hot, though that latch gave the highest top band for the supply current (start_static on scratch copies of the extracted core). A latch holding 0.45 of the switch broke the state, but its gates cut BAND 7 at 1.1 V at ss_cold to 650 MHz. The n latch matters more than the p latch, and a low-threshold n latch of the first-cut size breaks the state at every corner with the p latch at 0.24 of its switch (start_static at most 32.5 ns, at ss_hot).
+
+Quadrature error with eight wide pmos switch fingers
+----------------------------------------------------
+
+Drawn with eight 4.55 um fingers per pmos switch, the resized stage read 0.65 degree of ring_quadrature at ff_hot against 0.5 (0.40 at tt and 0.29 at ss_cold, ``signoff run signoff/ring_core.toml``). Ten fingers read 0.41 degree and twelve 0.37, while nine fingers also failed DRC, so the switch has twelve 3.03 um fingers. The lane height over the switch rows (2.5 and 3.3 um in place of 2.9 um) moved the figure by less than 0.01 degree.
+
+Sink copy's cascode off the input's density
+-------------------------------------------
+
+Widening the mirror input to four 8.58 um fingers left the sink copy's cascode (40 um) at a lower current density than the input's (20 um at 3/5 of the copy's current), so the two mirror drains moved apart as VTUNE swept and the sink current bent: vtoi_linearity read 1.102 at ff_hot and 1.105 at ff_cold (limit 1.1), and 1.103 at ff with high passives, 1.98 V and 85 C (``signoff sim`` of vtoi_dc). With the cascode at 33.36 um, the input's density, it reads 1.072 at ff_cold, the worst corner.
+

@@ -12,11 +12,12 @@ SOURCE_FINGERS, SOURCE_W, SOURCE_L, SOURCE_LVT = 48, 343.2, 0.5, True
 SINK_FINGERS, SINK_W, SINK_L, SINK_LVT = 56, 98.0, 0.7, False
 
 # stage switches and latches, as sized in circuits/ring_stage.spice (total W, fingers, L in um), same for both halves
-SWITCH_P_W, SWITCH_P_FINGERS = 28.0, 8
-SWITCH_N_W, SWITCH_N_FINGERS = 9.8, 2
-LATCH_P_W, LATCH_P_FINGERS = 12.6, 4
+SWITCH_P_W, SWITCH_P_FINGERS = 36.4, 12
+SWITCH_N_W, SWITCH_N_FINGERS = 11.76, 2
+LATCH_P_W, LATCH_P_FINGERS = 8.82, 4
 LATCH_N_W, LATCH_N_FINGERS = 4.41, 2
 SWITCH_L = 0.15
+SWITCH_N_LVT = True  # the nmos switches and latches are low-threshold devices, one lvtn box over their row
 
 # side of one square MIM unit of the band banks, as in circuits/band_bank.spice
 MIM_UNIT = 3.7
@@ -473,7 +474,7 @@ def stage_block(layout):
         Island("lnn", latch_n, SWITCH_L, fingers("sinkn", "OUTN", LATCH_N_FINGERS), "OUTP"),
         Island("inn", switch_n, SWITCH_L, fingers("sinkn", "OUTN", SWITCH_N_FINGERS), "INN"),
     ], centre_gap=SWITCH_GAP, slots={"OUTP": 0, "OUTN": 0, "sinkp": -1, "sinkn": -1}, gate_order=gate_order,
-        tap_side="diff", align="gate"))
+        tap_side="diff", align="gate", lvt=SWITCH_N_LVT))
     rows.append(Row("p", [
         Island("ipp", switch_p, SWITCH_L, fingers("rail", "OUTP", SWITCH_P_FINGERS), "INP"),
         Island("lpp", latch_p, SWITCH_L, fingers("rail", "OUTP", LATCH_P_FINGERS), "OUTN"),

@@ -99,43 +99,43 @@ The tuning curves at tt: the points are the sweep bench at tt (extracted core, 1
 
 ## Layout
 
-ring_core is drawn by layout/ring_core.py from the kit's layers: the four stages in the order 1, 4, 2, 3 with the crossed wrap, each stage's source in four rows over its two sink halves, which are common-centroid across eight rows (ABBAABBA), and its switch and latch rows facing each other across shared gate buses at the foot of the stage. The ring nodes run on met4 lanes over the switch rows and drop straight into one column of MIM units per node below the stages, with each bank's switches, reset switches and dummy buffer inputs under its column and the BAND inverters at the corner. Every device has a shorted dummy finger at each end. `signoff run signoff/ring_core.toml` finds zero DRC errors (KLayout and Magic) and an LVS match, and holds the systematic quadrature error of the extracted core alone (BAND 5, VTUNE 0.9 V, vtoi bias, clk_buffer loads on P1, P3, N1 and N3) to 0.5 degree: it reads 0.34 degree at tt, 0.25 at ss_cold and 0.38 at ff_hot (`signoff run signoff/ring_core.toml` on the committed design). The figure moves by about 0.1 degree with small changes of the bank unit, so it has less margin than that suggests (*Design failures*).
+ring_core is drawn by layout/ring_core.py from the kit's layers: the four stages in the order 1, 4, 2, 3 with the crossed wrap, each stage's source in four rows over its two sink halves, which are common-centroid across eight rows (ABBAABBA), and its switch and latch rows facing each other across shared gate buses at the foot of the stage. The ring nodes run on met4 lanes over the switch rows and drop straight into one column of MIM units per node below the stages, with each bank's switches, reset switches and dummy buffer inputs under its column and the BAND inverters at the corner. Every device has a shorted dummy finger at each end. `signoff run signoff/ring_core.toml` finds zero DRC errors (KLayout and Magic) and an LVS match, and holds the systematic quadrature error of the extracted core alone (BAND 5, VTUNE 0.9 V, vtoi bias, clk_buffer loads on P1, P3, N1 and N3) to 0.5 degree: it reads 0.32 degree at tt, 0.26 at ss_cold and 0.37 at ff_hot (`signoff run signoff/ring_core.toml` on the committed design). The figure moves by 0.1 to 0.3 degree with small changes of the bank unit or of the pmos switches' finger count (0.65 degree at ff_hot with eight fingers, twelve are drawn), so it has less margin than that suggests (*Design failures*).
 
 ![ring_core layout](doc/figures/ring_core.png)
 
-The figure is drawn by `make layout-figure`. ring_core.area_um2 is 18,113 and ring_core.wiring_fF is 2,128 (from the same run). Summed over every capacitor on a net in Magic's extraction (`make layout`), each ring node carries 28.4 to 29.4 fF (48 to 50 fF before the redraw), each stage rail 53 fF and each sink node 37 to 42 fF. Magic extracts one transistor per finger, which made the run bench seven times slower. `make layout` therefore merges the parallel fingers into multi-finger devices and keeps every capacitor (layout/merge_fingers.py, 1177 fingers into 205 devices), and both configurations simulate that netlist. On the run bench at tt the merged netlist read 458.1 MHz against 457.3 MHz for one device per finger (an earlier drawing).
+The figure is drawn by `make layout-figure`. ring_core.area_um2 is 20,797 and ring_core.wiring_fF is 2,274 (from the same run). Summed over every capacitor on a net in Magic's extraction (`make layout`), each ring node carries 30.4 to 31.8 fF (48 to 50 fF before the redraw of the stage without its cascode), each stage rail 55 fF and each sink node 38 to 43 fF. Magic extracts one transistor per finger, which made the run bench seven times slower. `make layout` therefore merges the parallel fingers into multi-finger devices and keeps every capacitor (layout/merge_fingers.py, 1209 fingers into 205 devices), and both configurations simulate that netlist. On the run bench at tt the merged netlist read 458.1 MHz against 457.3 MHz for one device per finger (an earlier drawing).
 
 ## Crossings
 
-The crossings were rerun on the current design with a scratch configuration (not committed) that adds six corners outside the CI corners to signoff/diaring.toml, one bench at one corner at a time (`signoff sim CONFIG BENCH --corner CORNER --samples 0`), for the sweep, push, run, start, start_static, headroom, prescale, vtoi_dc and mux_settle benches. The ss corners have high passives and the ff corners low ones, except where the corner says otherwise. Every figure is from the extracted core, except vtoi_dc and mux_settle, which simulate the vtoi and tune_mux schematics.
+The crossings were rerun on the resized stage with a scratch configuration (not committed) that adds six corners outside the CI corners to signoff/diaring.toml, one bench at one corner at a time (`signoff sim CONFIG BENCH --corner CORNER --samples 0`), for the sweep, push, run, start, start_static, headroom, prescale, vtoi_dc and mux_settle benches. The ss corners have high passives and the ff corners low ones, except where the corner says otherwise. Every figure is from the extracted core, except vtoi_dc and mux_settle, which simulate the vtoi and tune_mux schematics.
 
 | Row | Limit | ff, 1.62 V, 85 C | ff, 1.62 V, -40 C | ss, 1.98 V, -40 C | ss, 1.98 V, 85 C | ss, low passives, 1.62 V, -40 C | ff, high passives, 1.98 V, 85 C |
 |---|---|---|---|---|---|---|---|
-| band_low | 500 MHz or less | 427.0 MHz | 354.1 MHz | 208.3 MHz | 263.7 MHz | 266.9 MHz | 330.1 MHz |
-| band_high | 750 MHz or more | 1144.8 MHz | 1168.8 MHz | 931.9 MHz | 993.1 MHz | 857.6 MHz | 1185.2 MHz |
-| band_overlap | 10 % or more | 47.5 % | 61.2 % | 50.7 % | 39.9 % | 64.7 % | 33.9 % |
-| kvco_ratio | 2.0 or less | 1.56 | 1.51 | 1.23 | 1.27 | 1.69 | 1.20 |
-| pushing | 500 MHz/V or less | 303.2 MHz/V | 249.9 MHz/V | 90.4 MHz/V | 101.2 MHz/V | 497.1 MHz/V | 48.2 MHz/V |
-| function | 90 % or more | 103.2 % | 104.8 % | 103.8 % | 103.6 % | 106.5 % | 102.9 % |
-| startup | 100 ns or less | 70.8 ns | 27.0 ns | 34.2 ns | 73.7 ns | 30.8 ns | 71.3 ns |
-| startup_static | 100 ns or less | 9.7 ns | 17.2 ns | 17.2 ns | 31.7 ns | 19.2 ns | 14.3 ns |
-| stage_headroom | 0.8 or more | 0.52 | 0.77 | 1.61 | 1.02 | 0.67 | 1.05 |
-| vtoi_headroom | 0.75 V or more | 1.02 V | 0.89 V | 1.11 V | 1.27 V | 0.73 V | 1.43 V |
-| vtoi_linearity | 1.1 or less | 1.077 | 1.022 | 1.037 | 1.037 | 1.036 | 1.048 |
-| vtoi_fine_ratio | 1.33 or more | 1.66 | 1.89 | 1.86 | 1.68 | 2.01 | 1.61 |
-| mux_settle | 160 ns or less | 158.5 ns | 152.9 ns | 140.3 ns | 149.0 ns | 147.8 ns | 148.7 ns |
-| push_frequency | 615 to 635 MHz | 626.3 MHz | 625.9 MHz | 625.4 MHz | 625.4 MHz | 625.0 MHz | 625.1 MHz |
-| prescaler_ratio | 1.999 to 2.001 | 2.0000 | 2.0000 | 1.9999 | 2.0000 | 2.0000 | 2.0001 |
+| band_low | 500 MHz or less | 428.6 MHz | 323.4 MHz | 188.2 MHz | 246.5 MHz | 248.6 MHz | 314.2 MHz |
+| band_high | 750 MHz or more | 1269.0 MHz | 1146.6 MHz | 893.4 MHz | 1002.5 MHz | 881.8 MHz | 1201.3 MHz |
+| band_overlap | 10 % or more | 58.4 % | 66.6 % | 53.4 % | 44.1 % | 70.6 % | 36.5 % |
+| kvco_ratio | 2.0 or less | 1.30 | 1.26 | 1.13 | 1.16 | 1.38 | 1.11 |
+| pushing | 500 MHz/V or less | 114.9 MHz/V | 164.1 MHz/V | 64.4 MHz/V | 38.0 MHz/V | 412.2 MHz/V | 13.1 MHz/V |
+| function | 90 % or more | 104.0 % | 104.9 % | 103.8 % | 103.5 % | 106.4 % | 102.3 % |
+| startup | 100 ns or less | 74.1 ns | 28.4 ns | 34.0 ns | 76.4 ns | 32.0 ns | 73.2 ns |
+| startup_static | 100 ns or less | 14.3 ns | 15.4 ns | 19.8 ns | 23.7 ns | 18.0 ns | 14.8 ns |
+| stage_headroom | 0.8 or more | 0.77 | 1.07 | 2.15 | 1.33 | 0.95 | 1.37 |
+| vtoi_headroom | 0.75 V or more | 1.06 V | 0.92 V | 1.13 V | 1.30 V | 0.7502 V | 1.46 V |
+| vtoi_linearity | 1.1 or less | 1.054 | 1.030 | 1.046 | 1.056 | 1.020 | 1.065 |
+| vtoi_fine_ratio | 1.33 or more | 1.68 | 1.89 | 1.87 | 1.68 | 2.02 | 1.61 |
+| mux_settle | 160 ns or less | 157.4 ns | 152.0 ns | 139.8 ns | 148.2 ns | 146.9 ns | 147.9 ns |
+| push_frequency | 615 to 635 MHz | 625.2 MHz | 625.4 MHz | 625.0 MHz | 625.0 MHz | 626.3 MHz | 626.0 MHz |
+| prescaler_ratio | 1.999 to 2.001 | 2.0000 | 1.9999 | 2.0000 | 1.9999 | 2.0000 | 2.0001 |
 
-kvco_ratio (1.69 at worst, 2.07 before the stage lost its cascode) and vtoi_linearity (1.077 at worst, 1.101 before the pedestal) now hold at every crossing. Two rows miss there. vtoi_headroom reads 0.727 V at ss with low passives, 1.62 V and -40 C, since the mirror diode's 0.5 um fingers need more VSG than the 0.35 um ones did, and stands in signoff/pending. stage_headroom misses at three crossings as it does at ss_hot, and its pending row covers it. Pushing at ss with low passives, 1.62 V and -40 C reads 497.1 MHz/V, inside its 500 MHz/V by 0.6 %. The band edges are worst at the CI corners (BAND 7 at 1.1 V is lowest at ss_cold, which has high passives, and BAND 0 at 0.7 V highest at ff_hot).
+kvco_ratio (1.38 at worst) and vtoi_linearity (1.065 at worst) hold at every crossing. vtoi_headroom at ss with low passives, 1.62 V and -40 C reads 0.7502 V, met by 0.2 mV now that the mirror input is wider (0.727 V before). stage_headroom misses at ff with low passives, 1.62 V and 85 C (0.77, 0.52 before the stage was resized) and stands in signoff/pending. Pushing at ss with low passives, 1.62 V and -40 C reads 412.2 MHz/V (497.1 MHz/V before). The band edges are worst at the CI corners (BAND 7 at 1.1 V is lowest at ss_cold, which has high passives, and BAND 0 at 0.7 V highest at ff_hot).
 
 ## Phase noise
 
-The phase-noise figure is an estimate: the noise bench takes the stage current noise density from `.noise` on a replica of one stage's source and sink, and the edge time and current from the transient, as the specification describes. It is not a periodic noise analysis. The replica is the built stage's source of 48 fingers of 7.15/0.5 um, with its drain 0.3 V below the supply, and one sink half. At tt it reads -83.4 dBc/Hz on the extracted core, and -80.9 dBc/Hz at ff_cold, the worst corner (`signoff sim signoff/diaring.toml noise --corner CORNER`). Before the stage change, a `.noise` device summary of the same replica at 1 MHz (the noise deck at tt with ngspice's per-device summary) put the three largest parts of the stage current noise, averaged over sink and source, in the VBN diode XMNVBN (57 %), the IBIAS diode XMBD (11 %) and the VBP diode XMPIN (11 %), and the degeneration resistors below 1 %. That summary was not rerun on the built stage.
+The phase-noise figure is an estimate: the noise bench takes the stage current noise density from `.noise` on a replica of one stage's source and sink, and the edge time and current from the transient, as the specification describes. It is not a periodic noise analysis. The replica is the built stage's source of 48 fingers of 7.15/0.5 um, with its drain 0.3 V below the supply, and one sink half. At tt it reads -82.3 dBc/Hz on the extracted core, and -80.3 dBc/Hz at ff_cold, the worst corner (`signoff sim signoff/diaring.toml noise --corner CORNER` on the resized stage, -83.4 and -80.9 dBc/Hz before the resize). Before the stage change, a `.noise` device summary of the same replica at 1 MHz (the noise deck at tt with ngspice's per-device summary) put the three largest parts of the stage current noise, averaged over sink and source, in the VBN diode XMNVBN (57 %), the IBIAS diode XMBD (11 %) and the VBP diode XMPIN (11 %), and the degeneration resistors below 1 %. That summary was not rerun on the stage without its cascode or on the resized stage.
 
 ## Model
 
-model/diaring_vco.sv gives, in each band, a frequency in MHz of a0 + a1 v + a2 v^2 + a3 (VDD - VDD0), where v is VTEST in test mode and VTUNE otherwise, and its four clocks a quarter period apart. At each corner the model bench runs the whole VCO in ngspice, with ring_core extracted, at VTUNE 0.7 to 1.1 V in 0.1 V steps and at 0.9 V with every supply 50 mV higher, in every band. It fits the parabola through 0.7, 0.9 and 1.1 V, takes a3 from the supply step, runs the model in Icarus at the same points and prints error_pct, the largest model error. The points at 0.8 and 1.0 V are not used in the fit. Each band is fitted and checked as soon as its own ngspice process ends. Once a band's error, as printed, is over the model_agreement limit (read at run time from signoff/diaring.limits.toml), no further band starts, the bench ends its own running band processes and prints the largest error of the bands checked with a line saying how many were checked. A missing or unreadable limit fails the bench, and on a design that meets the row every band runs. The worst error is 0.22 % at tt, and 0.07 to 0.25 % at the other corners (the sign-off run of `.ci/run` named under Results). `make sweep` last fitted the model at tt to within 0.22 % on the built stage and wrote its 808 points, and model/diaring_vco_tt.coef is the typical table that it writes.
+model/diaring_vco.sv gives, in each band, a frequency in MHz of a0 + a1 v + a2 v^2 + a3 (VDD - VDD0), where v is VTEST in test mode and VTUNE otherwise, and its four clocks a quarter period apart. At each corner the model bench runs the whole VCO in ngspice, with ring_core extracted, at VTUNE 0.7 to 1.1 V in 0.1 V steps and at 0.9 V with every supply 50 mV higher, in every band. It fits the parabola through 0.7, 0.9 and 1.1 V, takes a3 from the supply step, runs the model in Icarus at the same points and prints error_pct, the largest model error. The points at 0.8 and 1.0 V are not used in the fit. Each band is fitted and checked as soon as its own ngspice process ends. Once a band's error, as printed, is over the model_agreement limit (read at run time from signoff/diaring.limits.toml), no further band starts, the bench ends its own running band processes and prints the largest error of the bands checked with a line saying how many were checked. A missing or unreadable limit fails the bench, and on a design that meets the row every band runs. The worst error is 0.22 % at tt, and 0.07 to 0.25 % at the other corners (the sign-off run of `.ci/run` named under Results). `make sweep` last fitted the model at tt to within 0.10 % on the resized stage and wrote its 808 points, and model/diaring_vco_tt.coef is the typical table that it writes.
 
 ## Test logic
 
