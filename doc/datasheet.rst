@@ -190,16 +190,16 @@ EN is held high and IBIAS applied throughout. For each band code b from 0 to 7 a
 2. TEST_EN is raised (k + 0.5) x 40 ns / R after a REFCLK rising edge, so that the delays step evenly across one REFCLK period.
 3. The tester waits for DONE (at most 25 REFCLK cycles, 1.0 us) and reads COUNT.
 
-The frequency is f(b, v) = N / 80 ns, where N is the mean of the R counts. A single count has an error of up to one count, which the stepped delays average out. The logic bench (``signoff run signoff/diaring.toml``, bench logic, with the behavioural model fitted at tt) reads the averages of 16 repeats at 12 frequencies whose fractional counts are spread over 0 to 1. With the typical table fitted on the built stage, ten of them are within the testbench's 0.1 count of f x 80 ns, and two are 0.125 count (631.25 MHz) and 0.1625 count (635.625 MHz) off and stand as listed misses of the testbench (tests/cases/logic_listed_misses.txt). The divided clock starts on a CKT edge, so each delay step moves its phase by whole VCO periods, and 40 ns is not a whole number of divided periods, so the 16 phases cover the divided period unevenly. Copies of the same testbench with Repeats set to 32 and 64, compiled with iverilog and run with vvp outside sign-off on the table fitted before the stage change, read at most 0.069 count off in both cases, and were not rerun on the new table.
+The frequency is f(b, v) = N / 80 ns, where N is the mean of the R counts. A single count has an error of up to one count, which the stepped delays average out. The logic bench (``signoff run signoff/diaring.toml``, bench logic, with the behavioural model fitted at tt) reads the averages of 16 repeats at 12 frequencies whose fractional counts are spread over 0 to 1. With the typical table fitted on the resized stage, eleven of them are within the testbench's 0.1 count of f x 80 ns, and one is 0.125 count (631.25 MHz) off and stands as a listed miss of the testbench (tests/cases/logic_listed_misses.txt). The divided clock starts on a CKT edge, so each delay step moves its phase by whole VCO periods, and 40 ns is not a whole number of divided periods, so the 16 phases cover the divided period unevenly. Copies of the same testbench with Repeats set to 32 and 64, compiled with iverilog and run with vvp outside sign-off on the table fitted before the stage change, read at most 0.069 count off in both cases, and were not rerun on the later tables.
 
-.. list-table:: Averaging error against stepped repeats (logic testbench; R = 16 on the built stage's table, R = 32 and 64 on the table before the stage change)
+.. list-table:: Averaging error against stepped repeats (logic testbench; R = 16 on the resized stage's table, R = 32 and 64 on the table before the stage lost its cascode)
    :header-rows: 1
 
    * - Repeats R
      - Largest error of the average
      - KVCO max/min read on a band of constant KVCO
    * - 16
-     - 0.1625 count
+     - 0.125 count
      - 1.040
    * - 32
      - 0.069 count

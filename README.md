@@ -139,7 +139,7 @@ model/diaring_vco.sv gives, in each band, a frequency in MHz of a0 + a1 v + a2 v
 
 ## Test logic
 
-diaring_test holds its dividers and window in reset while TEST_EN is low. When TEST_EN rises, its REFCLK domain leaves reset through two flip-flops, waits 4 cycles for VTEST to settle, opens the window for 16 cycles and raises DONE 3 cycles after it closes. The divide-by-four of CKT leaves reset through its own two-flop synchroniser on CKT, so its phase at the window opening follows the delay from REFCLK to TEST_EN, and repeated windows with that delay stepped across one REFCLK period can be averaged. The logic bench runs the self-checking testbench around the model in Icarus, with the typical table and a band of constant KVCO of its own: the count against the model in every band, window and DONE timing, TEST_EN falling mid-window, REFCLK stopping, the averaged tester procedure, and a reset test that counts unknown outputs. With 16 repeats and the typical table fitted on the built stage, ten of the twelve averages are within 0.1 count of f x 80 ns, and two (0.125 and 0.1625 count off) stand as listed misses of the testbench in tests/cases/logic_listed_misses.txt, which are printed and do not fail the row. The datasheet gives the error for other repeat counts. flow/run.sh runs the stock OpenROAD flow for sky130hd and OpenSTA at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate. Its SDC clocks CKT at half the highest VCO frequency of the corner plus 10 % (1.03 GHz at ss and 1.6 GHz at ff, the design budget's figures, above every frequency measured here) and REFCLK at 25 MHz, and times the divider's synchronised reset as recovery and removal.
+diaring_test holds its dividers and window in reset while TEST_EN is low. When TEST_EN rises, its REFCLK domain leaves reset through two flip-flops, waits 4 cycles for VTEST to settle, opens the window for 16 cycles and raises DONE 3 cycles after it closes. The divide-by-four of CKT leaves reset through its own two-flop synchroniser on CKT, so its phase at the window opening follows the delay from REFCLK to TEST_EN, and repeated windows with that delay stepped across one REFCLK period can be averaged. The logic bench runs the self-checking testbench around the model in Icarus, with the typical table and a band of constant KVCO of its own: the count against the model in every band, window and DONE timing, TEST_EN falling mid-window, REFCLK stopping, the averaged tester procedure, and a reset test that counts unknown outputs. With 16 repeats and the typical table fitted on the resized stage, eleven of the twelve averages are within 0.1 count of f x 80 ns, and one (0.125 count off) stands as a listed miss of the testbench in tests/cases/logic_listed_misses.txt, which is printed and does not fail the row. The datasheet gives the error for other repeat counts. flow/run.sh runs the stock OpenROAD flow for sky130hd and OpenSTA at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate. Its SDC clocks CKT at half the highest VCO frequency of the corner plus 10 % (1.03 GHz at ss and 1.6 GHz at ff, the design budget's figures, above every frequency measured here) and REFCLK at 25 MHz, and times the divider's synchronised reset as recovery and removal.
 
 ## CPU time
 
