@@ -10,8 +10,10 @@ Vrefclk refclk_source 0 pulse(0 {supply} 10.25n 100p 100p {20n-100p} 40n)
 Rrefclk refclk_source refclk 50
 
 * test logic in Icarus; every bridge has its delay given
+* The input bridge delays are 50 ps. With 10 ps, ngspice rejected steps just after CKT edges that the shim had
+* already passed to the logic (time reversal at 678.7 ns on the resized stage).
 aadc [ckt refclk test_en] [logic_ckt logic_refclk logic_test_en] logic_in
-.model logic_in adc_bridge in_low={supply/2} in_high={supply/2} rise_delay=10p fall_delay=10p
+.model logic_in adc_bridge in_low={supply/2} in_high={supply/2} rise_delay=50p fall_delay=50p
 alogic [logic_ckt logic_refclk logic_test_en]
 + [logic_count7 logic_count6 logic_count5 logic_count4 logic_count3 logic_count2 logic_count1 logic_count0 logic_done] logic
 .model logic d_cosim simulation="ivlng" sim_args=["diaring_test.vvp"] delay=10p

@@ -248,3 +248,8 @@ Sink copy's cascode off the input's density
 
 Widening the mirror input to four 8.58 um fingers left the sink copy's cascode (40 um) at a lower current density than the input's (20 um at 3/5 of the copy's current), so the two mirror drains moved apart as VTUNE swept and the sink current bent: vtoi_linearity read 1.102 at ff_hot and 1.105 at ff_cold (limit 1.1), and 1.103 at ff with high passives, 1.98 V and 85 C (``signoff sim`` of vtoi_dc). With the cascode at 33.36 um, the input's density, it reads 1.072 at ff_cold, the worst corner.
 
+Test mode deck stopped at a CKT edge
+------------------------------------
+
+On the resized stage the testmode deck at tt stopped again with Icarus's shim reporting a time reversal, now at 678.7 ns, where no REFCLK edge falls (clean-clone ``.ci/run`` of 181b284, test_count gave no value). ngspice had rejected a step just after a CKT edge that the input bridge had already passed to the logic. Moving REFCLK to 10.5, 10.75 or 11.25 ns still failed, with one to twelve reversals, while 50 ps input bridge delays in place of 10 ps completed the run without one (count 46 at 573.5 MHz, count_error 0.12, scratch copies of the deck at tt). The deck now has 50 ps input bridge delays.
+
