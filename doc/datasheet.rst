@@ -240,7 +240,7 @@ Verification runs
 
 Every figure of this datasheet comes from the runs named beside it. The results tables come from one sign-off run of the clean repository (``.ci/run``, which runs ``make test``: the pytest tests, ``make layout`` and both ``signoff run`` commands). Whole-VCO benches simulate the extracted ring_core with the other blocks as schematics, and the block benches vtoi_dc and mux_settle simulate the vtoi and tune_mux schematics alone. The logic bench simulates the test logic around the behavioural model, and the flow bench routes the test logic with the stock OpenROAD flow and times it with OpenSTA at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate.
 
-The CPU table above sums, per bench and corner, the time from each run folder's first input to its last log, with the 30 mismatch samples of quad and run in the tt column, and for the model bench its own count of the CPU time of its ngspice processes. Every run is single-threaded, and the model bench starts a band only while a core is idle, so the eight cores carry about eight runs at a time and the file times are close to CPU time. By GNU time the whole ``.ci/run`` took 222.1 CPU-minutes and 30 min 5 s of wall time on 8 cores (commit 20b6f1c). Both are over their budgets of 200 CPU-minutes and 30 minutes and stand in signoff/pending. Runs of the design before the stage change took 204.7 to 215.0 CPU-minutes and 27 min 10 s to 29 min 0 s. Planted faults rerun their rows in copies of the project, and their runs are the lines marked fault. The four planted faults, each a patch whose first lines say that it is a deliberate test bug, and the rows that catch them are:
+The CPU table above sums, per bench and corner, the time from each run folder's first input to its last log, with the 30 mismatch samples of quad and run in the tt column, and for the model bench its own count of the CPU time of its ngspice processes. Every run is single-threaded, and the model bench starts a band only while a core is idle, so the eight cores carry about eight runs at a time and the file times are close to CPU time. By GNU time the whole ``.ci/run`` took 190.4 CPU-minutes and 25 min 21 s of wall time on 8 cores (commit 384c758), within the budgets of 200 CPU-minutes and 30 minutes. The run of the stage before the resize took 222.1 CPU-minutes and 30 min 5 s (commit 20b6f1c). Planted faults rerun their rows in copies of the project, and their runs are the lines marked fault. The four planted faults, each a patch whose first lines say that it is a deliberate test bug, and the rows that catch them are:
 
 .. list-table::
    :header-rows: 1

@@ -52,46 +52,46 @@ ring_core is drawn, and every bench simulates its extraction (capacitance only).
 
 ## Results
 
-The figures come from `signoff run signoff/diaring.toml`, the sign-off run of `make test`, on a clean clone (`.ci/run`) of commit 20b6f1c, at 1.8 V and 27 C for tt, 1.62 V for ss and 1.98 V for ff, at 85 and -40 C, with high passives at ss and low ones at ff. The later commits change documents, tests and the layout script's code without changing its drawing. The run writes the figures to build/signoff/diaring/spec/values.csv. Every whole-VCO bench simulates the extracted ring_core (capacitance only, parallel fingers merged) with the other blocks as schematics, so the origin column says "extracted core" for those rows. The block benches vtoi_dc and mux_settle simulate the vtoi and tune_mux schematics alone.
+The figures come from `signoff run signoff/diaring.toml`, the sign-off run of `make test`, on a clean clone (`.ci/run`) of commit 384c758, at 1.8 V and 27 C for tt, 1.62 V for ss and 1.98 V for ff, at 85 and -40 C, with high passives at ss and low ones at ff. The later commits change documents only. The run writes the figures to build/signoff/diaring/spec/values.csv. Every whole-VCO bench simulates the extracted ring_core (capacitance only, parallel fingers merged) with the other blocks as schematics, so the origin column says "extracted core" for those rows. The block benches vtoi_dc and mux_settle simulate the vtoi and tune_mux schematics alone.
 
 | Row | Limit | tt | Worst other corner | Origin | Bench |
 |---|---|---|---|---|---|
-| band_low (BAND 0 at VTUNE 0.7 V) | 500 MHz or less | 305.1 MHz | 449.8 MHz (ff_hot) | extracted core | sweep |
-| band_high (BAND 7 at VTUNE 1.1 V) | 750 MHz or more | 1066.2 MHz | 776.8 MHz (ss_cold) | extracted core | sweep |
-| band_overlap | 10 % or more | 51.1 % | 32.6 % (ss_hot) | extracted core | sweep |
-| kvco_ratio (max/min in a band) | 2.0 or less, 1.5 stretch | 1.35 | 1.52 (ss_hot) | extracted core | sweep |
-| pushing at 625 MHz | 500 MHz/V or less | 144.2 MHz/V | 460.1 MHz/V (ss_cold) | extracted core | push |
-| supply_current at 625 MHz | 4 mA or less, tt only | 3.42 mA |  | extracted core | push |
-| quadrature (mean + 3 sigma, 30 samples) | 4 degrees or less, tt | 2.55 degrees |  | extracted core | quad |
-| test_count (COUNT less f x 80 ns) | -1 to 1, tt | 0.63 |  | extracted core | testmode |
-| phase_noise at 1 MHz, an estimate | -90 dBc/Hz, stretch | -83.4 dBc/Hz | -80.9 dBc/Hz (ff_cold) | extracted core | noise |
-| function_typical (BAND 4, VTUNE 0.9 V) | 500 to 750 MHz, tt | 591.5 MHz |  | extracted core | run |
-| function (least clock swing) | 90 % of VDD or more | 103.6 % | 102.0 % (ff_cold) | extracted core | run |
-| startup (EN step and supply ramp) | 100 ns or less | 48.0 ns | 74.8 ns (ff_hot) | extracted core | start |
-| model_agreement (largest model error over 40 points) | 2 % or less | 0.22 % | 0.25 % (ff_cold) | extracted core and model | model |
+| band_low (BAND 0 at VTUNE 0.7 V) | 500 MHz or less | 284.5 MHz | 432.4 MHz (ff_hot) | extracted core | sweep |
+| band_high (BAND 7 at VTUNE 1.1 V) | 750 MHz or more | 1077.9 MHz | 775.7 MHz (ss_cold) | extracted core | sweep |
+| band_overlap | 10 % or more | 56.2 % | 43.8 % (ss_hot) | extracted core | sweep |
+| kvco_ratio (max/min in a band) | 2.0 or less, 1.5 stretch | 1.19 | 1.29 (ss_cold) | extracted core | sweep |
+| pushing at 625 MHz | 500 MHz/V or less | 71.7 MHz/V | 378.4 MHz/V (ss_cold) | extracted core | push |
+| supply_current at 625 MHz | 4 mA or less, tt only | 3.55 mA |  | extracted core | push |
+| quadrature (mean + 3 sigma, 30 samples) | 4 degrees or less, tt | 3.12 degrees |  | extracted core | quad |
+| test_count (COUNT less f x 80 ns) | -1 to 1, tt | 0.12 |  | extracted core | testmode |
+| phase_noise at 1 MHz, an estimate | -90 dBc/Hz, stretch | -82.3 dBc/Hz | -80.0 dBc/Hz (ff_hot) | extracted core | noise |
+| function_typical (BAND 4, VTUNE 0.9 V) | 500 to 750 MHz, tt | 572.9 MHz |  | extracted core | run |
+| function (least clock swing) | 90 % of VDD or more | 104.1 % | 101.8 % (ff_hot) | extracted core | run |
+| startup (EN step and supply ramp) | 100 ns or less | 49.6 ns | 77.1 ns (ff_hot) | extracted core | start |
+| model_agreement (largest model error over 40 points) | 2 % or less | 0.10 % | 0.19 % (ff_hot) | extracted core and model | model |
 | logic_bench (failed checks) | 0 | 0 |  | model | logic |
 | logic_reset (unknown outputs) | 0 | 0 |  | model | logic |
 | flow_routing (violations after detailed routing) | 0 | 0 |  | routed test logic | flow |
 | flow_setup (worst of ss_100C_1v60, ss_n40C_1v60, ff_n40C_1v95, 5 % derate) | 0 ns or more | 0.159 ns |  | routed test logic | flow |
 | flow_hold (worst of the same corners) | 0 ns or more | 0.039 ns |  | routed test logic | flow |
-| stage_headroom (project row) | 0.8 or more | 0.957 | 0.646 (ss_hot) | extracted core | headroom |
-| supply_margin (project row) | 3.6 mA or less, tt | 3.42 mA |  | extracted core | push |
-| freq_spread (project row, 30 samples) | sigma/mean 0.015 or less, tt | 0.0132 |  | extracted core | run |
-| band_low_3sigma (project row) | 478 MHz or less | 305.1 MHz | 449.8 MHz (ff_hot) | extracted core | sweep |
-| band_high_3sigma (project row) | 785 MHz or more | 1066.2 MHz | 776.8 MHz (ss_cold) | extracted core | sweep |
-| quad_frequency (project row, 30 samples) | 615 to 635 MHz, tt | 630.2 MHz at the farthest sample |  | extracted core | quad |
-| push_frequency (project row) | 615 to 635 MHz | 625.4 MHz | 626.4 MHz (ss_hot) | extracted core | push |
-| prescaler_ratio (project row) | 1.999 to 2.001 | 1.99992 | 1.99991 (ff_cold) | extracted core | prescale |
-| startup_static (project row) | 100 ns or less | 15.2 ns | 32.8 ns (ss_hot) | extracted core | start_static |
-| vtoi_headroom (project row) | 0.75 V or more | 1.087 V | 0.754 V (ss_cold) | schematic | vtoi_dc |
-| vtoi_linearity (project row) | 1.1 or less | 1.031 | 1.063 (ff_cold) | schematic | vtoi_dc |
-| vtoi_fine_ratio (project row) | 1.33 or more | 1.76 | 1.66 (ss_hot) | schematic | vtoi_dc |
+| stage_headroom (project row) | 0.8 or more | 1.310 | 0.898 (ss_hot) | extracted core | headroom |
+| supply_margin (project row) | 3.6 mA or less, tt | 3.55 mA |  | extracted core | push |
+| freq_spread (project row, 30 samples) | sigma/mean 0.015 or less, tt | 0.0165 |  | extracted core | run |
+| band_low_3sigma (project row) | 478 MHz or less | 284.5 MHz | 432.4 MHz (ff_hot) | extracted core | sweep |
+| band_high_3sigma (project row) | 785 MHz or more | 1077.9 MHz | 775.7 MHz (ss_cold) | extracted core | sweep |
+| quad_frequency (project row, 30 samples) | 615 to 635 MHz, tt | 630.5 MHz at the farthest sample |  | extracted core | quad |
+| push_frequency (project row) | 615 to 635 MHz | 625.2 MHz | 626.8 MHz (ff_hot) | extracted core | push |
+| prescaler_ratio (project row) | 1.999 to 2.001 | 1.99999 | 1.99986 (ff_cold) | extracted core | prescale |
+| startup_static (project row) | 100 ns or less | 13.2 ns | 32.6 ns (ss_hot) | extracted core | start_static |
+| vtoi_headroom (project row) | 0.75 V or more | 1.115 V | 0.775 V (ss_cold) | schematic | vtoi_dc |
+| vtoi_linearity (project row) | 1.1 or less | 1.044 | 1.072 (ff_cold) | schematic | vtoi_dc |
+| vtoi_fine_ratio (project row) | 1.33 or more | 1.77 | 1.67 (ss_hot) | schematic | vtoi_dc |
 | mux_on_resistance (project row) | 5 kohm or less | 0.79 kohm | 2.88 kohm (ss_cold) | schematic | mux_settle |
-| mux_settle (project row) | 160 ns or less | 150.2 ns | 153.6 ns (ss_hot) | schematic | mux_settle |
+| mux_settle (project row) | 160 ns or less | 149.5 ns | 152.7 ns (ss_hot) | schematic | mux_settle |
 
 The run's values.csv labels every row of signoff/diaring.toml "schematic", while its notes list the blocks simulated without a layout (tune_mux, vtoi, clk_buffer, test_prescaler and the sampling flip-flop), so ring_core in the whole-VCO benches is the extracted one. That label stands in signoff/pending as a 'tool:' row, and this table's origin column stands in for it.
 
-Two project rows are not met and stand in signoff/pending with their best figures and three attempt records each. stage_headroom misses at ss_hot only: there the stage source and the P sink reach about two thirds of their saturation voltages at the middle of their edges. band_high_3sigma misses by 1.0 % at ss_cold: on this stage BAND 7 at 1.1 V at ss_cold and the supply current at 625 MHz at tt follow the stage current together, and supply_margin was kept. The frequency spread is now 1.32 % (freq_spread met), and a die 3 sigma slow at that spread keeps 750 MHz from a nominal 781 MHz, which the design misses by 0.5 %. At 625 MHz the push bench settles in the band whose VTUNE for 625 MHz is nearest 0.9 V and reads 625.4 MHz at tt, and the test count in BAND 4 at 0.9 V is within 0.63 count of the frequency measured in the same run.
+Two project rows are not met and stand in signoff/pending with their best figures and attempt records. band_high_3sigma misses by 1.2 % at ss_cold: BAND 7 at 1.1 V at ss_cold and the supply current at 625 MHz at tt follow the stage current together, and supply_margin was kept. freq_spread reads 1.65 % against 1.5 %. The stage was resized so that its source and sinks, not its switches, set each edge down to ss_hot (stage_headroom 0.898 there, 0.646 before), and a stage that follows its source current passes the mirror input's error on to the frequency (1.32 % before the resize). The freq_spread attempt records show that freq_spread, stage_headroom and supply_margin can not all hold with margin on this stage. A die 3 sigma slow at the measured spread keeps 750 MHz from a nominal 789 MHz. At 625 MHz the push bench settles in BAND 5, the band whose VTUNE for 625 MHz is nearest 0.9 V, and reads 625.2 MHz at tt, and the test count in BAND 4 at 0.9 V is within 0.12 count of the frequency measured in the same run.
 
 The tuning curves at tt: the points are the sweep bench at tt (extracted core, 1.8 V, 27 C, `make tuning`) and the lines the model fitted at tt by `make sweep`, 101 points per band, both on the built design:
 
@@ -131,11 +131,11 @@ kvco_ratio (1.38 at worst) and vtoi_linearity (1.065 at worst) hold at every cro
 
 ## Phase noise
 
-The phase-noise figure is an estimate: the noise bench takes the stage current noise density from `.noise` on a replica of one stage's source and sink, and the edge time and current from the transient, as the specification describes. It is not a periodic noise analysis. The replica is the built stage's source of 48 fingers of 7.15/0.5 um, with its drain 0.3 V below the supply, and one sink half. At tt it reads -82.3 dBc/Hz on the extracted core, and -80.3 dBc/Hz at ff_cold, the worst corner (`signoff sim signoff/diaring.toml noise --corner CORNER` on the resized stage, -83.4 and -80.9 dBc/Hz before the resize). Before the stage change, a `.noise` device summary of the same replica at 1 MHz (the noise deck at tt with ngspice's per-device summary) put the three largest parts of the stage current noise, averaged over sink and source, in the VBN diode XMNVBN (57 %), the IBIAS diode XMBD (11 %) and the VBP diode XMPIN (11 %), and the degeneration resistors below 1 %. That summary was not rerun on the stage without its cascode or on the resized stage.
+The phase-noise figure is an estimate: the noise bench takes the stage current noise density from `.noise` on a replica of one stage's source and sink, and the edge time and current from the transient, as the specification describes. It is not a periodic noise analysis. The replica is the built stage's source of 48 fingers of 7.15/0.5 um, with its drain 0.3 V below the supply, and one sink half. At tt it reads -82.3 dBc/Hz on the extracted core, and -80.0 dBc/Hz at ff_hot, the worst corner (the sign-off run named under Results, -83.4 and -80.9 dBc/Hz before the resize). Before the stage change, a `.noise` device summary of the same replica at 1 MHz (the noise deck at tt with ngspice's per-device summary) put the three largest parts of the stage current noise, averaged over sink and source, in the VBN diode XMNVBN (57 %), the IBIAS diode XMBD (11 %) and the VBP diode XMPIN (11 %), and the degeneration resistors below 1 %. That summary was not rerun on the stage without its cascode or on the resized stage.
 
 ## Model
 
-model/diaring_vco.sv gives, in each band, a frequency in MHz of a0 + a1 v + a2 v^2 + a3 (VDD - VDD0), where v is VTEST in test mode and VTUNE otherwise, and its four clocks a quarter period apart. At each corner the model bench runs the whole VCO in ngspice, with ring_core extracted, at VTUNE 0.7 to 1.1 V in 0.1 V steps and at 0.9 V with every supply 50 mV higher, in every band. It fits the parabola through 0.7, 0.9 and 1.1 V, takes a3 from the supply step, runs the model in Icarus at the same points and prints error_pct, the largest model error. The points at 0.8 and 1.0 V are not used in the fit. Each band is fitted and checked as soon as its own ngspice process ends. Once a band's error, as printed, is over the model_agreement limit (read at run time from signoff/diaring.limits.toml), no further band starts, the bench ends its own running band processes and prints the largest error of the bands checked with a line saying how many were checked. A missing or unreadable limit fails the bench, and on a design that meets the row every band runs. The worst error is 0.22 % at tt, and 0.07 to 0.25 % at the other corners (the sign-off run of `.ci/run` named under Results). `make sweep` last fitted the model at tt to within 0.10 % on the resized stage and wrote its 808 points, and model/diaring_vco_tt.coef is the typical table that it writes.
+model/diaring_vco.sv gives, in each band, a frequency in MHz of a0 + a1 v + a2 v^2 + a3 (VDD - VDD0), where v is VTEST in test mode and VTUNE otherwise, and its four clocks a quarter period apart. At each corner the model bench runs the whole VCO in ngspice, with ring_core extracted, at VTUNE 0.7 to 1.1 V in 0.1 V steps and at 0.9 V with every supply 50 mV higher, in every band. It fits the parabola through 0.7, 0.9 and 1.1 V, takes a3 from the supply step, runs the model in Icarus at the same points and prints error_pct, the largest model error. The points at 0.8 and 1.0 V are not used in the fit. Each band is fitted and checked as soon as its own ngspice process ends. Once a band's error, as printed, is over the model_agreement limit (read at run time from signoff/diaring.limits.toml), no further band starts, the bench ends its own running band processes and prints the largest error of the bands checked with a line saying how many were checked. A missing or unreadable limit fails the bench, and on a design that meets the row every band runs. The worst error is 0.10 % at tt, and 0.09 to 0.19 % at the other corners (the sign-off run of `.ci/run` named under Results). `make sweep` last fitted the model at tt to within 0.10 % on the resized stage and wrote its 808 points, and model/diaring_vco_tt.coef is the typical table that it writes.
 
 ## Test logic
 
@@ -143,11 +143,11 @@ diaring_test holds its dividers and window in reset while TEST_EN is low. When T
 
 ## CPU time
 
-The clean-clone `.ci/run` of commit 20b6f1c (8 cores, empty HOME) took 30 min 5 s of wall time and 222.1 CPU-minutes (GNU time: 13236 s user, 89 s system), against budgets of 30 minutes and 200 CPU-minutes. Both are missed and stand in signoff/pending under ci_cpu_time. Three clean-clone runs of the design before the stage change took 27 min 10 s to 29 min 0 s and 204.7 to 215.0 CPU-minutes. The datasheet gives each bench's time per corner. In this run the model bench took 49.9 CPU-minutes and its planted fault's rerun 38.7, the sweep 47.2, the quad bench's 30 samples 29.5 and the new headroom bench 2.9. The model bench now checks each band as soon as it ends and stops at the first band over the model_agreement limit, and the quadrature run takes its 10 ps step only over its windows (47.5 against 30.2 to 33.2 CPU seconds for the nominal die, on the design before the stage change). The fault's rerun saved little, because with the machine idle its eight bands start together and the first one over the limit ends when the others are almost done. The frequency runs of the built stage are longer than before, which takes back more than those savings: the longer source fingers put about twice the gate capacitance on VBP, which recovers more slowly from the start of the stage current.
+The clean-clone `.ci/run` of commit 384c758 (8 cores, empty HOME) took 25 min 21 s of wall time and 190.4 CPU-minutes (GNU time: 11379 s user, 46 s system), within the budgets of 30 minutes and 200 CPU-minutes. The run of 181b284 before it, which stopped in the testmode deck (*Design failures*), took 25 min 15 s and 191.6 CPU-minutes, and the run of 20b6f1c, on the stage before the resize, 30 min 5 s and 222.1 CPU-minutes. The datasheet gives each bench's time per corner. In the run of 384c758 the model bench took 47.8 CPU-minutes and its planted fault's rerun 25.9 (38.7 in the run of 20b6f1c), the sweep 43.1, the quad bench's 30 samples 23.1 and the headroom bench 2.3. Why the resized stage's runs are shorter was not analysed.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45, Icarus Verilog 13, OpenROAD and Yosys with the OpenROAD flow scripts under `$FLOW_HOME`, which must be set, and the sky130A PDK under `$PDK_ROOT`. `signoff run signoff/diaring.toml` runs every bench at every corner of signoff/diaring.limits.toml (a locked copy of the specification's rows) and judges the rows. `signoff run signoff/ring_core.toml` judges the drawn core on its own: DRC, LVS, its extraction and the ring_quad row at tt, ss_cold and ff_hot. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing row stands in signoff/pending, which also lists the project's own open items: the misses at the crossings, the CI CPU-time budget and the stretch goal. `make signoff` prints that list before the run.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45, Icarus Verilog 13, OpenROAD and Yosys with the OpenROAD flow scripts under `$FLOW_HOME`, which must be set, and the sky130A PDK under `$PDK_ROOT`. `signoff run signoff/diaring.toml` runs every bench at every corner of signoff/diaring.limits.toml (a locked copy of the specification's rows) and judges the rows. `signoff run signoff/ring_core.toml` judges the drawn core on its own: DRC, LVS, its extraction and the ring_quad row at tt, ss_cold and ff_hot. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing row stands in signoff/pending, which also lists the project's own open items: the misses at the crossings, the stretch goal and the sign-off command's own labels. `make signoff` prints that list before the run.
 
 The project's own rows in signoff/diaring.toml hold the review's runs: stage_headroom (the headroom bench at BAND 7 and VTUNE 1.1 V: the smaller of the stage source's vsd at the middle of the rising edge of P2 and the P sink's vds at the middle of its falling edge, each over the saturation voltage of a replica finger on the running bias, at least 0.8), supply_margin (the push bench's supply current at tt, at most 3.6 mA), vtoi_dc (headroom and linearity of the V-to-I), mux_settle (VCTRL within 1 mV after TEST_EN moves, and the mux on resistance), startup_static (oscillation from the static state of the crossed ring with EN high), freq_spread with the 3 sigma band edges, quad_frequency and push_frequency (the 625 MHz searches), and prescaler_ratio (the prescale bench at BAND 7 and VTEST 1.1 V).
 
