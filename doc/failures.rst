@@ -253,3 +253,8 @@ Test mode deck stopped at a CKT edge
 
 On the resized stage the testmode deck at tt stopped again with Icarus's shim reporting a time reversal, now at 678.7 ns, where no REFCLK edge falls (clean-clone ``.ci/run`` of 181b284, test_count gave no value). ngspice had rejected a step just after a CKT edge that the input bridge had already passed to the logic. Moving REFCLK to 10.5, 10.75 or 11.25 ns still failed, with one to twelve reversals, while 50 ps input bridge delays in place of 10 ps completed the run without one (count 46 at 573.5 MHz, count_error 0.12, scratch copies of the deck at tt). The deck now has 50 ps input bridge delays.
 
+
+Frequency spread grew with the resized stage
+--------------------------------------------
+
+The resized stage raised freq_spread from 1.32 % to 1.65 % (run bench at tt, 30 samples, clean-clone ``.ci/run`` of 20b6f1c and of 384c758), over its 1.5 %. A stage whose edges are set by its source and sinks passes the threshold error of the pfet_01v8_lvt mirror input against the stage sources on to the frequency, where the switch-limited stage before it had partly masked it. Rerunning 15 of the samples with one device type's mismatch removed at a time put 1.49 % of 1.72 % in the pfet_01v8_lvt devices. Longer source and mirror fingers (0.7 um) brought the spread to 1.486 %, but moved the 625 MHz point into BAND 4 (3.85 mA against supply_margin's 3.6 mA) and left stage_headroom at 0.800. No fix is built, and the row stands in signoff/pending with the freq_spread attempt records.
