@@ -19,6 +19,8 @@ signoff:
 	@echo "pending items (signoff/pending):"
 	@grep -v '^\s*#' signoff/pending | sed '/^\s*$$/d; s/^/  /'
 	set -o pipefail; signoff run signoff/ring_core.toml 2>&1 | tee build/signoff_ring_core.log
+	set -o pipefail; signoff run signoff/vtoi.toml 2>&1 | tee build/signoff_vtoi.log
+	set -o pipefail; signoff run signoff/tune_mux.toml 2>&1 | tee build/signoff_tune_mux.log
 	set -o pipefail; signoff run signoff/diaring.toml 2>&1 | tee build/signoff.log
 
 # draws the model's curves of the last make sweep over the transistor points
@@ -30,12 +32,18 @@ tuning:
 layout: gds
 	signoff extract layout/extract.toml ring_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/ring_core.spice build/layout/ring_core_merged.spice
+	signoff extract signoff/vtoi.toml vtoi
+	$(PYTHON) layout/merge_fingers.py build/extracted/vtoi.spice build/layout/vtoi_merged.spice
 
 gds:
 	$(LAYOUT_PYTHON) layout/ring_core.py --gds build/layout/ring_core.gds --png ""
+	$(LAYOUT_PYTHON) layout/vtoi.py --gds build/layout/vtoi.gds --png ""
+	$(LAYOUT_PYTHON) layout/tune_mux.py --gds build/layout/tune_mux.gds --png ""
 
 layout-figure:
 	$(LAYOUT_PYTHON) layout/ring_core.py --gds build/layout/ring_core.gds --png doc/figures/ring_core.png
+	$(LAYOUT_PYTHON) layout/vtoi.py --gds build/layout/vtoi.gds --png doc/figures/vtoi.png
+	$(LAYOUT_PYTHON) layout/tune_mux.py --gds build/layout/tune_mux.gds --png doc/figures/tune_mux.png
 
 # the model fitted at tt, 101 points per band through it, and the committed typical table
 sweep:

@@ -1,4 +1,4 @@
-diaring start-up from EN rising and from a supply ramp with EN high
+diaring start-up from EN rising, from a supply ramp with EN high, and from EN rising after a ramp with EN low
 .include diaring_fixture.spice
 .param band0=0 band1=0 band2=1 vtune=0.9
 .save v(vdd) v(en) v(ck0) v(ck90)
@@ -18,4 +18,12 @@ alterparam en1 = 0.99
 reset
 tran 25p 110n
 wrdata start_ramp.txt v(vdd) v(en) v(ck0) v(ck90)
+destroy all
+
+* the same ramp with EN low, EN rising 20 ns after it
+alterparam en1 = 0
+alterparam ten = 30n
+reset
+tran 25p 130n
+wrdata start_ramp_en.txt v(vdd) v(en) v(ck0) v(ck90)
 .endc

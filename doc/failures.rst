@@ -258,3 +258,18 @@ Frequency spread grew with the resized stage
 --------------------------------------------
 
 The resized stage raised freq_spread from 1.32 % to 1.65 % (run bench at tt, 30 samples, clean-clone ``.ci/run`` of 20b6f1c and of 384c758), over its 1.5 %. A stage whose edges are set by its source and sinks passes the threshold error of the pfet_01v8_lvt mirror input against the stage sources on to the frequency, where the switch-limited stage before it had partly masked it. Rerunning 15 of the samples with one device type's mismatch removed at a time put 1.49 % of 1.72 % in the pfet_01v8_lvt devices. Longer source and mirror fingers (0.7 um) brought the spread to 1.486 %, but moved the 625 MHz point into BAND 4 (3.85 mA against supply_margin's 3.6 mA) and left stage_headroom at 0.800. No fix is built, and the row stands in signoff/pending with the freq_spread attempt records.
+
+Power-down copies starved by their own gates
+--------------------------------------------
+
+The first power-down pulled the gates of the IBIAS copies to VSS while EN was low and passed the diode's gate to them through a switch when EN rose. The copies' 0.5 pF of gate then shared charge with the diode and recharged from the 20 uA pin current alone, so the fixed copy and the cascode bias came up over about 15 ns, VBPC only started to fall once the start-up pulse had ended, and the pulse's VBP copy (also on those gates) did nothing (start at tt, probe of VBP, VBPC and VBN). The copies now keep their gates on the diode and are cut at their drains, and the pedestal shares the V-to-I's foot switch. VBP then reaches its level in about 15 ns and start fell from 45.8 to 37.8 ns at tt.
+
+VTUNE pulled by EN's rising edge
+--------------------------------
+
+With the V-to-I cut at its foot, its source floats up to about VCTRL less a threshold while EN is low. When EN rises the source falls, the device inverts, and its gate takes about 0.1 pC from VCTRL, which pulled VTUNE 11 mV low on the bench's 10 pF (run at tt, probe of VTUNE). The 10 kohm returns it with 100 ns, so the frequency crept up by about 0.1 % every eight periods while the benches measured it. An nfet_01v8_lvt of 8/4 um with its gate on VCTRL and its drain and source on EN gives its channel charge back as EN rises, and leaves 2.9 mV low, 0.2 mV high and 3.5 mV high at VTUNE 0.7, 0.9 and 1.1 V (run at tt).
+
+Start after a supply ramp set by VTUNE
+--------------------------------------
+
+In the start bench's ramp cases the loop filter holds VTUNE at 0.9 V through 10 kohm while VDD is still at 0 V, so the drains of the tuning mux's pmos devices forward-bias into their n-well and clamp VTUNE to about 0.79 V (0.84 V with the schematic mux, whose junctions are smaller). The 10 kohm then returns VTUNE over some 100 ns, and the ramp cases read 71.5 ns at tt and 78.6 ns at ff_hot against the 37 ns of the EN step (start, extracted mux). Nothing in the VCO sets this, since the mux's pmos bodies must sit at VDD, and a charge pump that shares the supply would not hold VTUNE up while VDD is low. No fix is built, and the margin to the 100 ns row is what the start bench reports.

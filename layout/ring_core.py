@@ -783,7 +783,7 @@ def core_cell(layout):
     return canvas
 
 
-def draw_png(gds, png):
+def draw_png(gds, png, size=(640, 960)):
     """A small picture of the layout, in the kit's layer colours."""
     view = lay.LayoutView()
     view.load_layout(gds, False)
@@ -791,7 +791,7 @@ def draw_png(gds, png):
     view.max_hier()
     view.zoom_fit()
     os.makedirs(os.path.dirname(png) or ".", exist_ok=True)
-    view.save_image(png, 640, 960)
+    view.save_image(png, *size)
 
 
 def label_straps(block):

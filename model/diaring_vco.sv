@@ -86,6 +86,7 @@ module diaring_vco #(
   // Each quarter period moves one output pair, with the period taken afresh from the tuning law, so
   // VTUNE, the band and the supply act within a quarter period. EN low stops the ring at once, in the
   // transistors' reset state (P1 and P3 low, so CK0 and CK90 high), and a start goes on from there.
+  // EN low also powers the bias chain down, so the start-up time of the table includes its start.
   int quarter;
   real f_mhz;
 
