@@ -8,8 +8,8 @@ Vdd vdd 0 {vdd}
 * A 1 uA test current leaves VCTRL, which also carries its wire.
 Vron ron_in 0 0.9
 Vron_high ron_high 0 {vdd}
-xron_tune ron_in ron_in 0 ron_tune vdd 0 tune_mux
-xron_test ron_in ron_in ron_high ron_test vdd 0 tune_mux
+xron_tune ron_in ron_in 0 vdd ron_tune vdd 0 tune_mux
+xron_test ron_in ron_in ron_high vdd ron_test vdd 0 tune_mux
 Cwire_tune ron_tune 0 5f
 Cwire_test ron_test 0 5f
 Iron_tune ron_tune 0 1u

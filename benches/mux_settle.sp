@@ -18,7 +18,7 @@ Rtest test_drive vtest 50
 Vtest_en test_en_drive 0 pulse(0 {vdd} 20n 100p 100p 1u 4u)
 Rtest_en test_en_drive test_en 50
 
-xdut vtune vtest test_en vctrl vdd 0 tune_mux
+xdut vtune vtest test_en en vctrl vdd 0 tune_mux
 Cwire_vctrl vctrl 0 5f
 
 * vtoi with its stage load
@@ -35,8 +35,8 @@ XMP0 sourced vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=171.6 L=0.5 nf=24 ad=24.8
 * on resistance fixtures, one per path
 Vron ron_in 0 0.9
 Vron_high ron_high 0 {vdd}
-xron_tune ron_in ron_in 0 ron_tune vdd 0 tune_mux
-xron_test ron_in ron_in ron_high ron_test vdd 0 tune_mux
+xron_tune ron_in ron_in 0 vdd ron_tune vdd 0 tune_mux
+xron_test ron_in ron_in ron_high vdd ron_test vdd 0 tune_mux
 Iron_tune ron_tune 0 1u
 Iron_test ron_test 0 1u
 

@@ -3,6 +3,10 @@ diaring start-up from EN rising, from a supply ramp with EN high, and from EN ri
 .param band0=0 band1=0 band2=1 vtune=0.9
 .save v(vdd) v(en) v(ck0) v(ck90)
 
+* The loop filter holds its charge through a supply ramp. An operating point with VTUNE driven and VDD at 0 V is
+* outside the pins' ratings, and there the mux's pmos junctions clamped VTUNE to 0.64 V at ss_cold.
+.ic v(vtune)={vtune}
+
 .control
 set wr_singlescale
 set wr_vecnames

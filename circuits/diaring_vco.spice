@@ -8,7 +8,7 @@
 .subckt diaring_vco VTUNE VTEST TEST_EN EN IBIAS BAND0 BAND1 BAND2 CK0 CK90 CK180 CK270 CKT VDD VSS
 
 * tuning path
-xmux VTUNE VTEST TEST_EN VCTRL VDD VSS tune_mux
+xmux VTUNE VTEST TEST_EN EN VCTRL VDD VSS tune_mux
 xvtoi VCTRL IBIAS EN VBP VBN VDD VSS vtoi
 
 * ring and bank
@@ -21,7 +21,7 @@ xbuf180 N1 CK180 VSS TAP180 VDD VSS clk_buffer
 xbuf270 N3 CK270 VSS TAP270 VDD VSS clk_buffer
 
 * test prescaler
-xpre TAP0 TEST_EN CKT VDD VSS test_prescaler
+xpre TAP0 TEST_EN EN CKT VDD VSS test_prescaler
 
 * estimated wire loads
 Cwire_vctrl VCTRL VSS 5f

@@ -3,8 +3,6 @@
 * enable
 * EN low is a power-down. The copies' drains and the V-to-I's foot open, VBP and VBPC go to VDD and VBN to VSS,
 * so only leakage flows. The copy gates stay on the diode, which keeps its pin current, so they need no time at start.
-* As the foot closes the V-to-I's gate takes about 0.1 pC from VCTRL, 11 mV on the loop filter's 10 pF that its
-* 10 kohm returns only over 100 ns. The channel of XMKICK gives about as much back as EN rises.
 XMENP enb EN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum lvt inverter
 XMENN enb EN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum lvt inverter
 XMOFFN VBN enb VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=2 ad=0.58 as=0.87 pd=4.58 ps=8.32 $ empties the sink gates quickly
@@ -12,8 +10,8 @@ XMOFFP VBP EN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=2 ad=0.58 as=0.8
 XMOFFC VBPC EN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode gates off
 XMFIXS VBP EN fixd VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drain switch, VBP leaves it over 0.8 V
 XMBCS VBPC EN bcd VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drain switch
-XMFOOT rb EN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=24 L=0.15 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32 $ about 40 ohm, under 1 % of the degeneration, and the pedestal's foot too
-XMKICK EN VCTRL EN VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ returns the gate charge that the V-to-I takes from VCTRL as its foot closes
+XMFOOT rb EN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=48 L=0.15 nf=8 ad=6.96 as=6.96 pd=50.32 ps=50.32 $ about 20 ohm, 0.3 % of the degeneration, and the pedestal's foot too
+
 
 * start-up pulse
 * EN's rising edge opens a pulse of about 5 ns (enb through a 30 kohm, 0.2 pF delay), while the chain is still
@@ -33,10 +31,10 @@ XMBSTIN boostb boost VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.
 
 * boost copies
 XMBSTP VBP boost bstp VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch
-XMBSTPC bstp IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=24 L=0.5 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32 $ short copy, its ratio needs no accuracy
+XMBSTPC bstp IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5 nf=4 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ short copy, its ratio needs no accuracy
 XMBSTC VBPC boost bstc VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch
 XMBSTCC bstc IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short copy
-XMBSTN VBN boostb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ charges the sink gates
+XMBSTN VBN boostb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3.5 L=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ charges the sink gates
 
 * bias copies
 XMBD IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=2 nf=6 ad=0.87 as=0.87 pd=7.74 ps=7.74 $ six 1 um fingers, long for matching

@@ -8,6 +8,8 @@ diaring is an eight-band quadrature ring VCO for the half-rate clock-and-data re
 
 VTUNE passes a transmission-gate mux (tune_mux) and drives a source-degenerated nfet_01v8_lvt V-to-I converter with res_high_po degeneration (vtoi). Its drain current is summed with a mirrored copy of the 20 uA bench bias and fed into a pfet_01v8_lvt mirror whose input is cascoded, so the stage current is a fixed part plus a part linear in VTUNE and never starves. Each stage has one uncascoded source of 48 fingers of 7.15/0.5 um, ten times the mirror input, so its current follows VTUNE alone and not a fixed cascode bias. Its switches are sized so that the source and sinks, not the switches, set each edge down to 1.62 V at 85 C, with the nmos switches and latches on the low-threshold device. The same current is copied into an NMOS mirror for the stage sinks. The ring (ring_core) has four pseudo-differential current-starved stages with cross-coupled latches on their starved rails and a crossed wrap, and alternate stages give the four phases. A bank of binary-weighted cap_mim_m3_1 units (weights 1, 2 and 4, switched by nfet_01v8) on each of the eight ring nodes sets the band. Each node's capacitance is C(b) = C7 (1 + (7 - b) ΔC/7) for band code b, and to first order f = Is / (4 C(b) VDD). Since the stage current Is = M (k IBIAS + (VCTRL - VGS) / R) does not depend on the band, the fine ratio f(1.1 V) / f(0.7 V) is the same in every band and sets both KVCO and the band overlap.
 
+EN low powers the VCO down. The IBIAS copies are cut at their drains and the V-to-I at the foot of its degeneration, VBP and VBPC are pulled to VDD and VBN to VSS, and the ring nodes are held by their reset switches, so the supply carries only leakage. The copies keep their gates on the IBIAS diode, whose pin current still flows. When EN rises, a pulse of about 5 ns from an RC delay switches extra IBIAS copies onto VBP and VBPC and a pmos onto VBN, which moves the bias lines from their rails to near their levels before the slower diodes take over. As the V-to-I's foot closes its gate draws about 0.1 pC from VCTRL, and an nfet in tune_mux with its gate on VTUNE and its drain and source on EN gives about as much back to the loop filter as EN rises.
+
 Four three-inverter buffers (clk_buffer) deliver CK0, CK90, CK180 and CK270 from P1, P3, N1 and N3, and identical dummy buffer inputs load P2, P4, N2 and N4. In test mode the NAND tap of the CK0 buffer clocks a TSPC divide-by-two (test_prescaler), and the test logic (diaring_test, sky130_fd_sc_hd) divides its output CKT by four and counts it over 16 REFCLK cycles.
 
 ::
@@ -20,7 +22,7 @@ Four three-inverter buffers (clk_buffer) deliver CK0, CK90, CK180 and CK270 from
                                                        |test_prescaler: TSPC /2|--CKT
                                          REFCLK --|diaring_test: /4, 16-cycle window|--COUNT[7:0], DONE
 
-ring_core is drawn (layout/ring_core.py) and every whole-VCO figure below comes from its extraction (capacitance only, parallel fingers merged) with the other blocks as schematics with junction areas and estimated wire loads. Each figure says whether it comes from the extracted core, a schematic or the behavioural model, and names the run that made it.
+ring_core, vtoi and tune_mux are drawn (layout/ring_core.py, layout/vtoi.py and layout/tune_mux.py), and every whole-VCO figure below comes from their extractions (capacitance only, with the parallel fingers of ring_core and vtoi merged), with clk_buffer and test_prescaler as schematics with junction areas and estimated wire loads. Each figure says whether it comes from the extracted core, a schematic or the behavioural model, and names the run that made it.
 
 Pins
 ----
@@ -51,7 +53,7 @@ Pins
    * - EN
      - in
      - CMOS
-     - 1 runs the VCO. 0 stops it with no stage current, P1 and P3 low and the other ring nodes high
+     - 1 runs the VCO. 0 powers it down to leakage, with P1 and P3 low and the other ring nodes high
    * - TEST_EN
      - in
      - CMOS
@@ -101,13 +103,38 @@ Operating conditions
      - one sky130_fd_sc_hd__dfxtp_1 clock pin and 20 fF of route on each of CK0, CK90, CK180 and CK270
    * - Logic inputs
      - 50 ohm source, 100 ps edges
+   * - VTUNE, VTEST, logic inputs while VDD is off or ramping
+     - at most VDD + 0.3 V, since the tuning mux's pmos junctions clamp VTUNE and VTEST to VDD
 
 The sign-off corners are tt (1.8 V, 27 C), ss at 1.62 V with high resistors and capacitors at 85 C (ss_hot) and -40 C (ss_cold), and ff at 1.98 V with low resistors and capacitors at 85 C (ff_hot) and -40 C (ff_cold). Mismatch is run as 30 fixed-seed samples at tt.
 
 Normal operation
 ----------------
 
-EN is raised with VTUNE inside its range and a band selected. The ring starts from the differential state that EN low forces on stage 1, and the clocks are steady within the start-up time of the results table (EN step and supply ramp). A loop sets BAND once, to the band whose VTUNE for the wanted frequency is nearer 0.9 V, and then tunes with VTUNE alone.
+EN is raised with VTUNE inside its range and a band selected. The bias chain starts from its power-down state and the ring from the differential state that EN low forces on stage 1, and the clocks are steady within the start-up time of the results table (row startup: an EN step, a supply ramp with EN high, and EN rising 20 ns after a supply ramp with EN low). A loop sets BAND once, to the band whose VTUNE for the wanted frequency is nearer 0.9 V, and then tunes with VTUNE alone.
+
+Power-down
+----------
+
+While EN is low the outputs hold the levels below, and the supply current is row standby_current of the results table (standby bench: EN held low for the whole run, the current averaged over the second 100 ns of a transient, clock loads on their own supply). IBIAS keeps flowing into its diode and is not part of that current. VTUNE and VTEST see only gates and the mux.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output or node
+     - Level while EN is low
+   * - CK0, CK90
+     - high
+   * - CK180, CK270
+     - low
+   * - CKT
+     - low while TEST_EN is low
+   * - VBP, VBPC (internal)
+     - VDD
+   * - VBN (internal)
+     - VSS
+
+The leakage is largest at ff_hot, where 4.1 of the 5.2 uA flow in ring_core, 0.39 uA in vtoi, 0.16 uA in test_prescaler and the rest in the clock buffers (the standby deck at ff_hot with a zero-volt source in each block's supply, a scratch copy of the run folder). Start-up from EN includes the bias chain's own start, so a link that powers a lane up must allow the start-up time of row startup before it relies on the clocks. As EN rises, VTUNE moves by the difference between the charge that the V-to-I's gate draws and the charge that tune_mux returns, 2.9 mV low at VTUNE 0.7 V, 0.4 mV low at 0.9 V and 2.4 mV high at 1.1 V on the bench's 10 pF loop filter at tt (the run deck at tt with VTUNE saved, a scratch copy of its run folder), against about 11 mV without the return. A CDR loop corrects that as it would any step at its input.
 
 Tuning
 ------
@@ -118,6 +145,8 @@ Tuning
 
 The band edges, the overlap of adjacent bands and the KVCO ratio at every corner are rows band_low, band_high, band_overlap and kvco_ratio of the results table. KVCO rises with the band, because the same swing of stage current charges a smaller capacitance. Within a band it falls towards VTUNE 1.1 V, while the V-to-I current stays within 10 % of linear (row vtoi_linearity), so the fall comes from the ring, where the stage switches and latches set a larger part of each edge at higher current. The band that a loop should use for a given frequency is the one whose VTUNE is nearer 0.9 V.
 
+The tuning port is inside the CDR's loop, so the bias lines between VCTRL and the stages carry no filter. Row tune_bandwidth is the -3 dB bandwidth from VCTRL to the mean of the stage source and sink currents at VTUNE 0.7 V, at least 10 MHz at every corner (about ten times the loop bandwidth of a CDR at 1.25 Gb/s). The tune bench drives VCTRL of the vtoi with four stage sources and eight stage sinks as replicas, their drains at the middle of an edge, and the extracted ring_core's wiring on VBP and VBN (0.26 and 0.32 pF, typed into the deck from ``make layout``). The sink path, through the VBN diode, sets most of it.
+
 .. figure:: figures/model_sweep_tt.png
 
    The model fitted at tt, 101 VTUNE points per band, and its KVCO (``make sweep``).
@@ -127,7 +156,7 @@ The band edges, the overlap of adjacent bands and the KVCO ratio at every corner
 Results
 -------
 
-Every row of the specification and every row of the project is listed below at every corner, with its limit, the worst value at the corner and its margin (the share of the limit by which it is met, negative when missed). Whole-VCO rows come from the extracted core, vtoi_dc and mux_settle from the schematics of those blocks alone, the logic rows from the behavioural model and the flow rows from the routed test logic. The figures come from ``signoff run signoff/diaring.toml`` and ``signoff run signoff/ring_core.toml``, as run by ``make test`` in ``.ci/run`` on a clean clone, and the table is generated from that run's folders by ``python3 -m measure.datasheet``.
+Every row of the specification and every row of the project is listed below at every corner, with its limit, the worst value at the corner and its margin (the share of the limit by which it is met, negative when missed). Whole-VCO rows come from the extracted ring_core, vtoi and tune_mux, vtoi_dc, mux_settle and tune from the extracted vtoi and tune_mux, the logic rows from the behavioural model and the flow rows from the routed test logic. The figures come from ``signoff run signoff/diaring.toml`` and the three configurations of the drawn blocks, as run by ``make test`` in ``.ci/run`` on a clean clone, and the table is generated from that run's folders by ``python3 -m measure.datasheet``.
 
 .. include:: results.rst
 
@@ -147,7 +176,7 @@ The frequency spread of the same kind of samples, at BAND 4 and VTUNE 0.9 V in t
 Phase noise
 -----------
 
-The phase noise at 1 MHz offset is an estimate, not a simulation of noise in a clocked circuit, since ngspice has no periodic noise analysis. The noise bench takes the stage current noise density from ``.noise`` on a replica of one stage's source and sink, biased from the same V-to-I, and the edge time and current from a transient of the whole VCO at BAND 4 and VTUNE 0.9 V. The estimate is row phase_noise (a stretch goal of -90 dBc/Hz, which gates nothing). A per-device summary of the replica at tt (the noise deck run in ngspice with its device summary, on the stage with its cascode, not rerun since) put most of the current noise in the VBN diode (XMNVBN), the IBIAS diode (XMBD) and the VBP diode (XMPIN), and less than 1 % in the degeneration resistors.
+The phase noise at 1 MHz offset is an estimate, not a simulation of noise in a clocked circuit, since ngspice has no periodic noise analysis. The noise bench takes the stage current noise density from ``.noise`` on a replica of one stage's source and sink, biased from a vtoi of its own, and the edge time and current from a transient of the whole VCO at BAND 4 and VTUNE 0.9 V. The estimate is row phase_noise (a stretch goal of -90 dBc/Hz, which gates nothing). A per-device summary of the replica at tt (the noise deck of ``signoff sim signoff/diaring.toml noise --corner tt`` on the built design, rerun in ngspice with its device summary) puts 62.8 % of the stage current noise, averaged over sink and source, in the VBN diode (XMNVBN), 9.3 % in the mirror input (XMPIN), 8.7 % in the stage sink, 7.4 % in the IBIAS diode (XMBD) and 6.1 % in the fixed copy (XMFIX). Three attempts to reach the goal are recorded in *phase_noise_stretch, attempt 1* to *attempt 3*.
 
 Behavioural model
 -----------------
@@ -229,16 +258,30 @@ Area
    * - diaring_test
      - 3,337 um2 of core, 136 cells
      - the stock OpenROAD flow on sky130_fd_sc_hd (flow bench, its log)
-   * - tune_mux, vtoi, clk_buffer, test_prescaler
+   * - vtoi (bias copies, V-to-I and degeneration, mirrors, power-down and start-up pulse)
+     - 3,678 um2
+     - drawn layout, ``signoff run signoff/vtoi.toml`` (vtoi.area_um2)
+   * - tune_mux
+     - 444 um2
+     - drawn layout, ``signoff run signoff/tune_mux.toml`` (tune_mux.area_um2)
+   * - clk_buffer, test_prescaler
      - not drawn
      - schematics with estimated wire loads
 
-The layout of ring_core passes DRC (KLayout and Magic) and LVS in ``signoff run signoff/ring_core.toml``. Magic's extraction (capacitance only, ``make layout``) puts 28.4 to 29.4 fF of wire on each ring node.
+.. figure:: figures/vtoi.png
+
+   vtoi as drawn by layout/vtoi.py (``make layout-figure``).
+
+.. figure:: figures/tune_mux.png
+
+   tune_mux as drawn by layout/tune_mux.py (``make layout-figure``).
+
+The layouts of ring_core, vtoi and tune_mux pass DRC (KLayout and Magic) and LVS in ``signoff run signoff/ring_core.toml``, ``signoff run signoff/vtoi.toml`` and ``signoff run signoff/tune_mux.toml``, which also hold one row on each block alone at tt, ss_cold and ff_hot (ring_quadrature, vtoi_linearity on the extracted vtoi and mux_on_resistance on the extracted mux). Magic's extraction (capacitance only, ``make layout``) puts 28.4 to 29.4 fF of wire on each ring node.
 
 Verification runs
 -----------------
 
-Every figure of this datasheet comes from the runs named beside it. The results tables come from one sign-off run of the clean repository (``.ci/run``, which runs ``make test``: the pytest tests, ``make layout`` and both ``signoff run`` commands). Whole-VCO benches simulate the extracted ring_core with the other blocks as schematics, and the block benches vtoi_dc and mux_settle simulate the vtoi and tune_mux schematics alone. The logic bench simulates the test logic around the behavioural model, and the flow bench routes the test logic with the stock OpenROAD flow and times it with OpenSTA at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate.
+Every figure of this datasheet comes from the runs named beside it. The results tables come from one sign-off run of the clean repository (``.ci/run``, which runs ``make test``: the pytest tests, ``make layout`` and the four ``signoff run`` commands). Whole-VCO benches simulate the extracted ring_core, vtoi and tune_mux with clk_buffer and test_prescaler as schematics, and the block benches vtoi_dc, mux_settle and tune simulate the extracted vtoi and tune_mux. The logic bench simulates the test logic around the behavioural model, and the flow bench routes the test logic with the stock OpenROAD flow and times it with OpenSTA at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate.
 
 The CPU table above sums, per bench and corner, the time from each run folder's first input to its last log, with the 30 mismatch samples of quad and run in the tt column, and for the model bench its own count of the CPU time of its ngspice processes. Every run is single-threaded, and the model bench starts a band only while a core is idle, so the eight cores carry about eight runs at a time and the file times are close to CPU time. By GNU time the whole ``.ci/run`` took 190.4 CPU-minutes and 25 min 21 s of wall time on 8 cores (commit 384c758), within the budgets of 200 CPU-minutes and 30 minutes. The run of the stage before the resize took 222.1 CPU-minutes and 30 min 5 s (commit 20b6f1c). Planted faults rerun their rows in copies of the project, and their runs are the lines marked fault. The four planted faults, each a patch whose first lines say that it is a deliberate test bug, and the rows that catch them are:
 
@@ -247,9 +290,9 @@ The CPU table above sums, per bench and corner, the time from each run folder's 
 
    * - Fault
      - Caught by
-   * - the fixed-part copy of the V-to-I left at its first-cut two fingers
+   * - two drain strips of the V-to-I's fixed-part copy drawn onto the cascode bias copy, with the schematic sized to match
      - function_typical (the centre band falls below 500 MHz)
-   * - the tune mux's select inverter wired to VTUNE in place of TEST_EN, which bends the tuning curve
+   * - the tune mux's select inverter wired to VTUNE in place of TEST_EN, in the schematic and on the drawn gate bus, which bends the tuning curve
      - model_agreement
    * - two bank switches of ring_core drawn onto each other's plates
      - LVS of signoff/ring_core.toml

@@ -477,3 +477,40 @@ At the static state of 0.78 V (``.op`` of the whole VCO at tt, BAND 7 and VTUNE 
 
 The reviewer found the resized stage's headroom met at ss_hot (0.890 on its own clone), pushing lower (376.5 MHz/V at ss_cold against 460.1) and the static-state start sound at ss_hot with mismatch.
 
+
+Power-down and the drawn bias blocks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+EN low used to stop the ring and the sinks while the IBIAS copies and the V-to-I kept running (0.40 mA at tt). It now powers the VCO down. The copies are cut at their drains and keep their gates on the IBIAS diode, the V-to-I and the pedestal share a foot switch under the degeneration, VBP and VBPC are pulled to VDD and VBN to VSS, and a pulse from EN's rising edge switches extra IBIAS copies onto VBP and VBPC and a pmos onto VBN for about 5 ns. The mirror input and the sink copy were refingered to one finger width (6 and 10 fingers of 5.72/0.5 um, the same total widths) so that they interleave in the drawn vtoi, and vtoi and tune_mux were drawn and put into every whole-VCO bench. A reviewer who had no part in the change read it against the specification and the plan, ran the standby, start, vtoi_dc, tune, noise and mux_settle benches at the five corners on its own run folders, with probes of the bias lines and what-ifs on scratch copies of the netlists, and reported the findings P1 to P4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Finding
+     - Severity
+     - Change
+     - Covered by
+   * - P1
+     - mux_settle read 191.6 to 195.8 ns at the five corners against 160 ns, with a charge-return device on VCTRL (an nfet of 8/4 um whose drain and source followed EN) and the drawn vtoi's wiring on VCTRL. Without the device it read 167.8 ns at tt, and 150.3 ns with the extra VCTRL wiring also removed.
+     - high
+     - The device left VCTRL. The same nfet (7/4 um) now sits in tune_mux with its gate on VTUNE, the loop filter's side, where it adds nothing to the charge that VCTRL moves at TEST_EN's edges, and leaves VTUNE within 2.9 mV of its level after EN rises (*Design failures*). The select inverter of tune_mux was made four times stronger, since both paths conduct until test_enb switches. mux_settle reads 153.3 ns at ss_hot and 154.2 ns at ff_cold (``signoff sim signoff/diaring.toml mux_settle --corner CORNER``).
+     - mux_settle at every corner.
+   * - P2
+     - With TEST_EN high and EN low the prescaler's clock stops high, its dynamic nodes drift, and the supply draws 71.6 uA at ff_hot (71.3 uA in the prescaler), which the standby bench did not see with TEST_EN low.
+     - medium
+     - The prescaler runs on TEST_EN and EN together, so CKT is low and the prescaler static while EN is low. The standby bench takes the larger current of a run with TEST_EN low and one with TEST_EN high (7.3 uA at ff_hot).
+     - standby_current at every corner.
+   * - P3
+     - BAND 7 at VTUNE 1.1 V at ss_cold fell from 776.1 to 769.1 MHz with VTUNE held stiff: 4.2 MHz from the 5.72 um mirror fingers, which carry a little more current per um than the 8.58 um ones against the 7.15 um stage sources, and 2.0 MHz from the foot switch.
+     - medium
+     - The foot switch was doubled to 48 um (about 20 ohm). The finger width was kept for the interleaving. band_high_3sigma stands in signoff/pending with the new figure, and band_high keeps its margin.
+     - band_high, band_high_3sigma.
+   * - P4
+     - The worst start-up corner is ff_cold (84.1 ns, the supply-ramp case), not ff_hot.
+     - low
+     - The ramp cases were set by VTUNE, which the bench held at 0.9 V while VDD was 0 V, so the mux's pmos junctions clamped it (0.64 V at ss_cold) and the loop filter returned it over hundreds of ns; ss_cold then never settled in the run. The loop filter now holds its charge through the ramp (*Design failures*).
+     - startup at every corner.
+
+The reviewer also found sound: the standby current at the five corners with TEST_EN low (0.0003 to 5.16 uA, none of it drifting over 5 us at ff_hot), vtoi_headroom 0.777 V at ss_cold and vtoi_linearity at most 1.069, tune_bandwidth 18.3 to 25.5 MHz, the phase-noise estimate unchanged (-82.3 dBc/Hz at tt), the start-up pulse at the five corners (4.7 to 7.75 ns, VBP at most 0.17 V under its final level and VBN at most 0.1 V over, no pulse left on and no latched ring), and short EN-low pulses of 2 to 20 ns at ss_hot, after which the ring restarted within 26 to 41 ns.

@@ -267,9 +267,19 @@ The first power-down pulled the gates of the IBIAS copies to VSS while EN was lo
 VTUNE pulled by EN's rising edge
 --------------------------------
 
-With the V-to-I cut at its foot, its source floats up to about VCTRL less a threshold while EN is low. When EN rises the source falls, the device inverts, and its gate takes about 0.1 pC from VCTRL, which pulled VTUNE 11 mV low on the bench's 10 pF (run at tt, probe of VTUNE). The 10 kohm returns it with 100 ns, so the frequency crept up by about 0.1 % every eight periods while the benches measured it. An nfet_01v8_lvt of 8/4 um with its gate on VCTRL and its drain and source on EN gives its channel charge back as EN rises, and leaves 2.9 mV low, 0.2 mV high and 3.5 mV high at VTUNE 0.7, 0.9 and 1.1 V (run at tt).
+With the V-to-I cut at its foot, its source floats up to about VCTRL less a threshold while EN is low. When EN rises the source falls, the device inverts, and its gate takes about 0.1 pC from VCTRL, which pulls VTUNE 10 to 11 mV low on the bench's 10 pF at VTUNE 0.7, 0.9 and 1.1 V (run at tt, probe of VTUNE). The 10 kohm returns it with 100 ns, so every frequency run reads about 1 % low at 30 ns after EN and creeps up by 0.05 to 0.1 % every eight periods. An nfet_01v8_lvt of 8/4 um with its gate on VCTRL and its drain and source on EN gave its channel charge back as EN rose and left 2.9 mV low, 0.2 mV high and 3.5 mV high at the three points, but it loaded VCTRL while the VCO ran and took mux_settle to 194 ns. The same device behind a transmission gate that opens with the start-up pulse's delayed enable no longer loaded VCTRL itself, but the VCTRL route up to it took mux_settle to 181 ns. Without a return the kick about doubled the model bench's CPU time at tt (1006 s for ``signoff sim`` of the model bench, against 517 s of ngspice time in the sign-off run of 384c758), since runs at the low end of the range waited up to 250 ns for their settling rule. Every femtofarad on VCTRL costs mux_settle about a nanosecond, because the V-to-I's gate is bootstrapped by its source, while the loop filter's side of the mux carries 10 pF. The same nfet (7/4 um) now sits in tune_mux with its gate on VTUNE, and leaves VTUNE 2.9 mV low, 0.4 mV low and 2.4 mV high at VTUNE 0.7, 0.9 and 1.1 V (run at tt), with mux_settle at 153.3 ns at ss_hot. One model-bench band at tt (BAND 4, its six runs in one ngspice process, a scratch copy of the model bench's folder) took 86.1 s of CPU time, against 85.2 s before the power-down and 108.7 s without the return.
 
 Start after a supply ramp set by VTUNE
 --------------------------------------
 
-In the start bench's ramp cases the loop filter holds VTUNE at 0.9 V through 10 kohm while VDD is still at 0 V, so the drains of the tuning mux's pmos devices forward-bias into their n-well and clamp VTUNE to about 0.79 V (0.84 V with the schematic mux, whose junctions are smaller). The 10 kohm then returns VTUNE over some 100 ns, and the ramp cases read 71.5 ns at tt and 78.6 ns at ff_hot against the 37 ns of the EN step (start, extracted mux). Nothing in the VCO sets this, since the mux's pmos bodies must sit at VDD, and a charge pump that shares the supply would not hold VTUNE up while VDD is low. No fix is built, and the margin to the 100 ns row is what the start bench reports.
+In the start bench's ramp cases the operating point had VDD at 0 V with the loop filter's source at 0.9 V, so the drains of the tuning mux's pmos devices forward-biased into their n-well and clamped VTUNE through the 10 kohm (0.79 V at tt, 0.64 V at ss_cold, the extracted mux having larger junctions than the schematic's). The loop filter then returned VTUNE over hundreds of ns, and at ss_cold the oscillation never settled within the run (clean-clone ``.ci/run`` of c91ba72). That state, a pin driven above a supply that has been off for good, is outside the pins' ratings. The loop filter now holds its charge through the ramp (an initial condition on VTUNE), the junctions discharge it by about 70 mV during the ramp, and the ramp cases read 57.8 to 60.6 ns at ss_cold and ff_cold.
+
+Prescaler left running while powered down
+-----------------------------------------
+
+With TEST_EN high and EN low the ring stops with the prescaler's clock high, and its dynamic nodes drift into a crowbar current: 71.6 uA at ff_hot (the review's probe). The prescaler now runs on TEST_EN and EN together, and the standby bench reads 7.3 uA at ff_hot with TEST_EN high.
+
+Start-up pulse too strong on the drawn vtoi
+-------------------------------------------
+
+With the boost copies sized on the schematic vtoi, the drawn vtoi's pulse lasted 7.4 ns at tt, VBP fell 126 mV under its level and VBN rose 57 mV over it, and the ring ran at 745 MHz 8 ns after EN in a band that settles at 560 MHz (start at tt, probe of the bias lines). The VBP copy was cut from 24 to 16 um and the VBN pmos from 5 to 3.5 um.

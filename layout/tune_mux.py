@@ -14,8 +14,9 @@ from ring_core import Block, Island, RISER_GRID, Row, TRACK, draw_png, fingers, 
 # as sized in circuits/tune_mux.spice: (total W, fingers, L) in um, all lvt
 PATH_N_W, PATH_N_FINGERS, PATH_N_L = 4.0, 2, 0.15
 PATH_P_W, PATH_P_FINGERS, PATH_P_L = 10.0, 4, 0.35
-INV_N_W, INV_N_L = 1.0, 0.15
-INV_P_W, INV_P_L = 2.0, 0.35
+INV_N_W, INV_N_L = 4.0, 0.15
+INV_P_W, INV_P_L = 8.0, 0.35
+KICK_W, KICK_FINGERS, KICK_L = 7.0, 2, 4.0
 
 EDGE = 0.4        # block edge to the outer islands and straps
 ISLAND_GAP = 0.6  # between islands, as ring_core's rows
@@ -25,7 +26,8 @@ BUS_GAP = 0.2     # a bus end to the next island's bus at the same height, at le
 INVERTER_STRAPS = ["VSS", "TEST_EN", "VDD", "test_enb"]
 
 # VCTRL's strap joins only its two buses, and is labelled there
-PORTS = {"VTUNE": "down", "VTEST": "down", "TEST_EN": "down", "VSS": "down", "VCTRL": "inside", "VDD": "up"}
+PORTS = {"VTUNE": "down", "VTEST": "down", "TEST_EN": "down", "EN": "down", "VSS": "down", "VCTRL": "inside",
+         "VDD": "up"}
 
 
 class PlacedRow(Row):
@@ -58,6 +60,7 @@ def mux_block(layout):
     test_n, test_p = path_islands("VTEST")
     inv_n = Island("inv_n", INV_N_W / 2, INV_N_L, fingers("VSS", "test_enb", 2), "TEST_EN", lvt=True)
     inv_p = Island("inv_p", INV_P_W / 2, INV_P_L, fingers("VDD", "test_enb", 2), "TEST_EN", lvt=True)
+    kick = Island("kick", KICK_W / KICK_FINGERS, KICK_L, fingers("EN", "EN", KICK_FINGERS), "VTUNE", lvt=True)
 
     # inverter column and its four straps; the paths start clear of its island and of its output's buses
     p_size = tune_p.size()
@@ -70,7 +73,11 @@ def mux_block(layout):
     columns = {"VTUNE": first + p_size / 2, "VTEST": first + p_size / 2 + pitch}
     strap_at.update(columns)
     strap_at["VCTRL"] = first + p_size / 2 + pitch / 2
-    width = snap(columns["VTEST"] + p_size / 2 + EDGE)
+
+    # charge return on VTUNE, beyond the tester path
+    kick_start = snap(columns["VTEST"] + p_size / 2 + ISLAND_GAP + TRACK)
+    strap_at["EN"] = kick_start + kick.size() / 2
+    width = snap(kick_start + kick.size() + EDGE)
 
     def starts(islands):
         inv, tune, test = islands
@@ -78,9 +85,9 @@ def mux_block(layout):
 
     # S/D buses: VCTRL at the top of the diffusion and the inverter output below it, the path inputs and the
     # inverter's supply at the bottom, on disjoint spans; an empty gate slot between TEST_EN and test_enb
-    n_row = PlacedRow("n", [inv_n, tune_n, test_n], starts([inv_n, tune_n, test_n]), lvt=True,
-                      slots={"VCTRL": 0, "test_enb": 1, "VTUNE": -1, "VSS": -1, "VTEST": -1},
-                      gate_order=["TEST_EN", (), "test_enb"], tap_side="diff", align="gate")
+    n_row = PlacedRow("n", [inv_n, tune_n, test_n, kick], starts([inv_n, tune_n, test_n]) + [kick_start], lvt=True,
+                      slots={"VCTRL": 0, "test_enb": 1, "VTUNE": -1, "VSS": -1, "VTEST": -1, "EN": -1},
+                      gate_order=["TEST_EN", "VTUNE", "test_enb"], tap_side="diff", align="gate")
     p_row = PlacedRow("p", [inv_p, tune_p, test_p], starts([inv_p, tune_p, test_p]), lvt=True,
                       slots={"VCTRL": 0, "test_enb": 1, "VTUNE": -1, "VDD": -1, "VTEST": -1},
                       gate_order=["test_enb", (), "TEST_EN"], tap_side="diff", align="gate", mirror=True,

@@ -19,11 +19,10 @@ INPUT_FINGERS, SINK_FINGERS = 6, 10
 CASCODE_W, CASCODE_L = 3.335, 0.35    # finger of both cascodes
 CASCODE_DIODE_W, CASCODE_DIODE_FINGERS, CASCODE_DIODE_L = 15.75, 7, 2.0
 VBN_W, VBN_FINGERS, VBN_L = 14.0, 8, 0.7
-FOOT_W, FOOT_FINGERS, FOOT_L = 24.0, 4, 0.15
-KICK_W, KICK_FINGERS, KICK_L = 8.0, 2, 4.0
-BOOST_COPY_W, BOOST_COPY_FINGERS, BOOST_COPY_L = 24.0, 4, 0.5
+FOOT_W, FOOT_FINGERS, FOOT_L = 48.0, 8, 0.15
+BOOST_COPY_W, BOOST_COPY_FINGERS, BOOST_COPY_L = 16.0, 4, 0.5
 BOOST_CASCODE_COPY_W, BOOST_CASCODE_COPY_FINGERS = 4.0, 2
-BOOST_SWITCH_W, BOOST_CASCODE_SWITCH_W, BOOST_PMOS_W, BOOST_PMOS_L = 4.0, 2.0, 5.0, 1.0
+BOOST_SWITCH_W, BOOST_CASCODE_SWITCH_W, BOOST_PMOS_W, BOOST_PMOS_L = 4.0, 2.0, 3.5, 1.0
 OFF_N_W, OFF_P_W, OFF_FINGERS, OFF_C_W = 4.0, 4.0, 2, 1.0
 DRAIN_SWITCH_W = 2.0
 DELAY_CAP_W, DELAY_CAP_L = 5.0, 5.0
@@ -98,7 +97,6 @@ def transistor_block(layout, strap_at):
     # power-down switches and boost copies
     rows.append(Row("n", [
         n_lvt("foot", FOOT_W / FOOT_FINGERS, FOOT_L, fingers("VSS", "rb", FOOT_FINGERS), "EN"),
-        n_lvt("kick", KICK_W / KICK_FINGERS, KICK_L, fingers("EN", "EN", KICK_FINGERS), "VCTRL"),
         n_lvt("boost_copy", BOOST_COPY_W / BOOST_COPY_FINGERS, BOOST_COPY_L,
               fingers("VSS", "bstp", BOOST_COPY_FINGERS), "IBIAS"),
         n_lvt("boost_switch", BOOST_SWITCH_W, SHORT_L, ["bstp", "VBP"], "boost"),
@@ -152,7 +150,7 @@ def transistor_block(layout, strap_at):
     ], lvt=True))
 
     ports = {"VBP": "through", "VDD": "through", "VSS": "through", "IBIAS": "up", "EN": "up", "VBN": "up",
-             "vs": "down", "rb": "down", "enb": "down", "dly": "down", "VCTRL": "down"}
+             "vs": "down", "rb": "down", "enb": "down", "dly": "down"}
     return Block(layout, "vtoi_devices", rows, ports, strap_at=strap_at)
 
 
@@ -323,9 +321,8 @@ def vtoi_cell(layout):
     vss_x = snap(delay_x + DELAY_L / 2)
     vdd_x = snap(vi_x + vi.width - 0.6)
     down = {"vs": vi_x + vi_straps["vs"], "rb": vi_x + rb_x, "VBP": vi_x + vi_straps["VBP"],
-            "VDD": vdd_x, "VSS": vss_x, "enb": delay["enb"][0], "dly": delay["dly"][0],
-            "VCTRL": vi_x + vi_straps["VCTRL"]}
-    vctrl_x = down["VCTRL"]
+            "VDD": vdd_x, "VSS": vss_x, "enb": delay["enb"][0], "dly": delay["dly"][0]}
+    vctrl_x = vi_x + vi_straps["VCTRL"]
     devices = transistor_block(layout, down)
     top.place(devices.canvas, 0.0, devices_y)
 
@@ -339,7 +336,6 @@ def vtoi_cell(layout):
     stack(top, *degeneration["rb"])
     extend(down["VBP"], vi_y + vi.height, devices_y)
     extend(vctrl_x, 0.0, vi_y)
-    extend(vctrl_x, vi_y + vi.height, devices_y)
     extend(vdd_x, tap_y - 0.2, devices_y)
     stack(top, vdd_x, tap_y)
     extend(vss_x, degeneration["dummies"][0] - 0.2, devices_y)

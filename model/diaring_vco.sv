@@ -123,9 +123,9 @@ module diaring_vco #(
     end
   end
 
-  // test prescaler: CK0 divided by two from the first CK0 rise after TEST_EN rises
-  always @(posedge CK0 or negedge TEST_EN)
-    if (!TEST_EN) CKT <= 1'b0;
+  // test prescaler: CK0 divided by two from the first CK0 rise after TEST_EN rises, stopped by EN low too
+  always @(posedge CK0 or negedge TEST_EN or negedge EN)
+    if (!TEST_EN || !EN) CKT <= 1'b0;
     else CKT <= ~CKT;
 
   initial CKT = 1'b0;

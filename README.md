@@ -12,7 +12,7 @@ VTEST --+    ^                ^                     |  P1  P3  N1  N3   (P2 P4 N
                                       REFCLK --|diaring_test: /4, 16-cycle window|--COUNT[7:0], DONE
 ```
 
-ring_core is drawn, and every bench simulates its extraction (capacitance only). The other blocks are schematics with junction areas and estimated wire loads. Each figure below says which it comes from. The datasheet, doc/datasheet.rst, gives the pins, operating conditions, every row at every corner, the tester's procedure and the area.
+ring_core, vtoi and tune_mux are drawn, and every bench simulates their extractions (capacitance only). clk_buffer and test_prescaler are schematics with junction areas and estimated wire loads. Each figure below says which it comes from. The datasheet, doc/datasheet.rst, gives the pins, operating conditions, every row at every corner, the tester's procedure and the area.
 
 ## Pins
 
@@ -22,7 +22,7 @@ ring_core is drawn, and every bench simulates its extraction (capacitance only).
 | VTUNE | analog in | tuning from the loop filter, 0.7 to 1.1 V, a gate |
 | VTEST | analog in | tuning forced by the tester in test mode |
 | IBIAS | current in | 20 uA into an NMOS diode |
-| EN | in | 1 runs the VCO. 0 holds the ring at P1 and P3 low, the other nodes high, with no stage current |
+| EN | in | 1 runs the VCO. 0 powers it down to leakage and holds the ring at P1 and P3 low, the other nodes high |
 | TEST_EN | in | 1 selects VTEST, starts the prescaler and releases the test logic from reset |
 | BAND[2:0] | in | band code, 0 lowest and 7 highest |
 | REFCLK | in | 25 MHz test reference |
@@ -34,8 +34,8 @@ ring_core is drawn, and every bench simulates its extraction (capacitance only).
 
 | File | Block |
 |---|---|
-| circuits/tune_mux.spice | lvt transmission gates selecting VTUNE or VTEST onto VCTRL |
-| circuits/vtoi.spice | IBIAS diode and copies, degenerated V-to-I with a pedestal current straight into the stage mirror diode, cascode bias of the mirror input and sink copy, sink mirror, EN gating of the sinks |
+| circuits/tune_mux.spice | lvt transmission gates selecting VTUNE or VTEST onto VCTRL, and the charge return on VTUNE for EN's rising edge |
+| circuits/vtoi.spice | IBIAS diode and copies, degenerated V-to-I with a pedestal current straight into the stage mirror diode, cascode bias of the mirror input and sink copy, sink mirror, power-down on EN with a start-up pulse |
 | circuits/ring_stage.spice | one current-starved stage, a shared source, a sink per half and the latch |
 | circuits/band_bank.spice | MIM bank of weights 1, 2 and 4 with nfet switches |
 | circuits/ring_core.spice | four stages with the crossed wrap, eight banks, BAND inverters, reset switches, dummy buffer inputs |
@@ -43,7 +43,9 @@ ring_core is drawn, and every bench simulates its extraction (capacitance only).
 | circuits/test_prescaler.spice | TSPC divide-by-two of the CK0 tap, stopped while TEST_EN is low |
 | circuits/diaring_vco.spice | analog top, hierarchy only |
 | layout/ring_core.py | draws ring_core (four stages in the order 1, 4, 2, 3, eight banks and their periphery) from the kit's layers into build/layout/ring_core.gds, and doc/figures/ring_core.png with `make layout-figure` |
-| layout/merge_fingers.py | merges the parallel fingers of Magic's extraction of ring_core into multi-finger devices, keeping every capacitor |
+| layout/vtoi.py | draws vtoi (the IBIAS diode among its copies, the mirror input and sink copy interleaved, the degeneration legs between dummy legs, the V-to-I in a deep n-well of its own) into build/layout/vtoi.gds |
+| layout/tune_mux.py | draws tune_mux (both paths alike, beside the select inverter) into build/layout/tune_mux.gds |
+| layout/merge_fingers.py | merges the parallel fingers of Magic's extractions of ring_core and vtoi into multi-finger devices, keeping every capacitor |
 | rtl/diaring_test.sv | divide-by-four released by its own CKT-domain synchroniser, reset synchronisers, 4-cycle settle, 16-cycle window, 8-bit saturating count, DONE |
 | model/diaring_vco.sv | real-number timed SystemVerilog model of the analog top, read from a per-band coefficient table |
 | model/ (Python, runs.sp) | the model bench: whole-VCO runs, the fit, the model in Icarus against the runs, and `make sweep` |
@@ -105,6 +107,10 @@ ring_core is drawn by layout/ring_core.py from the kit's layers: the four stages
 
 The figure is drawn by `make layout-figure`. ring_core.area_um2 is 20,797 and ring_core.wiring_fF is 2,274 (from the same run). Summed over every capacitor on a net in Magic's extraction (`make layout`), each ring node carries 30.4 to 31.8 fF (48 to 50 fF before the redraw of the stage without its cascode), each stage rail 55 fF and each sink node 38 to 43 fF. Magic extracts one transistor per finger, which made the run bench seven times slower. `make layout` therefore merges the parallel fingers into multi-finger devices and keeps every capacitor (layout/merge_fingers.py, 1209 fingers into 205 devices), and both configurations simulate that netlist. On the run bench at tt the merged netlist read 458.1 MHz against 457.3 MHz for one device per finger (an earlier drawing).
 
+vtoi and tune_mux are drawn by layout/vtoi.py and layout/tune_mux.py, each importing the device drawing of layout/ring_core.py. In vtoi the IBIAS diode shares two bias rows with its copies, the second row being the first turned about the centre so that the diode, the fixed copy and the cascode bias copy have one centroid, with the pedestal at the two row ends. The mirror input and the sink copy interleave in one diffusion of 16 fingers of 5.72/0.5 um in a symmetric order, and their cascodes follow the same order in islands of one and two fingers. The four degeneration legs sit as dummy, XR1, XR3, XR4, XR2, dummy, so both series pairs share a centroid. The V-to-I device, whose body is its source, sits in a p-well of its own in a deep n-well. tune_mux draws its two paths as one drawing shifted by whole gate-riser pitches, with VCTRL strapped half way between them, so both load VCTRL alike. `signoff run signoff/vtoi.toml` and `signoff run signoff/tune_mux.toml` find zero DRC errors (KLayout and Magic) and an LVS match, and hold vtoi_linearity on the extracted vtoi alone and mux_on_resistance on the extracted mux alone at tt, ss_cold and ff_hot. Their figures and areas are in the datasheet. Every whole-VCO bench of signoff/diaring.toml simulates all three extractions, vtoi with its parallel fingers merged by `make layout` and tune_mux as Magic extracts it.
+
+![vtoi layout](doc/figures/vtoi.png) ![tune_mux layout](doc/figures/tune_mux.png)
+
 ## Crossings
 
 The crossings were rerun on the resized stage with a scratch configuration (not committed) that adds six corners outside the CI corners to signoff/diaring.toml, one bench at one corner at a time (`signoff sim CONFIG BENCH --corner CORNER --samples 0`), for the sweep, push, run, start, start_static, headroom, prescale, vtoi_dc and mux_settle benches. The ss corners have high passives and the ff corners low ones, except where the corner says otherwise. Every figure is from the extracted core, except vtoi_dc and mux_settle, which simulate the vtoi and tune_mux schematics.
@@ -131,11 +137,11 @@ kvco_ratio (1.38 at worst) and vtoi_linearity (1.065 at worst) hold at every cro
 
 ## Phase noise
 
-The phase-noise figure is an estimate: the noise bench takes the stage current noise density from `.noise` on a replica of one stage's source and sink, and the edge time and current from the transient, as the specification describes. It is not a periodic noise analysis. The replica is the built stage's source of 48 fingers of 7.15/0.5 um, with its drain 0.3 V below the supply, and one sink half. At tt it reads -82.3 dBc/Hz on the extracted core, and -80.0 dBc/Hz at ff_hot, the worst corner (the sign-off run named under Results, -83.4 and -80.9 dBc/Hz before the resize). Before the stage change, a `.noise` device summary of the same replica at 1 MHz (the noise deck at tt with ngspice's per-device summary) put the three largest parts of the stage current noise, averaged over sink and source, in the VBN diode XMNVBN (57 %), the IBIAS diode XMBD (11 %) and the VBP diode XMPIN (11 %), and the degeneration resistors below 1 %. That summary was not rerun on the stage without its cascode or on the resized stage.
+The phase-noise figure is an estimate: the noise bench takes the stage current noise density from `.noise` on a replica of one stage's source and sink, biased from its own vtoi, and the edge time and current from the transient, as the specification describes. It is not a periodic noise analysis. The replica is the built stage's source of 48 fingers of 7.15/0.5 um, with its drain 0.3 V below the supply, and one sink half. At tt it reads -82.3 dBc/Hz, and -80.0 dBc/Hz at ff_hot, the worst corner (the sign-off run named under Results). A `.noise` device summary of the same replica at 1 MHz (the noise deck of `signoff sim signoff/diaring.toml noise --corner tt` on the built design, rerun in ngspice with its per-device summary) puts the three largest parts of the stage current noise, averaged over sink and source, in the VBN diode XMNVBN (62.8 %), the mirror input XMPIN (9.3 %) and the stage sink itself (8.7 %), followed by the IBIAS diode XMBD (7.4 %) and the fixed copy XMFIX (6.1 %). Most of the VBN diode's part is flicker noise. Three attempts at the -90 dBc/Hz stretch goal (a VBN diode of sixteen fingers, a filter on the IBIAS copies, longer sinks) gained 1.6 and about 1.4 dB in two of them and lost 0.6 dB in the third, at costs that supply_margin or tune_bandwidth could not carry, and are recorded in the phase_noise_stretch attempt records, so the row stays printed with its best figure.
 
 ## Model
 
-model/diaring_vco.sv gives, in each band, a frequency in MHz of a0 + a1 v + a2 v^2 + a3 (VDD - VDD0), where v is VTEST in test mode and VTUNE otherwise, and its four clocks a quarter period apart. At each corner the model bench runs the whole VCO in ngspice, with ring_core extracted, at VTUNE 0.7 to 1.1 V in 0.1 V steps and at 0.9 V with every supply 50 mV higher, in every band. It fits the parabola through 0.7, 0.9 and 1.1 V, takes a3 from the supply step, runs the model in Icarus at the same points and prints error_pct, the largest model error. The points at 0.8 and 1.0 V are not used in the fit. Each band is fitted and checked as soon as its own ngspice process ends. Once a band's error, as printed, is over the model_agreement limit (read at run time from signoff/diaring.limits.toml), no further band starts, the bench ends its own running band processes and prints the largest error of the bands checked with a line saying how many were checked. A missing or unreadable limit fails the bench, and on a design that meets the row every band runs. The worst error is 0.10 % at tt, and 0.09 to 0.19 % at the other corners (the sign-off run of `.ci/run` named under Results). `make sweep` last fitted the model at tt to within 0.10 % on the resized stage and wrote its 808 points, and model/diaring_vco_tt.coef is the typical table that it writes.
+model/diaring_vco.sv gives, in each band, a frequency in MHz of a0 + a1 v + a2 v^2 + a3 (VDD - VDD0), where v is VTEST in test mode and VTUNE otherwise, and its four clocks a quarter period apart. While EN is low it holds CK0 and CK90 high, CK180, CK270 and CKT low, as the powered-down transistors do, and after EN rises it waits the start-up time of its table, which the model bench takes from the same runs and so includes the bias chain's start. At each corner the model bench runs the whole VCO in ngspice, with ring_core, vtoi and tune_mux extracted, at VTUNE 0.7 to 1.1 V in 0.1 V steps and at 0.9 V with every supply 50 mV higher, in every band. It fits the parabola through 0.7, 0.9 and 1.1 V, takes a3 from the supply step, runs the model in Icarus at the same points and prints error_pct, the largest model error. The points at 0.8 and 1.0 V are not used in the fit. Each band is fitted and checked as soon as its own ngspice process ends. Once a band's error, as printed, is over the model_agreement limit (read at run time from signoff/diaring.limits.toml), no further band starts, the bench ends its own running band processes and prints the largest error of the bands checked with a line saying how many were checked. A missing or unreadable limit fails the bench, and on a design that meets the row every band runs. The worst error is 0.10 % at tt, and 0.09 to 0.19 % at the other corners (the sign-off run of `.ci/run` named under Results). `make sweep` last fitted the model at tt to within 0.10 % on the resized stage and wrote its 808 points, and model/diaring_vco_tt.coef is the typical table that it writes.
 
 ## Test logic
 
@@ -147,16 +153,16 @@ The clean-clone `.ci/run` of commit 384c758 (8 cores, empty HOME) took 25 min 21
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45, Icarus Verilog 13, OpenROAD and Yosys with the OpenROAD flow scripts under `$FLOW_HOME`, which must be set, and the sky130A PDK under `$PDK_ROOT`. `signoff run signoff/diaring.toml` runs every bench at every corner of signoff/diaring.limits.toml (a locked copy of the specification's rows) and judges the rows. `signoff run signoff/ring_core.toml` judges the drawn core on its own: DRC, LVS, its extraction and the ring_quad row at tt, ss_cold and ff_hot. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing row stands in signoff/pending, which also lists the project's own open items: the misses at the crossings, the stretch goal and the sign-off command's own labels. `make signoff` prints that list before the run.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45, Icarus Verilog 13, OpenROAD and Yosys with the OpenROAD flow scripts under `$FLOW_HOME`, which must be set, and the sky130A PDK under `$PDK_ROOT`. `signoff run signoff/diaring.toml` runs every bench at every corner of signoff/diaring.limits.toml (a locked copy of the specification's rows) and judges the rows. `signoff run signoff/ring_core.toml`, `signoff run signoff/vtoi.toml` and `signoff run signoff/tune_mux.toml` judge the drawn blocks on their own: DRC, LVS, the extraction and one row on the block alone (ring_quadrature, vtoi_linearity and mux_on_resistance) at tt, ss_cold and ff_hot. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing row stands in signoff/pending, which also lists the project's own open items: the misses at the crossings, the stretch goal and the sign-off command's own labels. `make signoff` prints that list before the run.
 
-The project's own rows in signoff/diaring.toml hold the review's runs: stage_headroom (the headroom bench at BAND 7 and VTUNE 1.1 V: the smaller of the stage source's vsd at the middle of the rising edge of P2 and the P sink's vds at the middle of its falling edge, each over the saturation voltage of a replica finger on the running bias, at least 0.8), supply_margin (the push bench's supply current at tt, at most 3.6 mA), vtoi_dc (headroom and linearity of the V-to-I), mux_settle (VCTRL within 1 mV after TEST_EN moves, and the mux on resistance), startup_static (oscillation from the static state of the crossed ring with EN high), freq_spread with the 3 sigma band edges, quad_frequency and push_frequency (the 625 MHz searches), and prescaler_ratio (the prescale bench at BAND 7 and VTEST 1.1 V).
+The project's own rows in signoff/diaring.toml hold the review's runs: stage_headroom (the headroom bench at BAND 7 and VTUNE 1.1 V: the smaller of the stage source's vsd at the middle of the rising edge of P2 and the P sink's vds at the middle of its falling edge, each over the saturation voltage of a replica finger on the running bias, at least 0.8), supply_margin (the push bench's supply current at tt, at most 3.6 mA), vtoi_dc (headroom and linearity of the V-to-I), mux_settle (VCTRL within 1 mV after TEST_EN moves, and the mux on resistance), startup_static (oscillation from the static state of the crossed ring with EN high), freq_spread with the 3 sigma band edges, quad_frequency and push_frequency (the 625 MHz searches), prescaler_ratio (the prescale bench at BAND 7 and VTEST 1.1 V), standby_current (the standby bench: the supply current with EN held low for the whole run, with TEST_EN low and with it high, at most 10 uA) and tune_bandwidth (the tune bench: the -3 dB bandwidth from VCTRL to the mean of the stage source and sink currents at VTUNE 0.7 V, at least 10 MHz).
 
 Four planted faults are [[fault]] entries, each a patch in tests/faults whose first lines say that it is a deliberate test bug.
 
 | Fault | Configuration | Caught by |
 |---|---|---|
-| the fixed-part copy of the V-to-I keeps its two first-cut fingers | signoff/diaring.toml | function_typical at tt |
-| the tune mux's select inverter takes VTUNE in place of TEST_EN, which bends the tuning curve inside the VTUNE range | signoff/diaring.toml | model_agreement |
+| two drain strips of the V-to-I's fixed-part copy drawn onto the cascode bias copy, with the schematic sized to match (four fingers in place of eight) | signoff/diaring.toml | function_typical at tt |
+| the tune mux's select inverter takes VTUNE in place of TEST_EN, in the schematic and on the drawn gate bus, which bends the tuning curve inside the VTUNE range | signoff/diaring.toml | model_agreement |
 | the count window is one REFCLK cycle long | signoff/diaring.toml | logic_bench |
 | two bank switches land on each other's switched plates | signoff/ring_core.toml | LVS |
 
@@ -164,12 +170,12 @@ Four planted faults are [[fault]] entries, each a patch in tests/faults whose fi
 
 | Command | Does |
 |---|---|
-| `make layout` | draws ring_core into build/layout/ring_core.gds, extracts it with `signoff extract` and merges its parallel fingers into build/layout/ring_core_merged.spice |
-| `make layout-figure` | doc/figures/ring_core.png from the same script |
+| `make layout` | draws ring_core, vtoi and tune_mux into build/layout, extracts ring_core and vtoi with `signoff extract` and merges their parallel fingers into build/layout/ring_core_merged.spice and vtoi_merged.spice |
+| `make layout-figure` | doc/figures/ring_core.png, vtoi.png and tune_mux.png from the same scripts |
 | `make tuning` | the tuning sweep at tt, a band-by-VTUNE table, and doc/figures/tuning_tt.png with the curves of the last `make sweep` over it (the plot needs matplotlib, which the venv of `.ci/run` holds: `make tuning PYTHON=build/venv/bin/python`) |
 | `make sweep` | fits the model at tt with the model bench, runs 101 VTUNE points per band through it into build/sweep/sweep_tt.csv and sweep_tt.png, and rewrites model/diaring_vco_tt.coef (needs matplotlib: `make sweep PYTHON=build/venv/bin/python`) |
 | `make flow` | the stock OpenROAD flow and STA of the test logic into build/flow |
-| `make test` | the pytest tests of the measurement scripts, the ring_quad measurement on ideal clocks, the finger merge and the test logic, then `make layout` and both sign-off runs |
+| `make test` | the pytest tests of the measurement scripts, the ring_quad measurement on ideal clocks, the finger merge and the test logic, then `make layout` and the four sign-off runs |
 | `make sim BENCH=quad CORNER=ss_cold` | one bench at one corner into build/ |
 
 `.ci/run` installs what the tests use and then runs `make test`. On a clean clone with 8 cores it took 30 min 5 s.
