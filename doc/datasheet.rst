@@ -73,7 +73,7 @@ Pins
    * - CKT
      - internal
      - CMOS
-     - CK0 divided by two while TEST_EN is high, low otherwise
+     - CK0 divided by two while TEST_EN and EN are high, low otherwise
    * - COUNT[7:0]
      - out
      - CMOS
@@ -128,20 +128,20 @@ While EN is low the outputs hold the levels below, and the supply current is row
    * - CK180, CK270
      - low
    * - CKT
-     - low while TEST_EN is low
+     - low
    * - VBP, VBPC (internal)
      - VDD
    * - VBN (internal)
      - VSS
 
-The leakage is largest at ff_hot, where 4.1 of the 5.2 uA flow in ring_core, 0.39 uA in vtoi, 0.16 uA in test_prescaler and the rest in the clock buffers (the standby deck at ff_hot with a zero-volt source in each block's supply, a scratch copy of the run folder). Start-up from EN includes the bias chain's own start, so a link that powers a lane up must allow the start-up time of row startup before it relies on the clocks. As EN rises, VTUNE moves by the difference between the charge that the V-to-I's gate draws and the charge that tune_mux returns, 2.9 mV low at VTUNE 0.7 V, 0.4 mV low at 0.9 V and 2.4 mV high at 1.1 V on the bench's 10 pF loop filter at tt (the run deck at tt with VTUNE saved, a scratch copy of its run folder), against about 11 mV without the return. A CDR loop corrects that as it would any step at its input.
+The leakage is largest at ff_hot, 7.3 uA with TEST_EN high and 5.2 uA with it low. With TEST_EN low 4.1 uA flow in ring_core, 0.39 uA in vtoi, 0.16 uA in test_prescaler and the rest in the clock buffers (the standby deck at ff_hot with a zero-volt source in each block's supply, a scratch copy of the run folder). Start-up from EN includes the bias chain's own start, so a link that powers a lane up must allow the start-up time of row startup before it relies on the clocks. As EN rises, VTUNE moves by the difference between the charge that the V-to-I's gate draws and the charge that tune_mux returns, 2.9 mV low at VTUNE 0.7 V, 0.4 mV low at 0.9 V and 2.4 mV high at 1.1 V on the bench's 10 pF loop filter at tt (the run deck at tt with VTUNE saved, a scratch copy of its run folder), against about 11 mV without the return. A CDR loop corrects that as it would any step at its input.
 
 Tuning
 ------
 
 .. figure:: figures/tuning_tt.png
 
-   Tuning curves at tt (1.8 V, 27 C). Points: the extracted core with every other block as transistors, from the sweep bench at tt of the sign-off run. Lines: the behavioural model fitted at tt, 101 points per band (``make sweep``). ``make tuning`` draws the same figure from a sweep of its own.
+   Tuning curves at tt (1.8 V, 27 C). Points: the extracted core with every other block as transistors, from the sweep bench at tt of the sign-off run. Lines: the behavioural model fitted at tt, 101 points per band (``make sweep``). ``make tuning`` draws the same figure from a sweep of its own. The figure was drawn on the resized stage before the power-down and the drawn vtoi and tune_mux, and not redrawn since. The sign-off run's tt sweep reads 279.4 MHz for BAND 0 at 0.7 V and 1071.8 MHz for BAND 7 at 1.1 V, against 284.5 and 1077.9 MHz in that run.
 
 The band edges, the overlap of adjacent bands and the KVCO ratio at every corner are rows band_low, band_high, band_overlap and kvco_ratio of the results table. KVCO rises with the band, because the same swing of stage current charges a smaller capacitance. Within a band it falls towards VTUNE 1.1 V, while the V-to-I current stays within 10 % of linear (row vtoi_linearity), so the fall comes from the ring, where the stage switches and latches set a larger part of each edge at higher current. The band that a loop should use for a given frequency is the one whose VTUNE is nearer 0.9 V.
 
@@ -151,7 +151,7 @@ The tuning port is inside the CDR's loop, so the bias lines between VCTRL and th
 
    The model fitted at tt, 101 VTUNE points per band, and its KVCO (``make sweep``).
 
-``make sweep`` fits the model at tt (``signoff sim signoff/diaring.toml model --corner tt``, extracted core), runs 101 VTUNE points from 0.7 to 1.1 V in every band through it in Icarus and writes build/sweep/sweep_tt.csv and the plot above. Its last run, on the resized stage, fitted the model to within 0.10 % of the transistors at the 40 points of the model bench and wrote all 808 points. Because each band is a parabola, the model's KVCO falls linearly with VTUNE, and at the ends of the top band its derivative spans a ratio of about 1.3, while the specification's KVCO ratio, taken over the four 0.1 V intervals of the five transistor points, is 1.19 at tt (sweep bench, ``make tuning``).
+``make sweep`` fits the model at tt (``signoff sim signoff/diaring.toml model --corner tt``, extracted core), runs 101 VTUNE points from 0.7 to 1.1 V in every band through it in Icarus and writes build/sweep/sweep_tt.csv and the plot above. Its last run, on the resized stage before the power-down (the typical table was not refitted since), fitted the model to within 0.10 % of the transistors at the 40 points of the model bench and wrote all 808 points. Because each band is a parabola, the model's KVCO falls linearly with VTUNE, and at the ends of the top band its derivative spans a ratio of about 1.3, while the specification's KVCO ratio, taken over the four 0.1 V intervals of the five transistor points, is 1.19 at tt (sweep bench, ``make tuning``).
 
 Results
 -------
@@ -185,7 +185,7 @@ model/diaring_vco.sv is a real-number timed SystemVerilog model of the analog to
 
    f = a0 + a1 v + a2 v\ :sup:`2` + a3 (VDD - VDD0)
 
-where v is VTEST while TEST_EN is high and VTUNE otherwise. CK0, CK90, CK180 and CK270 follow each other by a quarter period, with the period taken afresh every quarter. CKT is CK0 divided by two from the first CK0 rise after TEST_EN rises, and low while TEST_EN is low. There is no edge while EN is low or before the start-up time of the table. The model reads its coefficients from a table (a plusarg +diaring_coefficients=FILE or the parameter Coefficients), and model/diaring_vco_tt.coef is the typical table written by ``make sweep``. IBIAS is not used, because every fit holds it at 20 uA.
+where v is VTEST while TEST_EN is high and VTUNE otherwise. CK0, CK90, CK180 and CK270 follow each other by a quarter period, with the period taken afresh every quarter. CKT is CK0 divided by two from the first CK0 rise after TEST_EN rises, and low while TEST_EN or EN is low. There is no edge while EN is low or before the start-up time of the table. The model reads its coefficients from a table (a plusarg +diaring_coefficients=FILE or the parameter Coefficients), and model/diaring_vco_tt.coef is the typical table written by ``make sweep``. IBIAS is not used, because every fit holds it at 20 uA.
 
 At each corner the model bench (``python3 -m model bench``, a command bench of signoff/diaring.toml) runs the whole VCO in one single-threaded ngspice process per band, started while the machine has an idle core, with ring_core extracted and every other block as transistors: VTUNE 0.7, 0.8, 0.9, 1.0 and 1.1 V in every band at the corner's VDD, and VTUNE 0.9 V with every supply 50 mV higher. Each frequency is taken by the project's averaging rule, from the EN reset state, and each run ends as soon as that rule is met. a0, a1 and a2 are the parabola through 0.7, 0.9 and 1.1 V, a3 comes from the supply step, and the start-up time is the latest first CK0 edge after EN of the 40 runs at the corner's supply. The bench then runs the model in Icarus at the 40 points and prints error_pct, the largest magnitude of f_model / f_transistor - 1, in percent. The points at 0.8 and 1.0 V are not used in the fit, so they test it. The row model_agreement holds error_pct to 2 % at every corner. The bench fits each band and runs the model at its points as soon as that band's process ends. Once a band's error, as printed, is over the model_agreement limit, read at run time from the locked limits, no further band starts and the bench ends its own running band processes. error_pct is then the largest error over the bands checked, and a line states how many were checked. A missing or unreadable limit fails the bench. On a design that meets the row every band runs.
 
@@ -283,7 +283,7 @@ Verification runs
 
 Every figure of this datasheet comes from the runs named beside it. The results tables come from one sign-off run of the clean repository (``.ci/run``, which runs ``make test``: the pytest tests, ``make layout`` and the four ``signoff run`` commands). Whole-VCO benches simulate the extracted ring_core, vtoi and tune_mux with clk_buffer and test_prescaler as schematics, and the block benches vtoi_dc, mux_settle and tune simulate the extracted vtoi and tune_mux. The logic bench simulates the test logic around the behavioural model, and the flow bench routes the test logic with the stock OpenROAD flow and times it with OpenSTA at ss_100C_1v60, ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate.
 
-The CPU table above sums, per bench and corner, the time from each run folder's first input to its last log, with the 30 mismatch samples of quad and run in the tt column, and for the model bench its own count of the CPU time of its ngspice processes. Every run is single-threaded, and the model bench starts a band only while a core is idle, so the eight cores carry about eight runs at a time and the file times are close to CPU time. By GNU time the whole ``.ci/run`` took 190.4 CPU-minutes and 25 min 21 s of wall time on 8 cores (commit 384c758), within the budgets of 200 CPU-minutes and 30 minutes. The run of the stage before the resize took 222.1 CPU-minutes and 30 min 5 s (commit 20b6f1c). Planted faults rerun their rows in copies of the project, and their runs are the lines marked fault. The four planted faults, each a patch whose first lines say that it is a deliberate test bug, and the rows that catch them are:
+The CPU table above sums, per bench and corner, the time from each run folder's first input to its last log, with the 30 mismatch samples of quad and run in the tt column, and for the model bench its own count of the CPU time of its ngspice processes. Every run is single-threaded, and the model bench starts a band only while a core is idle, so the eight cores carry about eight runs at a time and the file times are close to CPU time. By GNU time the whole ``.ci/run`` took 310.6 CPU-minutes and 40 min 49 s of wall time on 8 cores (commit 7d9dfd8), over the budgets of 200 CPU-minutes and 30 minutes, which stands in signoff/pending. The run before the power-down took 190.4 CPU-minutes and 25 min 21 s (commit 384c758). Planted faults rerun their rows in copies of the project, and their runs are the lines marked fault. The four planted faults, each a patch whose first lines say that it is a deliberate test bug, and the rows that catch them are:
 
 .. list-table::
    :header-rows: 1

@@ -272,7 +272,7 @@ With the V-to-I cut at its foot, its source floats up to about VCTRL less a thre
 Start after a supply ramp set by VTUNE
 --------------------------------------
 
-In the start bench's ramp cases the operating point had VDD at 0 V with the loop filter's source at 0.9 V, so the drains of the tuning mux's pmos devices forward-biased into their n-well and clamped VTUNE through the 10 kohm (0.79 V at tt, 0.64 V at ss_cold, the extracted mux having larger junctions than the schematic's). The loop filter then returned VTUNE over hundreds of ns, and at ss_cold the oscillation never settled within the run (clean-clone ``.ci/run`` of c91ba72). That state, a pin driven above a supply that has been off for good, is outside the pins' ratings. The loop filter now holds its charge through the ramp (an initial condition on VTUNE), the junctions discharge it by about 70 mV during the ramp, and the ramp cases read 57.8 to 60.6 ns at ss_cold and ff_cold.
+In the start bench's ramp cases the operating point had VDD at 0 V with the loop filter's source at 0.9 V, so the drains of the tuning mux's pmos devices forward-biased into their n-well and clamped VTUNE through the 10 kohm (0.79 V at tt, 0.64 V at ss_cold, the extracted mux having larger junctions than the schematic's). The loop filter then returned VTUNE over hundreds of ns, and at ss_cold the oscillation never settled within the run (clean-clone ``.ci/run`` of c91ba72). That state, a pin driven above a supply that has been off for good, is outside the pins' ratings. The loop filter now holds its charge through the ramp (an initial condition on VTUNE), the junctions discharge it by about 70 mV during the ramp, and the ramp cases read 57.8 to 60.6 ns at ss_cold and ff_cold on the first fix. In the sign-off run of 7d9dfd8 the start row reads at most 52.1 ns (ss_cold).
 
 Prescaler left running while powered down
 -----------------------------------------

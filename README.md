@@ -54,54 +54,58 @@ ring_core, vtoi and tune_mux are drawn, and every bench simulates their extracti
 
 ## Results
 
-The figures come from `signoff run signoff/diaring.toml`, the sign-off run of `make test`, on a clean clone (`.ci/run`) of commit 384c758, at 1.8 V and 27 C for tt, 1.62 V for ss and 1.98 V for ff, at 85 and -40 C, with high passives at ss and low ones at ff. The later commits change documents only. The run writes the figures to build/signoff/diaring/spec/values.csv. Every whole-VCO bench simulates the extracted ring_core (capacitance only, parallel fingers merged) with the other blocks as schematics, so the origin column says "extracted core" for those rows. The block benches vtoi_dc and mux_settle simulate the vtoi and tune_mux schematics alone.
+The figures come from `signoff run signoff/diaring.toml`, the sign-off run of `make test`, on a clean clone (`.ci/run`) of commit 7d9dfd8, at 1.8 V and 27 C for tt, 1.62 V for ss and 1.98 V for ff, at 85 and -40 C, with high passives at ss and low ones at ff. The later commits change documents and the pending list only. The run writes the figures to build/signoff/diaring/spec/values.csv. Every whole-VCO bench simulates the extracted ring_core and vtoi (capacitance only, parallel fingers merged) and the extracted tune_mux, with clk_buffer and test_prescaler as schematics, so the origin column says "extracted blocks" for those rows. The block benches vtoi_dc, mux_settle and tune simulate the extracted vtoi and tune_mux.
 
 | Row | Limit | tt | Worst other corner | Origin | Bench |
 |---|---|---|---|---|---|
-| band_low (BAND 0 at VTUNE 0.7 V) | 500 MHz or less | 284.5 MHz | 432.4 MHz (ff_hot) | extracted core | sweep |
-| band_high (BAND 7 at VTUNE 1.1 V) | 750 MHz or more | 1077.9 MHz | 775.7 MHz (ss_cold) | extracted core | sweep |
-| band_overlap | 10 % or more | 56.2 % | 43.8 % (ss_hot) | extracted core | sweep |
-| kvco_ratio (max/min in a band) | 2.0 or less, 1.5 stretch | 1.19 | 1.29 (ss_cold) | extracted core | sweep |
-| pushing at 625 MHz | 500 MHz/V or less | 71.7 MHz/V | 378.4 MHz/V (ss_cold) | extracted core | push |
-| supply_current at 625 MHz | 4 mA or less, tt only | 3.55 mA |  | extracted core | push |
-| quadrature (mean + 3 sigma, 30 samples) | 4 degrees or less, tt | 3.12 degrees |  | extracted core | quad |
-| test_count (COUNT less f x 80 ns) | -1 to 1, tt | 0.12 |  | extracted core | testmode |
-| phase_noise at 1 MHz, an estimate | -90 dBc/Hz, stretch | -82.3 dBc/Hz | -80.0 dBc/Hz (ff_hot) | extracted core | noise |
-| function_typical (BAND 4, VTUNE 0.9 V) | 500 to 750 MHz, tt | 572.9 MHz |  | extracted core | run |
-| function (least clock swing) | 90 % of VDD or more | 104.1 % | 101.8 % (ff_hot) | extracted core | run |
-| startup (EN step and supply ramp) | 100 ns or less | 49.6 ns | 77.1 ns (ff_hot) | extracted core | start |
-| model_agreement (largest model error over 40 points) | 2 % or less | 0.10 % | 0.19 % (ff_hot) | extracted core and model | model |
+| band_low (BAND 0 at VTUNE 0.7 V) | 500 MHz or less | 279.4 MHz | 427.0 MHz (ff_hot) | extracted blocks | sweep |
+| band_high (BAND 7 at VTUNE 1.1 V) | 750 MHz or more | 1071.8 MHz | 770.3 MHz (ss_cold) | extracted blocks | sweep |
+| band_overlap | 10 % or more | 57.0 % | 46.0 % (ss_hot) | extracted blocks | sweep |
+| kvco_ratio (max/min in a band) | 2.0 or less, 1.5 stretch | 1.19 | 1.30 (ss_hot) | extracted blocks | sweep |
+| pushing at 625 MHz | 500 MHz/V or less | 77.1 MHz/V | 385.9 MHz/V (ss_cold) | extracted blocks | push |
+| supply_current at 625 MHz | 4 mA or less, tt only | 3.55 mA |  | extracted blocks | push |
+| quadrature (mean + 3 sigma, 30 samples) | 4 degrees or less, tt | 3.32 degrees |  | extracted blocks | quad |
+| test_count (COUNT less f x 80 ns) | -1 to 1, tt | -0.37 |  | extracted blocks | testmode |
+| phase_noise at 1 MHz, an estimate | -90 dBc/Hz, stretch | -82.3 dBc/Hz | -80.0 dBc/Hz (ff_hot) | extracted blocks | noise |
+| function_typical (BAND 4, VTUNE 0.9 V) | 500 to 750 MHz, tt | 566.4 MHz |  | extracted blocks | run |
+| function (least clock swing) | 90 % of VDD or more | 104.2 % | 102.1 % (ff_hot) | extracted blocks | run |
+| startup (EN step, supply ramp with EN high, EN after a ramp with EN low) | 100 ns or less | 41.2 ns | 52.1 ns (ss_cold) | extracted blocks | start |
+| model_agreement (largest model error over 40 points) | 2 % or less | 0.10 % | 0.20 % (ff_hot) | extracted blocks and model | model |
 | logic_bench (failed checks) | 0 | 0 |  | model | logic |
 | logic_reset (unknown outputs) | 0 | 0 |  | model | logic |
 | flow_routing (violations after detailed routing) | 0 | 0 |  | routed test logic | flow |
 | flow_setup (worst of ss_100C_1v60, ss_n40C_1v60, ff_n40C_1v95, 5 % derate) | 0 ns or more | 0.159 ns |  | routed test logic | flow |
 | flow_hold (worst of the same corners) | 0 ns or more | 0.039 ns |  | routed test logic | flow |
-| stage_headroom (project row) | 0.8 or more | 1.310 | 0.898 (ss_hot) | extracted core | headroom |
-| supply_margin (project row) | 3.6 mA or less, tt | 3.55 mA |  | extracted core | push |
-| freq_spread (project row, 30 samples) | sigma/mean 0.015 or less, tt | 0.0165 |  | extracted core | run |
-| band_low_3sigma (project row) | 478 MHz or less | 284.5 MHz | 432.4 MHz (ff_hot) | extracted core | sweep |
-| band_high_3sigma (project row) | 785 MHz or more | 1077.9 MHz | 775.7 MHz (ss_cold) | extracted core | sweep |
-| quad_frequency (project row, 30 samples) | 615 to 635 MHz, tt | 630.5 MHz at the farthest sample |  | extracted core | quad |
-| push_frequency (project row) | 615 to 635 MHz | 625.2 MHz | 626.8 MHz (ff_hot) | extracted core | push |
-| prescaler_ratio (project row) | 1.999 to 2.001 | 1.99999 | 1.99986 (ff_cold) | extracted core | prescale |
-| startup_static (project row) | 100 ns or less | 13.2 ns | 32.6 ns (ss_hot) | extracted core | start_static |
-| vtoi_headroom (project row) | 0.75 V or more | 1.115 V | 0.775 V (ss_cold) | schematic | vtoi_dc |
-| vtoi_linearity (project row) | 1.1 or less | 1.044 | 1.072 (ff_cold) | schematic | vtoi_dc |
-| vtoi_fine_ratio (project row) | 1.33 or more | 1.77 | 1.67 (ss_hot) | schematic | vtoi_dc |
-| mux_on_resistance (project row) | 5 kohm or less | 0.79 kohm | 2.88 kohm (ss_cold) | schematic | mux_settle |
-| mux_settle (project row) | 160 ns or less | 149.5 ns | 152.7 ns (ss_hot) | schematic | mux_settle |
+| standby_current (project row, EN low, TEST_EN low and high) | 10 uA or less | 0.04 uA | 7.31 uA (ff_hot) | extracted blocks | standby |
+| tune_bandwidth (project row, VTUNE 0.7 V) | 10 MHz or more | 21.0 MHz | 18.2 MHz (ff_hot) | extracted vtoi | tune |
+| stage_headroom (project row) | 0.8 or more | 1.330 | 0.915 (ss_hot) | extracted blocks | headroom |
+| supply_margin (project row) | 3.6 mA or less, tt | 3.55 mA |  | extracted blocks | push |
+| freq_spread (project row, 30 samples) | sigma/mean 0.015 or less, tt | 0.0203 |  | extracted blocks | run |
+| band_low_3sigma (project row) | 478 MHz or less | 279.4 MHz | 427.0 MHz (ff_hot) | extracted blocks | sweep |
+| band_high_3sigma (project row) | 785 MHz or more | 1071.8 MHz | 770.3 MHz (ss_cold) | extracted blocks | sweep |
+| quad_frequency (project row, 30 samples) | 615 to 635 MHz, tt | 630.0 MHz at the farthest sample |  | extracted blocks | quad |
+| push_frequency (project row) | 615 to 635 MHz | 625.1 MHz | 626.6 MHz (ff_hot) | extracted blocks | push |
+| prescaler_ratio (project row) | 1.999 to 2.001 | 2.00000 | 1.99984 (ff_cold) | extracted blocks | prescale |
+| startup_static (project row) | 100 ns or less | 10.7 ns | 28.8 ns (ss_hot) | extracted blocks | start_static |
+| vtoi_headroom (project row) | 0.75 V or more | 1.117 V | 0.777 V (ss_cold) | extracted vtoi | vtoi_dc |
+| vtoi_linearity (project row) | 1.1 or less | 1.041 | 1.069 (ff_cold) | extracted vtoi | vtoi_dc |
+| vtoi_fine_ratio (project row) | 1.33 or more | 1.77 | 1.67 (ss_hot) | extracted vtoi | vtoi_dc |
+| mux_on_resistance (project row) | 5 kohm or less | 0.87 kohm | 3.19 kohm (ss_cold) | extracted tune_mux | mux_settle |
+| mux_settle (project row) | 160 ns or less | 153.0 ns | 154.2 ns (ff_cold) | extracted tune_mux and vtoi | mux_settle |
+
+On their own configurations the drawn blocks read, at tt, ss_cold and ff_hot, ring_quadrature 0.42, 0.25 and 0.41 degree, vtoi_linearity on the extracted vtoi 1.041, 1.015 and 1.049, and mux_on_resistance on the extracted mux 0.87, 3.19 and 0.41 kohm (the same run's `signoff run` of signoff/ring_core.toml, signoff/vtoi.toml and signoff/tune_mux.toml, each SIGNOFF PASS).
 
 The run's values.csv labels every row of signoff/diaring.toml "schematic", while its notes list the blocks simulated without a layout (tune_mux, vtoi, clk_buffer, test_prescaler and the sampling flip-flop), so ring_core in the whole-VCO benches is the extracted one. That label stands in signoff/pending as a 'tool:' row, and this table's origin column stands in for it.
 
-Two project rows are not met and stand in signoff/pending with their best figures and attempt records. band_high_3sigma misses by 1.2 % at ss_cold: BAND 7 at 1.1 V at ss_cold and the supply current at 625 MHz at tt follow the stage current together, and supply_margin was kept. freq_spread reads 1.65 % against 1.5 %. The stage was resized so that its source and sinks, not its switches, set each edge down to ss_hot (stage_headroom 0.898 there, 0.646 before), and a stage that follows its source current passes the mirror input's error on to the frequency (1.32 % before the resize). The freq_spread attempt records show that freq_spread, stage_headroom and supply_margin can not all hold with margin on this stage. A die 3 sigma slow at the measured spread keeps 750 MHz from a nominal 789 MHz. At 625 MHz the push bench settles in BAND 5, the band whose VTUNE for 625 MHz is nearest 0.9 V, and reads 625.2 MHz at tt, and the test count in BAND 4 at 0.9 V is within 0.12 count of the frequency measured in the same run.
+Two project rows are not met and stand in signoff/pending with their figures and attempt records. band_high_3sigma reads 770.3 MHz at ss_cold against 785 MHz (775.7 MHz before the power-down): BAND 7 at 1.1 V at ss_cold and the supply current at 625 MHz at tt follow the stage current together, and supply_margin was kept, and the mirror input's fingers, drawn at the sink copy's 5.72 um so that the two interleave, carry a little more current per um against the 7.15 um stage sources. freq_spread reads 2.03 % against 1.5 %. It read 1.65 % before the power-down and 1.56 % in the sign-off run of the first power-down commit (c91ba72), and what raised it in the second was not found, so the issue's requirement that it not grow is not met. At 625 MHz the push bench settles in BAND 5 and reads 625.1 MHz at tt, and the test count in BAND 4 at 0.9 V is within 0.37 count of the frequency measured in the same run.
 
-The tuning curves at tt: the points are the sweep bench at tt (extracted core, 1.8 V, 27 C, `make tuning`) and the lines the model fitted at tt by `make sweep`, 101 points per band, both on the built design:
+The tuning curves at tt: the points are the sweep bench at tt (extracted core, 1.8 V, 27 C, `make tuning`) and the lines the model fitted at tt by `make sweep`, 101 points per band, both on the resized stage before the power-down and the drawn vtoi and tune_mux, and not redrawn since (the sign-off run's BAND 0 at 0.7 V is 1.8 % lower and BAND 7 at 1.1 V 0.6 % lower at tt):
 
 ![tuning curves](doc/figures/tuning_tt.png)
 
 ## Layout
 
-ring_core is drawn by layout/ring_core.py from the kit's layers: the four stages in the order 1, 4, 2, 3 with the crossed wrap, each stage's source in four rows over its two sink halves, which are common-centroid across eight rows (ABBAABBA), and its switch and latch rows facing each other across shared gate buses at the foot of the stage. The ring nodes run on met4 lanes over the switch rows and drop straight into one column of MIM units per node below the stages, with each bank's switches, reset switches and dummy buffer inputs under its column and the BAND inverters at the corner. Every device has a shorted dummy finger at each end. `signoff run signoff/ring_core.toml` finds zero DRC errors (KLayout and Magic) and an LVS match, and holds the systematic quadrature error of the extracted core alone (BAND 5, VTUNE 0.9 V, vtoi bias, clk_buffer loads on P1, P3, N1 and N3) to 0.5 degree: it reads 0.32 degree at tt, 0.26 at ss_cold and 0.37 at ff_hot (`signoff run signoff/ring_core.toml` on the committed design). The figure moves by 0.1 to 0.3 degree with small changes of the bank unit or of the pmos switches' finger count (0.65 degree at ff_hot with eight fingers, twelve are drawn), so it has less margin than that suggests (*Design failures*).
+ring_core is drawn by layout/ring_core.py from the kit's layers: the four stages in the order 1, 4, 2, 3 with the crossed wrap, each stage's source in four rows over its two sink halves, which are common-centroid across eight rows (ABBAABBA), and its switch and latch rows facing each other across shared gate buses at the foot of the stage. The ring nodes run on met4 lanes over the switch rows and drop straight into one column of MIM units per node below the stages, with each bank's switches, reset switches and dummy buffer inputs under its column and the BAND inverters at the corner. Every device has a shorted dummy finger at each end. `signoff run signoff/ring_core.toml` finds zero DRC errors (KLayout and Magic) and an LVS match, and holds the systematic quadrature error of the extracted core alone (BAND 5, VTUNE 0.9 V, vtoi bias, clk_buffer loads on P1, P3, N1 and N3) to 0.5 degree: it reads 0.42 degree at tt, 0.25 at ss_cold and 0.41 at ff_hot (the sign-off run named under Results; 0.32, 0.26 and 0.37 before the power-down, whose vtoi schematic the ring_quad bench biases the core from). The figure moves by 0.1 to 0.3 degree with small changes of the bank unit or of the pmos switches' finger count (0.65 degree at ff_hot with eight fingers, twelve are drawn), so it has less margin than that suggests (*Design failures*).
 
 ![ring_core layout](doc/figures/ring_core.png)
 
@@ -113,7 +117,7 @@ vtoi and tune_mux are drawn by layout/vtoi.py and layout/tune_mux.py, each impor
 
 ## Crossings
 
-The crossings were rerun on the resized stage with a scratch configuration (not committed) that adds six corners outside the CI corners to signoff/diaring.toml, one bench at one corner at a time (`signoff sim CONFIG BENCH --corner CORNER --samples 0`), for the sweep, push, run, start, start_static, headroom, prescale, vtoi_dc and mux_settle benches. The ss corners have high passives and the ff corners low ones, except where the corner says otherwise. Every figure is from the extracted core, except vtoi_dc and mux_settle, which simulate the vtoi and tune_mux schematics.
+The crossings were rerun on the resized stage, before the power-down and before vtoi and tune_mux were drawn, and were not rerun since. They used a scratch configuration (not committed) that adds six corners outside the CI corners to signoff/diaring.toml, one bench at one corner at a time (`signoff sim CONFIG BENCH --corner CORNER --samples 0`), for the sweep, push, run, start, start_static, headroom, prescale, vtoi_dc and mux_settle benches. The ss corners have high passives and the ff corners low ones, except where the corner says otherwise. Every figure is from the extracted core, except vtoi_dc and mux_settle, which simulate the vtoi and tune_mux schematics.
 
 | Row | Limit | ff, 1.62 V, 85 C | ff, 1.62 V, -40 C | ss, 1.98 V, -40 C | ss, 1.98 V, 85 C | ss, low passives, 1.62 V, -40 C | ff, high passives, 1.98 V, 85 C |
 |---|---|---|---|---|---|---|---|
@@ -149,7 +153,7 @@ diaring_test holds its dividers and window in reset while TEST_EN is low. When T
 
 ## CPU time
 
-The clean-clone `.ci/run` of commit 384c758 (8 cores, empty HOME) took 25 min 21 s of wall time and 190.4 CPU-minutes (GNU time: 11379 s user, 46 s system), within the budgets of 30 minutes and 200 CPU-minutes. The run of 181b284 before it, which stopped in the testmode deck (*Design failures*), took 25 min 15 s and 191.6 CPU-minutes, and the run of 20b6f1c, on the stage before the resize, 30 min 5 s and 222.1 CPU-minutes. The datasheet gives each bench's time per corner. In the run of 384c758 the model bench took 47.8 CPU-minutes and its planted fault's rerun 25.9 (38.7 in the run of 20b6f1c), the sweep 43.1, the quad bench's 30 samples 23.1 and the headroom bench 2.3. Why the resized stage's runs are shorter was not analysed.
+The clean-clone `.ci/run` of commit 7d9dfd8 (8 cores, empty HOME) took 40 min 49 s of wall time and 310.6 CPU-minutes (GNU time: 18519 s user, 117 s system), over the budgets of 30 minutes and 200 CPU-minutes, and that stands in signoff/pending. The run of 384c758, before the power-down, took 25 min 21 s and 190.4 CPU-minutes. Every bench's runs take 1.4 to 2.5 times as long as then (the datasheet gives each bench's time per corner): the model bench 1.4 times, the sweep 1.5, the quad bench's 30 samples 1.5, the run bench's samples 1.9, headroom 2 and noise 2.5. One model-bench band (BAND 4 at tt, its six runs in one ngspice process, run by hand from a copy of the model bench's folder) took 86.1 s of CPU time, against 85.2 s before the power-down, 82.3 s with the power-down on the vtoi schematic and 108.7 s on the drawn vtoi before the charge return on VTUNE, so the model bench's runs no longer wait for VTUNE. The run bench at tt took 39 s with the three extractions, 35 s with the mux schematic and 42 s with the vtoi schematic (`signoff sim ... run --corner tt --samples 0` on scratch configurations), so the extractions are not what made the runs slower, and where the time goes was not found.
 
 ## Sign-off
 
@@ -178,7 +182,7 @@ Four planted faults are [[fault]] entries, each a patch in tests/faults whose fi
 | `make test` | the pytest tests of the measurement scripts, the ring_quad measurement on ideal clocks, the finger merge and the test logic, then `make layout` and the four sign-off runs |
 | `make sim BENCH=quad CORNER=ss_cold` | one bench at one corner into build/ |
 
-`.ci/run` installs what the tests use and then runs `make test`. On a clean clone with 8 cores it took 30 min 5 s.
+`.ci/run` installs what the tests use and then runs `make test`. On a clean clone with 8 cores it took 40 min 49 s (CPU time above).
 
 The decks are in benches/, and each bench's post step (`python3 -m measure BENCH`) reads the waveform tables that its deck writes and prints the combined figures (kvco_ratio, overlap_pct, error_deg, pushing_mhz_per_v, start_ns, count_error, pn_1mhz_dbc_hz). Every frequency is an average of eight periods, taken no earlier than 30 ns after EN rises and only once two successive eight-period averages agree within 0.1 %. The sweep, push, quad and run decks and the model bench stop each run as soon as their own check finds two averages within 0.08 %, so the post step's rule holds when it reads them.
 
