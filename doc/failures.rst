@@ -283,3 +283,8 @@ Start-up pulse too strong on the drawn vtoi
 -------------------------------------------
 
 With the boost copies sized on the schematic vtoi, the drawn vtoi's pulse lasted 7.4 ns at tt, VBP fell 126 mV under its level and VBN rose 57 mV over it, and the ring ran at 745 MHz 8 ns after EN in a band that settles at 560 MHz (start at tt, probe of the bias lines). The VBP copy was cut from 24 to 16 um and the VBN pmos from 5 to 3.5 um.
+
+Frequency spread rose after the power-down
+------------------------------------------
+
+freq_spread read 1.56 % in the clean-clone ``.ci/run`` of c91ba72 and 2.03 % in those of 7d9dfd8 and 25968af (run bench at tt, 30 samples), against 1.65 % before the power-down. Between the two the start-up pulse's copies were cut, the V-to-I's foot widened, the charge return moved from VCTRL to VTUNE, the mux's select inverter strengthened and the prescaler gated by EN. The cause was not found and nothing is fixed. The row stands in signoff/pending.
