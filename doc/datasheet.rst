@@ -111,7 +111,7 @@ The sign-off corners are tt (1.8 V, 27 C), ss at 1.62 V with high resistors and 
 Normal operation
 ----------------
 
-EN is raised with VTUNE inside its range and a band selected. The bias chain starts from its power-down state and the ring from the differential state that EN low forces on stage 1, and the clocks are steady within the start-up time of the results table (row startup: an EN step, a supply ramp with EN high, and EN rising 20 ns after a supply ramp with EN low). A loop sets BAND once, to the band whose VTUNE for the wanted frequency is nearer 0.9 V, and then tunes with VTUNE alone.
+EN is raised with VTUNE inside its range and a band selected. The bias chain starts from its power-down state and the ring from the differential state that EN low forces on stage 1, and the clocks are steady within the start-up time of the results table (row startup: an EN step, a supply ramp with EN high, and EN rising 20 ns after a supply ramp with EN low). With EN high the ring keeps its static state (each stage's two outputs equal) at ss_hot and ff_hot once VTUNE is at 0.9 V or above, so a ring that an upset has stopped with EN high restarts only when EN is taken low and high again (scratch transients of the whole VCO started in that state, extracted blocks). A loop sets BAND to the band whose VTUNE for the wanted frequency is nearer 0.9 V and tunes with VTUNE. A band chosen at one temperature need not hold the frequency across the temperature range: at ss, a band chosen at -40 C for 625 MHz does not reach it at 85 C (scratch runs of the whole VCO at 1.62 V with high passives, extracted blocks). The loop therefore selects the band again when VTUNE reaches an end of its range.
 
 Power-down
 ----------
@@ -143,7 +143,7 @@ Tuning
 
    Tuning curves at tt (1.8 V, 27 C). Points: the extracted core with every other block as transistors, from the sweep bench at tt of the sign-off run. Lines: the behavioural model fitted at tt, 101 points per band (``make sweep``). ``make tuning`` draws the same figure from a sweep of its own. The figure was drawn on the resized stage before the power-down and the drawn vtoi and tune_mux, and not redrawn since. The sign-off run's tt sweep reads 279.4 MHz for BAND 0 at 0.7 V and 1071.8 MHz for BAND 7 at 1.1 V, against 284.5 and 1077.9 MHz in that run.
 
-The band edges, the overlap of adjacent bands and the KVCO ratio at every corner are rows band_low, band_high, band_overlap and kvco_ratio of the results table. KVCO rises with the band, because the same swing of stage current charges a smaller capacitance. Within a band it falls towards VTUNE 1.1 V, while the V-to-I current stays within 10 % of linear (row vtoi_linearity), so the fall comes from the ring, where the stage switches and latches set a larger part of each edge at higher current. The band that a loop should use for a given frequency is the one whose VTUNE is nearer 0.9 V.
+The band edges, the overlap of adjacent bands and the KVCO ratio at every corner are rows band_low, band_high, band_overlap and kvco_ratio of the results table. KVCO rises with the band, because the same swing of stage current charges a smaller capacitance. Within a band it falls towards VTUNE 1.1 V, while the V-to-I current stays within 10 % of linear (row vtoi_linearity), so the fall comes from the ring, where the stage switches and latches set a larger part of each edge at higher current. How a loop selects the band, and when it selects it again, is given under *Normal operation*.
 
 The tuning port is inside the CDR's loop, so the bias lines between VCTRL and the stages carry no filter. Row tune_bandwidth is the -3 dB bandwidth from VCTRL to the mean of the stage source and sink currents at VTUNE 0.7 V, at least 10 MHz at every corner (about ten times the loop bandwidth of a CDR at 1.25 Gb/s). The tune bench drives VCTRL of the vtoi with four stage sources and eight stage sinks as replicas, their drains at the middle of an edge, and the extracted ring_core's wiring on VBP and VBN (0.26 and 0.32 pF, typed into the deck from ``make layout``). The sink path, through the VBN diode, sets most of it.
 
@@ -157,6 +157,8 @@ Results
 -------
 
 Every row of the specification and every row of the project is listed below at every corner, with its limit, the worst value at the corner and its margin (the share of the limit by which it is met, negative when missed). Whole-VCO rows come from the extracted ring_core, vtoi and tune_mux, vtoi_dc, mux_settle and tune from the extracted vtoi and tune_mux, the logic rows from the behavioural model and the flow rows from the routed test logic. The figures come from ``signoff run signoff/diaring.toml`` and the three configurations of the drawn blocks, as run by ``make test`` in ``.ci/run`` on a clean clone, and the table is generated from that run's folders by ``python3 -m measure.datasheet``.
+
+Row startup_static (start_static bench) starts the ring from its static state with EN high at VTUNE 0.7 V alone, in BAND 0 and 7. *Normal operation* says where that state holds.
 
 .. include:: results.rst
 
@@ -219,9 +221,9 @@ EN is held high and IBIAS applied throughout. For each band code b from 0 to 7 a
 2. TEST_EN is raised (k + 0.5) x 40 ns / R after a REFCLK rising edge, so that the delays step evenly across one REFCLK period.
 3. The tester waits for DONE (at most 25 REFCLK cycles, 1.0 us) and reads COUNT.
 
-The frequency is f(b, v) = N / 80 ns, where N is the mean of the R counts. A single count has an error of up to one count, which the stepped delays average out. The logic bench (``signoff run signoff/diaring.toml``, bench logic, with the behavioural model fitted at tt) reads the averages of 16 repeats at 12 frequencies whose fractional counts are spread over 0 to 1. With the typical table fitted on the resized stage, eleven of them are within the testbench's 0.1 count of f x 80 ns, and one is 0.125 count (631.25 MHz) off and stands as a listed miss of the testbench (tests/cases/logic_listed_misses.txt). The divided clock starts on a CKT edge, so each delay step moves its phase by whole VCO periods, and 40 ns is not a whole number of divided periods, so the 16 phases cover the divided period unevenly. Copies of the same testbench with Repeats set to 32 and 64, compiled with iverilog and run with vvp outside sign-off on the table fitted before the stage change, read at most 0.069 count off in both cases, and were not rerun on the later tables.
+The frequency is f(b, v) = N / 80 ns, where N is the mean of the R counts. A single count has an error of up to one count, which the stepped delays reduce by averaging. The logic bench (``signoff run signoff/diaring.toml``, bench logic, with the behavioural model fitted at tt) reads the averages of 16 repeats at 12 frequencies whose fractional counts are spread over 0 to 1. With the typical table fitted on the resized stage, eleven of them are within the testbench's 0.1 count of f x 80 ns, and one is 0.125 count (631.25 MHz) off and stands as a listed miss of the testbench (tests/cases/logic_listed_misses.txt). The divided clock starts on a CKT edge, so each delay step moves its phase by whole VCO periods, and 40 ns is not a whole number of divided periods, so the 16 phases cover the divided period unevenly. Copies of the same testbench with Repeats set to 32 and 64, compiled with iverilog and run with vvp outside sign-off on the table fitted before the stage change, read at most 0.069 count off in both cases, and were not rerun on the later tables. The table's figures are the largest errors at the testbench's twelve frequencies and with its own timing: TEST_EN taken low as soon as DONE is read, and raised again at the stepped delay after the third REFCLK rise. Other frequencies and other repeat timings that the procedure allows give larger errors (Icarus runs of the shipped test logic with a free-running clock, outside sign-off).
 
-.. list-table:: Averaging error against stepped repeats (logic testbench; R = 16 on the resized stage's table, R = 32 and 64 on the table before the stage lost its cascode)
+.. list-table:: Averaging error against stepped repeats (logic testbench, its twelve frequencies and its timing; R = 16 on the resized stage's table, R = 32 and 64 on the table before the stage lost its cascode)
    :header-rows: 1
 
    * - Repeats R
@@ -237,7 +239,7 @@ The frequency is f(b, v) = N / 80 ns, where N is the mean of the R counts. A sin
      - 0.069 count
      - 1.013
 
-KVCO between adjacent points is (f(b, v + 0.1 V) - f(b, v)) / 0.1 V, and its max/min over the four intervals of a band is the figure that the specification limits to 2.0. An error e on each averaged count gives a KVCO error of up to 2 e x 12.5 MHz / ΔV. With ΔV = 0.1 V and the largest errors of the table, that is 41 MHz/V for R = 16 and 17 MHz/V for R = 32 or 64, or about 7 % and 3 % of the 600 MHz/V of the centre band. The error did not fall below about 0.07 count with 32 or 64 repeats, since the delay steps reach only phases set by whole VCO periods. The overlap of bands b and b + 1 is (f(b, 1.1 V) - f(b + 1, 0.7 V)) divided by the larger of the two bands' spans f(b, 1.1 V) - f(b, 0.7 V), and the coverage is f(0, 0.7 V) at most 500 MHz and f(7, 1.1 V) at least 750 MHz.
+KVCO between adjacent points is (f(b, v + 0.1 V) - f(b, v)) / 0.1 V, and its max/min over the four intervals of a band is the figure that the specification limits to 2.0. An error e on each averaged count gives a KVCO error of up to 2 e x 12.5 MHz / ΔV. With ΔV = 0.1 V and the largest errors of the table, that is 31 MHz/V for R = 16 and 17 MHz/V for R = 32 or 64, or about 5 % and 3 % of the 600 MHz/V of the centre band. The overlap of bands b and b + 1 is (f(b, 1.1 V) - f(b + 1, 0.7 V)) divided by the larger of the two bands' spans f(b, 1.1 V) - f(b, 0.7 V), and the coverage is f(0, 0.7 V) at most 500 MHz and f(7, 1.1 V) at least 750 MHz.
 
 Area
 ----

@@ -60,13 +60,13 @@ The plan was reviewed against the specification before design work started. Each
    * - R2.2
      - The ring can hold its static state (each stage's two outputs equal) with EN high, because a supply ramp gives no reset kick and only latches strong enough can break it. Every other run starts from the EN kick.
      - high
-     - The latches were half as strong as the stage switches in the first cut and are 0.45 of them in the drawn core. At 0.4 the drawn core held the static state at ss_hot and ff_hot, and at 0.5 the top band at ss_cold fell below 750 MHz. At 0.3 of the switches the first cut held the static state for the whole 130 ns run of the start_static bench at tt (``signoff sim``, schematic), in BAND 0 and BAND 7.
-     - The start_static bench and the project's row startup_static: EN high, ring nodes set to the static state (alternating levels, and every node at mid-supply), VTUNE 0.7 V, BAND 0 and 7, at every corner, oscillating within 100 ns.
+     - The latches were half as strong as the stage switches in the first cut and are 0.45 of them in the drawn core. At 0.4 the drawn core held the static state at ss_hot and ff_hot, and at 0.5 the top band at ss_cold fell below 750 MHz. At 0.3 of the switches the first cut held the static state for the whole 130 ns run of the start_static bench at tt (``signoff sim``, schematic), in BAND 0 and BAND 7. At ss_hot and ff_hot with VTUNE 0.9 V the drawn core holds the static state, since the larger stage current lets each high output's pmos switch outhold the n latch. None of the EN steps and supply ramps that were run reached that state.
+     - The start_static bench and the project's row startup_static: EN high, ring nodes set to the static state (alternating levels, and every node at mid-supply), VTUNE 0.7 V only, where the stage current is least, BAND 0 and 7, at every corner, oscillating within 100 ns.
    * - R2.3
      - Averaging repeated test windows on a synchronous tester gains nothing, because each repeat restarts the dividers at the same phase. A linear BAND 0 then reads a KVCO max/min of 1.5.
      - medium
      - The tester steps the delay from REFCLK to TEST_EN evenly across one 40 ns REFCLK period between repeats, then averages.
-     - The logic bench around the model: averages of 16 stepped repeats at 12 frequencies, each within 0.1 count, and the KVCO max/min of a band of constant KVCO, within 5 % of 1.0.
+     - The logic bench around the model: averages of 16 stepped repeats at 12 frequencies with the testbench's own repeat timing, each checked against 0.1 count (one is a listed miss), and the KVCO max/min of a band of constant KVCO, within 5 % of 1.0.
    * - R3.1
      - Frequency spread from mismatch. The first cut's 30 quad samples at tt (BAND 5, VTUNE 0.93 V) ran from 556 to 726 MHz, a sigma of 5.7 %. vtoi_dc with 30 samples put 6.9 % on a sink finger's current and 5.3 % on a source finger's, from the chain of small mirrors between IBIAS and the stages. At 3 sigma such a die loses band coverage.
      - high
@@ -386,7 +386,7 @@ Plan and review
      - The model bench stops at the first band over the model_agreement limit, which cuts its planted fault's rerun, and the quadrature run takes its 10 ps step only over its windows (about 5 CPU-minutes of the 30 samples).
      - ci_cpu_time.
 
-The reviewer also found sound: the 40 uA VBPC bias (within 1.2 mV 8 ns after EN at ss_cold and ss_hot, 0.4 mV 15 ns after the supply ramp at ff_hot), start-up from EN and the ramp at every corner, the static-state start with the latch at 0.45 of the smaller switch, the kvco figures of S1, the tuning port (the mean of the source and sink paths 29 to 33 MHz at ss_cold and VTUNE 0.7 V in a static ``.ac``, before the fingers were lengthened) and the node-capacitance arithmetic.
+The reviewer also found sound: the 40 uA VBPC bias (within 1.2 mV 8 ns after EN at ss_cold and ss_hot, 0.4 mV 15 ns after the supply ramp at ff_hot), start-up from EN and the ramp at every corner, the static-state start at VTUNE 0.7 V with the latch at 0.45 of the smaller switch, the kvco figures of S1, the tuning port (the mean of the source and sink paths 29 to 33 MHz at ss_cold and VTUNE 0.7 V in a static ``.ac``, before the fingers were lengthened) and the node-capacitance arithmetic.
 
 Resized stage
 ~~~~~~~~~~~~~
@@ -438,7 +438,7 @@ At the static state of 0.78 V (``.op`` of the whole VCO at tt, BAND 7 and VTUNE 
      - With stronger switches, latches weaker than 0.45 of the switch left the ring in its static state at tt, ss_hot and ff_hot (*Design failures*).
      - high
      - The nmos latch on the low-threshold device at its former size, and the pmos latch at 0.24 of its switch.
-     - startup_static at every corner and at the crossings.
+     - startup_static (VTUNE 0.7 V) at every corner and at the crossings.
    * - S10
      - With eight pmos switch fingers the redrawn stage read 0.65 degree of ring_quadrature at ff_hot.
      - medium
@@ -457,8 +457,8 @@ At the static state of 0.78 V (``.op`` of the whole VCO at tt, BAND 7 and VTUNE 
    * - W3
      - Review: the start from the static state rests on the nmos latch alone, and was run at two corners.
      - medium
-     - start_static at the five corners reads 12.0 to 32.5 ns (``signoff sim signoff/diaring.toml start_static --corner CORNER``), and at ss_hot 8 mismatch samples read 19.1 to 26.9 ns (the reviewer's run).
-     - startup_static.
+     - start_static (VTUNE 0.7 V) at the five corners reads 12.0 to 32.5 ns (``signoff sim signoff/diaring.toml start_static --corner CORNER``), and at ss_hot 8 mismatch samples read 19.1 to 26.9 ns (the reviewer's run).
+     - startup_static (VTUNE 0.7 V).
    * - W4
      - Review: the supply current at 625 MHz is 2.4 % inside supply_margin, and about 1 % more frequency moves the push bench's point into BAND 4, which costs about 0.35 mA.
      - medium
@@ -475,7 +475,7 @@ At the static state of 0.78 V (``.op`` of the whole VCO at tt, BAND 7 and VTUNE 
      - Both widths are in one model bin. The comments were corrected.
      - vtoi_dc, the sweep at every corner.
 
-The reviewer found the resized stage's headroom met at ss_hot (0.890 on its own clone), pushing lower (376.5 MHz/V at ss_cold against 460.1) and the static-state start sound at ss_hot with mismatch.
+The reviewer found the resized stage's headroom met at ss_hot (0.890 on its own clone), pushing lower (376.5 MHz/V at ss_cold against 460.1) and the static-state start at VTUNE 0.7 V sound at ss_hot with mismatch.
 
 
 Power-down and the drawn bias blocks

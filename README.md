@@ -86,7 +86,7 @@ The figures come from `signoff run signoff/diaring.toml`, the sign-off run of `m
 | quad_frequency (project row, 30 samples) | 615 to 635 MHz, tt | 630.0 MHz at the farthest sample |  | extracted blocks | quad |
 | push_frequency (project row) | 615 to 635 MHz | 625.1 MHz | 626.6 MHz (ff_hot) | extracted blocks | push |
 | prescaler_ratio (project row) | 1.999 to 2.001 | 2.00000 | 1.99984 (ff_cold) | extracted blocks | prescale |
-| startup_static (project row) | 100 ns or less | 10.7 ns | 28.8 ns (ss_hot) | extracted blocks | start_static |
+| startup_static (project row, static state with EN high, VTUNE 0.7 V, BAND 0 and 7) | 100 ns or less | 10.7 ns | 28.8 ns (ss_hot) | extracted blocks | start_static |
 | vtoi_headroom (project row) | 0.75 V or more | 1.117 V | 0.777 V (ss_cold) | extracted vtoi | vtoi_dc |
 | vtoi_linearity (project row) | 1.1 or less | 1.041 | 1.069 (ff_cold) | extracted vtoi | vtoi_dc |
 | vtoi_fine_ratio (project row) | 1.33 or more | 1.77 | 1.67 (ss_hot) | extracted vtoi | vtoi_dc |
@@ -159,7 +159,7 @@ The clean-clone `.ci/run` of commit 7d9dfd8 (8 cores, empty HOME) took 40 min 49
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45, Icarus Verilog 13, OpenROAD and Yosys with the OpenROAD flow scripts under `$FLOW_HOME`, which must be set, and the sky130A PDK under `$PDK_ROOT`. `signoff run signoff/diaring.toml` runs every bench at every corner of signoff/diaring.limits.toml (a locked copy of the specification's rows) and judges the rows. `signoff run signoff/ring_core.toml`, `signoff run signoff/vtoi.toml` and `signoff run signoff/tune_mux.toml` judge the drawn blocks on their own: DRC, LVS, the extraction and one row on the block alone (ring_quadrature, vtoi_linearity and mux_on_resistance) at tt, ss_cold and ff_hot. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing row stands in signoff/pending, which also lists the project's own open items: the misses at the crossings, the stretch goal and the sign-off command's own labels. `make signoff` prints that list before the run.
 
-The project's own rows in signoff/diaring.toml hold the review's runs: stage_headroom (the headroom bench at BAND 7 and VTUNE 1.1 V: the smaller of the stage source's vsd at the middle of the rising edge of P2 and the P sink's vds at the middle of its falling edge, each over the saturation voltage of a replica finger on the running bias, at least 0.8), supply_margin (the push bench's supply current at tt, at most 3.6 mA), vtoi_dc (headroom and linearity of the V-to-I), mux_settle (VCTRL within 1 mV after TEST_EN moves, and the mux on resistance), startup_static (oscillation from the static state of the crossed ring with EN high), freq_spread with the 3 sigma band edges, quad_frequency and push_frequency (the 625 MHz searches), prescaler_ratio (the prescale bench at BAND 7 and VTEST 1.1 V), standby_current (the standby bench: the supply current with EN held low for the whole run, with TEST_EN low and with it high, at most 10 uA) and tune_bandwidth (the tune bench: the -3 dB bandwidth from VCTRL to the mean of the stage source and sink currents at VTUNE 0.7 V, at least 10 MHz).
+The project's own rows in signoff/diaring.toml hold the review's runs: stage_headroom (the headroom bench at BAND 7 and VTUNE 1.1 V: the smaller of the stage source's vsd at the middle of the rising edge of P2 and the P sink's vds at the middle of its falling edge, each over the saturation voltage of a replica finger on the running bias, at least 0.8), supply_margin (the push bench's supply current at tt, at most 3.6 mA), vtoi_dc (headroom and linearity of the V-to-I), mux_settle (VCTRL within 1 mV after TEST_EN moves, and the mux on resistance), startup_static (oscillation from the static state of the crossed ring with EN high, at VTUNE 0.7 V in BAND 0 and 7), freq_spread with the 3 sigma band edges, quad_frequency and push_frequency (the 625 MHz searches), prescaler_ratio (the prescale bench at BAND 7 and VTEST 1.1 V), standby_current (the standby bench: the supply current with EN held low for the whole run, with TEST_EN low and with it high, at most 10 uA) and tune_bandwidth (the tune bench: the -3 dB bandwidth from VCTRL to the mean of the stage source and sink currents at VTUNE 0.7 V, at least 10 MHz).
 
 Four planted faults are [[fault]] entries, each a patch in tests/faults whose first lines say that it is a deliberate test bug.
 
