@@ -111,7 +111,7 @@ The sign-off corners are tt (1.8 V, 27 C), ss at 1.62 V with high resistors and 
 Normal operation
 ----------------
 
-EN is raised with VTUNE inside its range and a band selected. The bias chain starts from its power-down state and the ring from the differential state that EN low forces on stage 1, and the clocks are steady within the start-up time of the results table (row startup: an EN step, a supply ramp with EN high, and EN rising 20 ns after a supply ramp with EN low). With EN high the ring keeps its static state (each stage's two outputs equal) at ss_hot and ff_hot once VTUNE is at 0.9 V or above, so a ring that an upset has stopped with EN high restarts only when EN is taken low and high again (scratch transients of the whole VCO started in that state, extracted blocks). A loop sets BAND to the band whose VTUNE for the wanted frequency is nearer 0.9 V and tunes with VTUNE. A band chosen at one temperature need not hold the frequency across the temperature range: at ss, a band chosen at -40 C for 625 MHz does not reach it at 85 C (scratch runs of the whole VCO at 1.62 V with high passives, extracted blocks). The loop therefore selects the band again when VTUNE reaches an end of its range.
+EN is raised with VTUNE inside its range and a band selected. The bias chain starts from its power-down state and the ring from the differential state that EN low forces on stage 1, and the clocks are steady within the start-up time of the results table (row startup: an EN step, a supply ramp with EN high, and EN rising 20 ns after a supply ramp with EN low). With EN high the ring keeps its static state (each stage's two outputs equal) at ss_hot and ff_hot once VTUNE is at 0.9 V or above, so a ring that an upset has stopped with EN high restarts only when EN is taken low and high again (copies of the start_static bench with VTUNE 0.9 V at ss_hot and 1.1 V at ff_hot, ``signoff sim signoff/diaring.toml start_static --corner CORNER`` on scratch clones, and scratch whole-VCO decks in BAND 4 at ss_hot with 1.1 V and ff_hot with 0.9 V, extracted blocks). A loop sets BAND to the band whose VTUNE for the wanted frequency is nearer 0.9 V and tunes with VTUNE. A band chosen at one temperature need not hold the frequency across the temperature range: at ss, a band chosen at -40 C for 625 MHz does not reach it at 85 C (scratch whole-VCO decks in ngspice at ss, 1.62 V, high passives, -40 and 85 C, extracted blocks). The loop therefore selects the band again when VTUNE reaches an end of its range.
 
 Power-down
 ----------

@@ -60,7 +60,7 @@ The plan was reviewed against the specification before design work started. Each
    * - R2.2
      - The ring can hold its static state (each stage's two outputs equal) with EN high, because a supply ramp gives no reset kick and only latches strong enough can break it. Every other run starts from the EN kick.
      - high
-     - The latches were half as strong as the stage switches in the first cut and are 0.45 of them in the drawn core. At 0.4 the drawn core held the static state at ss_hot and ff_hot, and at 0.5 the top band at ss_cold fell below 750 MHz. At 0.3 of the switches the first cut held the static state for the whole 130 ns run of the start_static bench at tt (``signoff sim``, schematic), in BAND 0 and BAND 7. At ss_hot and ff_hot with VTUNE 0.9 V the drawn core holds the static state, since the larger stage current lets each high output's pmos switch outhold the n latch. None of the EN steps and supply ramps that were run reached that state.
+     - The latches were half as strong as the stage switches in the first cut and 0.45 of them in the first drawn core, and S9 set them since. At 0.4 the drawn core held the static state at ss_hot and ff_hot, and at 0.5 the top band at ss_cold fell below 750 MHz. At 0.3 of the switches the first cut held the static state for the whole 130 ns run of the start_static bench at tt (``signoff sim``, schematic), in BAND 0 and BAND 7. At ss_hot and ff_hot with VTUNE 0.9 V the drawn core holds the static state, since hot and at the larger stage current each high output's pmos switch outholds the n latch (scratch copies of the start_static bench and scratch whole-VCO decks). None of the EN steps and supply ramps that were run reached that state.
      - The start_static bench and the project's row startup_static: EN high, ring nodes set to the static state (alternating levels, and every node at mid-supply), VTUNE 0.7 V only, where the stage current is least, BAND 0 and 7, at every corner, oscillating within 100 ns.
    * - R2.3
      - Averaging repeated test windows on a synchronous tester gains nothing, because each repeat restarts the dividers at the same phase. A linear BAND 0 then reads a KVCO max/min of 1.5.

@@ -236,7 +236,7 @@ With the mirror diode on 7.15/0.5 um fingers, vtoi_headroom reads 0.727 V at ss 
 Ring held in its static state by weaker latches
 -----------------------------------------------
 
-With the switches at 1.5 times their first cut and both latches at 0.7 of theirs (standard threshold), the ring never left its static state (each stage's outputs equal, stages alternating) at tt, ss_hot and ff_hot, though that latch gave the highest top band for the supply current (start_static on scratch copies of the extracted core). A latch holding 0.45 of the switch broke the state, but its gates cut BAND 7 at 1.1 V at ss_cold to 650 MHz. The n latch matters more than the p latch, and a low-threshold n latch of the first-cut size breaks the state at VTUNE 0.7 V at every corner with the p latch at 0.24 of its switch (start_static at most 32.5 ns, at ss_hot).
+With the switches at 1.5 times their first cut and both latches at 0.7 of theirs (standard threshold), the ring never left its static state (each stage's outputs equal, stages alternating) at tt, ss_hot and ff_hot, though that latch gave the highest top band for the supply current (start_static on scratch copies of the extracted core). A latch holding 0.45 of the switch broke the state, but its gates cut BAND 7 at 1.1 V at ss_cold to 650 MHz. The n latch matters more than the p latch, and a low-threshold n latch of the first-cut size breaks the state at VTUNE 0.7 V at every corner with the p latch at 0.24 of its switch (start_static at most 32.5 ns, at ss_hot). At ss_hot and ff_hot with VTUNE 0.9 V it does not break the state, and it was kept, since a stronger latch costs BAND 7 at ss_cold (*Design review*, R2.2).
 
 Quadrature error with eight wide pmos switch fingers
 ----------------------------------------------------
